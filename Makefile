@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------
+# Makefile   build, simulate and sign off the sibpipe converter
+# ------------------------------------------------------------------------
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATIC := $(wildcard xschem/*.sch)
+NETLIST   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATIC))
+COSIM     := build/cosim/sibpipe_cosim.so
+CONFIG    := signoff/sibpipe.toml
+CORNER    ?= tt_1v80_27c
+PYTHON    ?= python3
+
+.PHONY: all netlists cosim test converter ron signoff check clean
+
+all: netlists cosim
+
+# ---------------------------------------------------------------- netlists
+# Each cell is netlisted as an instance of its symbol, so that the .subckt
+# line carries the symbol's parameters (xschem drops them from a top-level
+# subcircuit). That netlist's open top-level pins make xschem exit with 10,
+# so its status is replaced by the check for the .subckt block. xschem needs
+# its own folder in HOME, and runs that start together need the memory undo
+# buffer.
+netlists: $(NETLIST)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem/wrap $(HOME)/.xschem
+	printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > build/xschem/wrap/top_$*.sch
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    -o build/xschem/wrap build/xschem/wrap/top_$*.sch || test $$? -eq 10
+	awk '/^\.subckt $* /{on=1} on{print} on&&/^\.ends/{exit}' build/xschem/wrap/top_$*.spice > $@
+	@grep -q '^\.ends' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- logic in d_cosim
+# vlnggen names the library after its first .v argument, and ngspice exits 0
+# even when Verilator fails, so the link and the final test are both needed.
+cosim: $(COSIM)
+
+$(COSIM): rtl/sibpipe_cosim.sv rtl/sibpipe_cal.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s ../../rtl/sibpipe_cosim.sv build/cosim/sibpipe_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv sibpipe_cosim.v ../../rtl/sibpipe_cal.sv
+	test -f $@
+
+# ---------------------------------------------------------------- tests and benches
+test:
+	$(PYTHON) -m pytest -q python/tests
+
+converter: all
+	signoff sim $(CONFIG) converter --corner $(CORNER)
+
+ron: netlists
+	signoff sim $(CONFIG) ron --corner ss_1v70_m40c
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,191 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------
+# converter.tcl   whole converter in ngspice with the logic in d_cosim
+# ------------------------------------------------------------------------
+# Run by signoff once for each corner, from the project root. It writes its
+# deck, log and record into $SIGNOFF_DIR and prints its figures as
+# "name = number" on standard output, nothing else.
+
+# ---------------------------------------------------------------- settings
+set period      200e-9
+set warmup      12
+set latency     6
+set samples     64
+set signal_bin  13
+set amplitude   [expr {0.3 * pow(10.0, -0.5 / 20.0)}]
+set strobe      60e-9
+set root        [pwd]
+set python      [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD} {
+    if {![info exists env($name)]} {
+        puts stderr "converter: $name is not set"
+        exit 2
+    }
+}
+set work   $env(SIGNOFF_DIR)
+set vdda   $env(SIGNOFF_VDD)
+set vddd   $env(SIGNOFF_VDDD)
+set cosim  [file join $root build cosim sibpipe_cosim.so]
+if {![file exists $cosim]} {
+    puts stderr "converter: $cosim is missing, run make cosim"
+    exit 2
+}
+
+set conversions [expr {$warmup + $latency + $samples}]
+set first_read  [expr {$warmup + $latency}]
+set stop        [expr {($conversions - 1) * $period + $strobe + 10e-9}]
+set record_from [expr {$warmup * $period}]
+set record_to   [expr {($warmup + $samples) * $period}]
+set fin         [expr {double($signal_bin) / $samples / $period}]
+
+# ---------------------------------------------------------------- deck
+set deck [open [file join $work converter.sp] w]
+puts $deck "* sibpipe converter, [expr {$conversions}] conversions at 5 MS/s
+.include \"$env(SIGNOFF_HEADER)\"
+.include \"$env(SIGNOFF_NETLIST)\"
+.include \"$root/spice/refladder.spice\"
+.include \"$root/spice/mdac_core.spice\"
+.include \"$root/spice/mdac_stage.spice\"
+.include \"$root/spice/flash2.spice\"
+.include \"$root/spice/sibpipe.spice\"
+
+* supplies, ideal at the pins
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* references and input through 50 ohm
+vrefp refp_s 0 1.2
+vrefn refn_s 0 0.6
+vvcm  vcm_s  0 0.9
+rrefp refp_s refp 50
+rrefn refn_s refn 50
+rvcm  vcm_s  vcm  50
+vinp vinp_s 0 sin(0.9 $amplitude $fin 0 0 0)
+vinn vinn_s 0 sin(0.9 [expr {-$amplitude}] $fin 0 0 0)
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* clock, 1 ns edges through 50 ohm
+vclk clk_s 0 pulse(0 {vddd} 0 1n 1n 99n 200n)
+rclk clk_s clk 50
+
+xadc vinp vinn refp refn vcm clk n1 n2
++ d1h d1l d2h d2l d3h d3l d4h d4l d5h d5l d6h d6l d7h d7l d8h d8l
++ t1 t2 t3 dclk vdda vddd 0 sibpipe
+
+* ---------------------------------------------------------------- logic
+* Reset is held low across the first clock edges, since a reset that is
+* low from time zero gives the logic no edge.
+vrst  rst_n   0 pwl(0 0 300n 0 301n {vddd})
+vswap swap_en 0 {vddd}
+vcal  cal_en  0 0
+ain \[dclk rst_n swap_en cal_en d1l d1h d2l d2h d3l d3h d4l d4h d5l d5h d6l d6h d7l d7h d8l d8h t1 t2 t3\]
++ \[clk_d rst_d swap_d cal_d l1_d h1_d l2_d h2_d l3_d h3_d l4_d h4_d l5_d h5_d l6_d h6_d l7_d h7_d l8_d h8_d t0_d t1_d t2_d\] bridge_in
+* d_cosim takes each vector from its most significant bit down
+alogic \[t2_d t1_d t0_d h8_d l8_d h7_d l7_d h6_d l6_d h5_d l5_d h4_d l4_d h3_d l3_d h2_d l2_d h1_d l1_d cal_d swap_d rst_d clk_d\]
++ \[o11_d o10_d o9_d o8_d o7_d o6_d o5_d o4_d o3_d o2_d o1_d o0_d valid_d n2_d n1_d\] logic
+aout \[valid_d o0_d o1_d o2_d o3_d o4_d o5_d o6_d o7_d o8_d o9_d o10_d o11_d\]
++ \[valid o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11\] bridge_out
+adrive \[n1_d n2_d\] \[n1_l n2_l\] bridge_drive
+.model bridge_in    adc_bridge(in_low=0.8 in_high=1.0 rise_delay=100p fall_delay=100p)
+.model logic        d_cosim(simulation=\"$cosim\" delay=500p)
+.model bridge_out   dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
+.model bridge_drive dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n)
+
+* swap bits through the logic's output cells
+xbn1 n1_l 0 0 vddd vddd n1 sky130_fd_sc_hd__buf_2
+xbn2 n2_l 0 0 vddd vddd n2 sky130_fd_sc_hd__buf_2
+
+* gear integration, since trapezoidal ringing at the latch outputs moves
+* the comparator thresholds
+.options klu method=gear
+.control
+set num_threads=1
+save v(valid) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(o8) v(o9) v(o10) v(o11) i(vdda) i(vddd)
+tran 0.2n $stop
+let code = v(o0) + 2*v(o1) + 4*v(o2) + 8*v(o3) + 16*v(o4) + 32*v(o5) + 64*v(o6) + 128*v(o7) + 256*v(o8) + 512*v(o9) + 1024*v(o10) - 2048*v(o11)
+meas tran ia avg i(vdda) from=$record_from to=$record_to
+meas tran id avg i(vddd) from=$record_from to=$record_to
+echo \"supply_currents $&ia $&id\"
+let k = 0
+while k < $samples
+  let at = (k + $first_read) * $period + $strobe
+  let c = 1e9
+  let w = 1e9
+  meas tran c find code at=$&at
+  meas tran w find v(valid) at=$&at
+  echo \"sample $&k $&c $&w\"
+  let k = k + 1
+end
+.endc
+.end"
+close $deck
+
+# ---------------------------------------------------------------- run
+# bash's times gives the CPU seconds of ngspice, whatever else the machine runs.
+set log [file join $work converter.log]
+set status [catch {
+    exec bash -c {cd "$1" && ngspice -b converter.sp > converter.log 2>&1; code=$?; times > cpu.txt; exit $code} bash $work
+} message]
+if {$status} {
+    puts stderr "converter: ngspice failed, see $log"
+    exit 1
+}
+
+set text [read [set f [open $log]]][close $f]
+foreach pattern {{(?m)^Error} {(?m)^ERROR} {Timestep too small} {simulation\(s\) aborted}} {
+    if {[regexp $pattern $text line]} {
+        puts stderr "converter: ngspice reported a failure ($line), see $log"
+        exit 1
+    }
+}
+
+set cpu [read [set f [open [file join $work cpu.txt]]]][close $f]
+set lines [split [string trim $cpu] "\n"]
+if {[llength $lines] != 2 || ![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} [lindex $lines 1] -> um us sm ss]} {
+    puts stderr "converter: CPU time not read from '$cpu'"
+    exit 1
+}
+set cpu_s [expr {60 * $um + $us + 60 * $sm + $ss}]
+
+# ---------------------------------------------------------------- record
+if {![regexp {(?m)^supply_currents (\S+) (\S+)} $text -> ia id]} {
+    puts stderr "converter: supply currents not found in $log"
+    exit 1
+}
+set codes {}
+foreach {- k code valid} [regexp -all -inline {(?m)^sample (\d+) (\S+) (\S+)} $text] {
+    if {$code >= 1e8 || $valid >= 1e8} {
+        puts stderr "converter: sample $k was not measured"
+        exit 1
+    }
+    if {$valid < 0.5} {
+        puts stderr "converter: sample $k read while valid was low"
+        exit 1
+    }
+    lappend codes [expr {round($code)}]
+}
+if {[llength $codes] != $samples} {
+    puts stderr "converter: [llength $codes] samples read, $samples expected"
+    exit 1
+}
+
+set record [file join $work converter.rec]
+exec $python [file join $root python sibpipe_enob.py] write $record --bin $signal_bin << [join $codes "\n"]
+if {[catch {exec $python [file join $root python sibpipe_enob.py] measure $record} figures]} {
+    puts stderr "converter: measurement failed: $figures"
+    exit 1
+}
+
+# ---------------------------------------------------------------- figures
+foreach name {sndr_db sfdr_db enob_bits} {
+    if {![regexp "(?m)^$name = (\\S+)" $figures -> value]} {
+        puts stderr "converter: $name missing from the measurement"
+        exit 1
+    }
+    puts "$name = $value"
+}
+set power_mw [expr {-1000.0 * ($vdda * $ia + $vddd * $id)}]
+puts [format "power_mw = %.4f" $power_mw]
+puts [format "cpu_s_per_conversion = %.3f" [expr {$cpu_s / $conversions}]]

@@ -1,0 +1,133 @@
+.. ------------------------------------------------------------------------
+.. datasheet.rst   sibpipe 10-bit 5 MS/s pipelined ADC
+.. ------------------------------------------------------------------------
+
+=====================================
+sibpipe 10-bit 5 MS/s Pipelined ADC
+=====================================
+
+1. Description
+==============
+
+sibpipe is a 10-bit, 5 MS/s pipelined ADC hard macro for SKY130, meant to
+share the die of a mixed-signal microcontroller. Eight fully differential
+1.5-bit flip-around MDAC stages and a 2-bit flash resolve each sample with
+one bit of redundancy per stage. Each stage samples on the bottom plates of
+its capacitors through lvt transmission gates and amplifies with a
+folded-cascode OTA under switched-capacitor common-mode feedback. Stage 2
+uses half of stage 1's capacitance and current, and stages 3 to 8 a
+quarter.
+
+Stages 1 and 2 swap their sampling and feedback capacitors on a
+pseudo-random bit N in every hold phase, as in capacitor-swapping
+background calibration (Taherzadeh-Sani and Hamoui, "Digital Background
+Calibration of Interstage-Gain and Capacitor-Mismatch Errors in Pipelined
+ADCs", Sections II.A and II.B). The macro delivers raw decisions, and the
+calibration logic, synthesised in the digital domain, forms the output
+word.
+
+This revision is a first cut at transistor level. The calibration update,
+the real-number model, the stage-1 layout and the logic's flow are not
+built yet.
+
+2. Pins
+=======
+
+The macro's pins are listed below.
+
+=========== ====== ======================================================
+Pin         Dir    Function
+=========== ====== ======================================================
+vinp, vinn  in     differential input, 0.9 V +/- 0.3 V per side
+refp, refn  in     references, vcm + 0.3 V and vcm - 0.3 V
+vcm         in     common-mode reference, 0.9 V
+clk         in     conversion clock, 5 MHz, 0 to vddd
+n1, n2      in     swap bits of stages 1 and 2 from the logic
+d1h .. d8l  out    stage decisions, thermometer pairs {H, L}
+t1, t2, t3  out    flash thermometer at -vref/2, 0, +vref/2
+dclk        out    clock for the logic, high during p1
+vdda        supply analog, 1.7 to 1.9 V
+vddd        supply switch drivers and clock, 1.7 to 1.9 V
+vss         supply ground
+=========== ====== ======================================================
+
+The references and the input come from sources of 50 ohm. The macro holds
+50 pF of MIM decoupling on each of refp, refn and vcm.
+
+3. Operating conditions
+=======================
+
+The corners of verification are listed below. The slow and fast corners
+take the kit's high and low resistance and capacitance.
+
+================ ======= ====== ======= ==============================
+Corner           Process vdda   Temp    Passives
+================ ======= ====== ======= ==============================
+tt_1v80_27c      tt      1.8 V  27 C    typical
+ss_1v70_m40c     ss      1.7 V  -40 C   high resistance, high capacitance
+ff_1v90_85c      ff      1.9 V  85 C    low resistance, low capacitance
+================ ======= ====== ======= ==============================
+
+4. Performance
+==============
+
+PERFORMANCE_TABLE
+
+5. Timing
+=========
+
+One conversion takes 200 ns. The clock generator makes the non-overlapping
+phases p1 and p2 from clk, and the early phases p1e and p2e, which open the
+top-plate switches before the bottom-plate switches open. Odd stages sample
+on p1 and hold on p2, and even stages the reverse. The OTA outputs are
+shorted while a stage samples. Each sub-ADC strobes as its stage's top
+plates open, and its SR latch holds the decision for one period.
+
+The clock generator's figures are listed below (plain ngspice run of clkgen
+with 0.6 pF loads on each phase).
+
+============================= =========== ===========
+Figure                        ff, 1.9 V   ss, 1.7 V
+============================= =========== ===========
+non-overlap, p1 to p2         1.33 ns     2.28 ns
+advance of p1e over p1        1.30 ns     2.17 ns
+============================= =========== ===========
+
+The logic captures odd-stage and flash decisions on the rising edge of
+dclk and even-stage decisions on the falling edge. N1 changes only on the
+rising edge, while stage 1 samples, and N2 only on the falling edge, while
+stage 2 samples. The latency is six rising edges from the start of a
+sample's p1.
+
+6. Output word
+==============
+
+dout is 12 bits in two's complement, 10 bits and 2 fractional bits. A stage
+decision is D = H + L - 1, and with c ones in the flash thermometer
+
+    dout = sum over i = 1..8 of D_i 2^(11-i) + 2 (2c - 3)
+
+In this revision the mismatch coefficients are held at zero, so dout is the
+plain redundancy sum. The two fractional bits are kept because rounding a
+corrected word to 10 bits would add a second quantisation.
+
+7. Departures from the published design
+=======================================
+
+The reference design is a 13-bit converter with a 2.5-bit first stage and
+eleven 1.5-bit stages, three of them calibrated, with an update step of
+2^-22 (Section IV.A). sibpipe departs from it as listed below.
+
+=================================== ==========================================
+Departure                           Reason
+=================================== ==========================================
+1.5-bit first stage                 A 2.5-bit stage needs a residue gain of 4,
+                                    which leaves no headroom for the OTA at
+                                    1.7 V.
+10 bits                             The microcontroller's requirement, and the
+                                    kit's capacitor matching without trim.
+two calibrated stages               At 10 bits the error of stage 3 is below a
+                                    quarter LSB.
+update step 2^-20                   Enough for 10-bit accuracy and four times
+                                    faster to converge.
+=================================== ==========================================

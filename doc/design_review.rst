@@ -1,0 +1,73 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst   findings of the plan reviews and their cover
+.. ------------------------------------------------------------------------
+
+=============
+Design Review
+=============
+
+1. Scope
+========
+
+The plan was read against the specification by reviewers who had no part
+in it, working concrete cases by hand. A second reading of the plan added
+three cases. No finding was found by simulation, and each is listed below
+with the test or run that now covers it. A finding that concerns a part not
+built yet is open, and its part is named.
+
+2. Findings
+===========
+
+The findings of the first review are listed in the table below.
+
+== ========================================== ======== ========================================== ==========================================
+#  Failing case                                Severity Fix                                        Covered by
+== ========================================== ======== ========================================== ==========================================
+1  Standard-Vt transmission gates stop         high     Every switch that carries the signal,      ``make ron`` (bench ron at ss_1v70_m40c,
+   conducting near 0.9 V at ss, 1.7 V,                  vref or vcm uses lvt devices. Summing      recorded in the Ron table), s1_loop and
+   -40 C.                                               nodes sit at vcmi (about 0.5 V) behind     the converter bench at ss_1v70_m40c.
+                                                        single NMOS switches.
+2  The third harmonic of the uncalibrated      high     A0 budgets of 76/70/66 dB set by the       Open. cal_plus and cal_minus at ss and
+   gain error masks the SFDR rise from                  third harmonic. The A0 printed by the      ff, which need the model. The loop
+   calibration.                                         loop benches is still 63 to 65 dB at the   benches print A0 meanwhile.
+                                                        ends of the output range.
+3  Swapping alone lowers SNDR by 1 to 2 dB,    medium   The row bounds only the rise and takes     Open. swap_keeps_sndr, which needs the
+   so a bound of -2 dB would fail a correct             the drop with a minimum of -1 dB. N is     model.
+   design.                                              held at +1 in the first mode.
+4  An LMS update on the raw back-end code      medium   The update must use the corrected code     Open. The logic bench from +/-0.5 % and a
+   drives the estimate to its limit.                    Rc. The rule is written in the logic's     planted raw-code update, which need the
+                                                        source.                                    LMS.
+5  Stage 8 carries only the flash, so its      medium   The flash carries q_stage_load, a dummy    s3_loop, which prints the lower margin
+   loop crosses over 2.5 times higher than              quarter-size stage input.                  of stages 3 and 8.
+   stage 3's.
+6  In .op the CMFB node floats, so AC          high     Loop benches take their operating point    s1_loop, s2_loop and s3_loop print the
+   margins are taken about a false point.               from a settled transient in hold.          CMFB node beside its settled value.
+7  The settling budget equals the limit.       medium   Outputs are shorted while sampling, so     s1_settle, both polarities, reltol 1e-5.
+                                                        the largest step is 0.6 V. Design target
+                                                        0.1 mV.
+8  The supply-rejection record overlaps the    medium   Refresh to sense ratio of 1 in cmfb_sc,    s1_psrr prints zero_ripple_db.
+   CMFB start-up.                                       16 warm-up conversions.
+9  Signed or unresolved figures meet a lone    medium   The larger absolute error of both          s1_settle at ff, -40 C and ss, 85 C.
+   max only by being negative.                          polarities is printed.
+10 The converter bench overruns its CPU        medium   12 warm-up conversions, KLU, no block      cpu_s_per_conversion printed by the
+   budget.                                              runs inside it, measured minutes.          converter bench; a whole CI run.
+11 Thermal noise is over budget at ff.         low      Budget of 200 uV at ff, 85 C.              Open. .noise on s1_core and stage 2 at
+                                                                                                   ff, which comes with the model.
+== ========================================== ======== ========================================== ==========================================
+
+The cases of the second reading are listed in the table below.
+
+== ========================================== ======== ========================================== ==========================================
+#  Failing case                                Severity Fix                                        Covered by
+== ========================================== ======== ========================================== ==========================================
+12 No bench measures comparator offset under   high     A fixed-seed mismatch run of the           Row comp_threshold: comp_offset, 10
+   mismatch, so a comparator beyond the                 comparator at +vref/4 on the ladder, at    samples at each corner, mean -/+ 3 sigma
+   redundancy could ship.                               every corner.                              within +/-60 mV.
+13 Supply rejection read at one ripple phase   high     Residue differences of five consecutive    s1_psrr at every corner and in the
+   can fall near a zero of the coupling and             conversions, with the 1 MHz amplitude      mismatch run.
+   read high.                                           fitted to them.
+14 A long full-scale DC input lets the         medium   A stage's update freezes while |Rc|        Open. A logic test with a long
+   mismatch estimates drift, since the                  exceeds 3/4 of full scale, and the         full-scale DC input followed by a sine,
+   restoring term vanishes.                             accumulator saturates. Written in the      which needs the LMS.
+                                                        logic's source.
+== ========================================== ======== ========================================== ==========================================

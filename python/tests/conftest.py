@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------
+# conftest.py   import paths of the measurement tests
+# ------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
