@@ -103,7 +103,7 @@ xbn2 n2_l 0 0 vddd vddd n2 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(valid) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(o8) v(o9) v(o10) v(o11) i(vdda) i(vddd)
-tran 0.2n $stop
+tran 1n $stop 0 1n
 let code = v(o0) + 2*v(o1) + 4*v(o2) + 8*v(o3) + 16*v(o4) + 32*v(o5) + 64*v(o6) + 128*v(o7) + 256*v(o8) + 512*v(o9) + 1024*v(o10) - 2048*v(o11)
 meas tran ia avg i(vdda) from=$record_from to=$record_to
 meas tran id avg i(vddd) from=$record_from to=$record_to

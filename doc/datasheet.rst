@@ -71,7 +71,31 @@ ff_1v90_85c      ff      1.9 V  85 C    low resistance, low capacitance
 4. Performance
 ==============
 
-PERFORMANCE_TABLE
+The figures below are schematic simulations at transistor level, with
+estimated wire loads and no layout, each from the bench and corner named
+(``signoff sim signoff/sibpipe.toml BENCH --corner CORNER``). The converter
+transient is noise-free, since ngspice's devices are silent in a transient.
+
+======================================== ============== ================= ======================
+Parameter                                Limit          Value             Bench, corner
+======================================== ============== ================= ======================
+resolution                                              10 bit, 12-bit
+                                                        word
+conversion rate                                         5 MS/s
+ENOB, -0.5 dBFS at 13/64 fs, 64 samples  >= 9.0 bit     9.87 bit          converter, tt
+SNDR                                                    61.2 dB           converter, tt
+SFDR                                                    69.1 dB           converter, tt
+power, vdda and vddd                     <= 5 mW        1.92 mW           converter, tt
+full scale, differential                                1.2 Vpp
+stage-1 loop phase margin                >= 60 deg      82.1 deg worst    s1_loop, all
+stage-1 settling error                   <= 0.6 mV      0.713 mV worst    s1_settle, all
+stage-1 supply rejection, 1 MHz          >= 50 dB       53.0 dB worst     s1_psrr, all
+comparator threshold, mean -/+ 3 sigma   +/-60 mV       -26.7/+20.1 mV    comp_offset, all
+======================================== ============== ================= ======================
+
+Transistor ENOB is taken with the swap running and the calibration
+coefficients at zero. The settling error misses its limit at tt, -40 C
+only, and stays on the pending list.
 
 5. Timing
 =========

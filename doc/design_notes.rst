@@ -45,7 +45,8 @@ takes W/L = 8.
 Long-channel cascodes (L = 3 um sources, L = 2 um cascodes) give about
 74 dB at mid-scale at tt but 63 to 65 dB at 0.6 and 1.2 V per side at every
 corner, against the 76 dB planned for stage 1 (open-loop development runs).
-Gain-boosted cascodes are the planned fix and are not built yet.
+Note 1.11 gives the part that was fixed. Gain-boosted cascodes, which the
+rest needs, are not built yet.
 
 1.5 Multiplied instances rejected by ngspice
 --------------------------------------------
@@ -65,6 +66,65 @@ the top level. The build now netlists each cell as an instance of its
 symbol, whose format carries the parameters, and keeps that cell's
 subcircuit. That netlist leaves the instance's pins open, so xschem exits
 with status 10, and the build checks for the .subckt block instead.
+
+1.7 Common mode off at the start of the settling bench
+------------------------------------------------------
+
+The first settling runs clocked the stage from its operating point and
+measured after two conversions. The output common mode was still 70 mV
+low, and its drift during the hold showed in the residue as a 50 ns tail.
+The bench now starts the CMFB capacitors charged to vcm less vbn, the
+charge that the refresh capacitors settle them to.
+
+1.8 Common-mode offset from the CMFB share
+------------------------------------------
+
+With that start the output common mode settled 45 mV above vcm. The CMFB
+device (8/1 um) carried less than its share at a gate voltage of vbn, so
+the loop moved the CMFB node 41 mV above vbn. The fixed share of the
+stage-1 folding source was raised so that the CMFB device carries 10 uA at
+vbn, and the common mode then settled within 5 mV of vcm (s1_settle).
+
+1.9 Slow stage-1 settling
+-------------------------
+
+The stage-1 loop crossed over at 10 to 19 MHz and settled with a time
+constant of about 12 ns, leaving 0.55 mV at ss, -40 C. The input pair had
+L = 1 um, whose gate capacitance took the feedback factor down to 0.38. The
+pair now has L = 0.5 um and the tail 120 uA. A tail of about 45 ns remained:
+the folding-source gates load vbn with about 5 pF, and the step on the
+folding nodes at the start of hold kicks vbn through their gate-drain
+capacitance. The bias leg now runs at 20 uA with a replica twice as wide.
+
+1.10 Quarter-size stages short of their residue
+-----------------------------------------------
+
+Stages 3 to 8 reached only -0.57 and +0.54 V of a 0.6 V residue by the end
+of hold, with a loop crossover of 5.9 MHz (s3_loop at tt), and stage 2
+crossed over at 9.8 MHz. The CMFB sense caps, comparators, wires and switch
+junctions do not scale with the stage, so a quarter of stage 1's current is
+not enough. Stages 3 to 8 now run a 60 uA tail with an L = 0.5 um pair
+(16.5 MHz), and stage 2 an 80 uA tail (20.0 MHz), both s2_loop and s3_loop
+at tt.
+
+1.11 Gain lost at the ends of the output range
+----------------------------------------------
+
+The stage-1 OTA kept 37 dB of gain at the ends of the output range at ff,
+85 C (s1_loop). Its NMOS cascode gate sat 1.09 V up, so outputs under about
+0.6 V pushed the cascode out of saturation, and the PMOS cascode did the
+same above about 1.2 V. Shorter bias resistors now place both cascode gates
+for outputs from about 0.5 to 1.3 V (by hand calculation), and the lowest A0 is 48.8 dB (ss, 85 C) to
+67.2 dB (ff, -40 C) over the six s1_loop points.
+
+1.12 Loop injections that leaked into each other
+------------------------------------------------
+
+The first loop bench injected the differential and the common-mode signals
+in the same AC run. At the ends of the output range the two halves of the
+OTA differ, so each injection leaked into the other loop and the crossover
+moved between 10 and 19 MHz with the sign of the residue. Each loop now has
+its own pair of runs.
 
 2. Clock generator
 ==================
@@ -141,3 +201,11 @@ bench holds rst_n low across the first clock edges.
 A test took the reference for a spur at the Nyquist bin as an amplitude
 ratio, 3 dB off for that bin. The reference now uses power by direct
 correlation.
+
+4.5 Values lost between analyses
+--------------------------------
+
+In an ngspice control block a vector made in one analysis is gone after
+the next, because each analysis opens a new plot. The benches keep values
+that must survive, such as a search window or an operating-point current,
+in control variables.

@@ -5,8 +5,8 @@
 * ------------------------------------------------------------------------
 * switch and capacitor network of one 1.5-bit flip-around stage
 * ------------------------------------------------------------------------
-* Each tgate instance is one switch unit of 870 ohm worst case at ss,
-* 1.7 V, -40 C (see the Ron table), so m sets the switch size.
+* One tgate unit is 870 ohm worst case at ss,
+* 1.7 V, -40 C (see the Ron table), so units sets the switch size.
 .subckt mdac_net inp inn outp outn sump sumn refp refn vcm vcmi ps psb pse ph phb
 + a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss
 + cw=15.66 nin=10 nfb=3 nref=2 nsh=2 wtop=4 wtoph=2

@@ -35,14 +35,14 @@ C {lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=vdda}
 T {diode for the 10 uA sunk by the bias block} 240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MPL1
 L=3
-W=24
-nf=1
+W=48
+nf=2
 ad=6.96
-as=6.96
+as=13.92
 pd=48.58
-ps=48.58
-nrd=0.01208
-nrs=0.01208
+ps=97.16
+nrd=0.006042
+nrs=0.006042
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt
@@ -52,22 +52,22 @@ C {lab_pin.sym} 620 170 0 0 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 200 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 230 0 0 {name=l7 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 620 200 0 0 {name=l8 sig_type=std_logic lab=vdda}
-T {bias leg current} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 200 0 0 {name=RN L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {bias leg current, 20 uA, so that vbn recovers from a hold step within 20 ns} 640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 200 0 0 {name=RN L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 170 0 0 {name=l9 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1000 230 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 200 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {sets the NMOS cascode about 0.25 V above the sink saturation edge} 1040 240 0 0 0.2 0.2 {}
+T {sets the NMOS cascode low enough that outputs down to 0.5 V keep it saturated} 1040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MNR
 L=3
-W=12
-nf=1
+W=24
+nf=2
 ad=3.48
-as=3.48
+as=6.96
 pd=24.58
-ps=24.58
-nrd=0.02417
-nrs=0.02417
+ps=49.16
+nrd=0.01208
+nrs=0.01208
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1420 170 0 0 {name=l12 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1380 200 0 0 {name=l13 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 230 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {replica of the folding source at its current density} 1440 240 0 0 0.2 0.2 {}
+T {replica of the folding source at its current density. Its gm holds vbn against the folding-source gates.} 1440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 200 0 0 {name=MPD
 L=3
 W=24
@@ -98,11 +98,11 @@ C {lab_pin.sym} 1780 200 0 0 {name=l17 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 1820 230 0 0 {name=l18 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 1820 200 0 0 {name=l19 sig_type=std_logic lab=vdda}
 T {replica of the top source at its current density} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 200 0 0 {name=RP L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 200 0 0 {name=RP L=32 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 170 0 0 {name=l20 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 2200 230 0 0 {name=l21 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2180 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {sets the PMOS cascode gate below the replica} 2240 240 0 0 0.2 0.2 {}
+T {sets the PMOS cascode gate so that outputs up to 1.3 V keep it saturated} 2240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MNL3
 L=3
 W=12
@@ -125,14 +125,14 @@ C {lab_pin.sym} 2620 200 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {bias leg current} 2640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 200 0 0 {name=MP0
 L=3
-W=192
-nf=8
-ad=27.84
-as=34.8
-pd=194.32
-ps=242.9
-nrd=0.00151
-nrs=0.00151
+W=288
+nf=12
+ad=41.76
+as=48.72
+pd=291.48
+ps=340.06
+nrd=0.001007
+nrs=0.001007
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt
@@ -142,9 +142,9 @@ C {lab_pin.sym} 3020 170 0 0 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2980 200 0 0 {name=l28 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3020 230 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 3020 200 0 0 {name=l30 sig_type=std_logic lab=vdda}
-T {tail current} 3040 240 0 0 0.2 0.2 {}
+T {tail current, 120 uA, set by the stage-1 settling time} 3040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 500 0 0 {name=MP1
-L=1
+L=0.5
 W=80
 nf=8
 ad=11.6
@@ -162,9 +162,9 @@ C {lab_pin.sym} 220 470 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 500 0 0 {name=l32 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 530 0 0 {name=l33 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 220 500 0 0 {name=l34 sig_type=std_logic lab=tail}
-T {input pair} 240 540 0 0 0.2 0.2 {}
+T {input pair, short channel to keep its gate load off the feedback factor} 240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MP2
-L=1
+L=0.5
 W=80
 nf=8
 ad=11.6
@@ -182,17 +182,17 @@ C {lab_pin.sym} 620 470 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 500 0 0 {name=l36 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 530 0 0 {name=l37 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 620 500 0 0 {name=l38 sig_type=std_logic lab=tail}
-T {input pair} 640 540 0 0 0.2 0.2 {}
+T {input pair, matched to MP1} 640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MN3
 L=3
-W=60
-nf=5
-ad=10.44
-as=10.44
-pd=73.74
-ps=73.74
-nrd=0.004833
-nrs=0.004833
+W=96
+nf=8
+ad=13.92
+as=17.4
+pd=98.32
+ps=122.9
+nrd=0.003021
+nrs=0.003021
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -202,17 +202,17 @@ C {lab_pin.sym} 1020 470 0 0 {name=l39 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 980 500 0 0 {name=l40 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 530 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 500 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {folding source, fixed share (50 uA) at vbn} 1040 540 0 0 0.2 0.2 {}
+T {folding source, fixed share (80 uA) at vbn} 1040 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MN4
 L=3
-W=60
-nf=5
-ad=10.44
-as=10.44
-pd=73.74
-ps=73.74
-nrd=0.004833
-nrs=0.004833
+W=96
+nf=8
+ad=13.92
+as=17.4
+pd=98.32
+ps=122.9
+nrd=0.003021
+nrs=0.003021
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -222,7 +222,7 @@ C {lab_pin.sym} 1420 470 0 0 {name=l43 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1380 500 0 0 {name=l44 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 530 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 500 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {folding source, fixed share (50 uA) at vbn} 1440 540 0 0 0.2 0.2 {}
+T {folding source, fixed share (80 uA) at vbn} 1440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MN5
 L=2
 W=32
@@ -362,7 +362,7 @@ C {lab_pin.sym} 1020 1070 0 0 {name=lcMN3C1 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 980 1100 0 0 {name=lcMN3C2 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1020 1130 0 0 {name=lcMN3C3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1100 0 0 {name=lcMN3C4 sig_type=std_logic lab=vss}
-T {CMFB share (20 uA). Its small gate keeps the CMFB sense caps in control.} 1040 1140 0 0 0.2 0.2 {}
+T {CMFB share (10 uA at vbn, so the output common mode sits at vcm). Its small gate keeps the CMFB sense caps in control.} 1040 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=MN4C
 L=1
 W=8
@@ -382,4 +382,4 @@ C {lab_pin.sym} 1420 1070 0 0 {name=lcMN4C1 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1380 1100 0 0 {name=lcMN4C2 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1420 1130 0 0 {name=lcMN4C3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 1100 0 0 {name=lcMN4C4 sig_type=std_logic lab=vss}
-T {CMFB share (20 uA). Its small gate keeps the CMFB sense caps in control.} 1440 1140 0 0 0.2 0.2 {}
+T {CMFB share (10 uA at vbn, so the output common mode sits at vcm). Its small gate keeps the CMFB sense caps in control.} 1440 1140 0 0 0.2 0.2 {}

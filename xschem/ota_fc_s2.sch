@@ -125,14 +125,14 @@ C {lab_pin.sym} 2620 200 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {bias leg current} 2640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 200 0 0 {name=MP0
 L=3
-W=96
+W=192
 nf=8
-ad=13.92
-as=17.4
-pd=98.32
-ps=122.9
-nrd=0.003021
-nrs=0.003021
+ad=27.84
+as=34.8
+pd=194.32
+ps=242.9
+nrd=0.012083
+nrs=0.012083
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt
@@ -142,17 +142,17 @@ C {lab_pin.sym} 3020 170 0 0 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2980 200 0 0 {name=l28 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3020 230 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 3020 200 0 0 {name=l30 sig_type=std_logic lab=vdda}
-T {tail current} 3040 240 0 0 0.2 0.2 {}
+T {tail current, 80 uA, for settling with the stage-3 load} 3040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 500 0 0 {name=MP1
-L=1
+L=0.5
 W=40
 nf=8
 ad=5.8
 as=7.25
 pd=42.32
 ps=52.9
-nrd=0.00725
-nrs=0.00725
+nrd=0.058
+nrs=0.058
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt
@@ -162,17 +162,17 @@ C {lab_pin.sym} 220 470 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 500 0 0 {name=l32 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 530 0 0 {name=l33 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 220 500 0 0 {name=l34 sig_type=std_logic lab=tail}
-T {input pair} 240 540 0 0 0.2 0.2 {}
+T {input pair, 40 uA each, short L for gm per gate load} 240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MP2
-L=1
+L=0.5
 W=40
 nf=8
 ad=5.8
 as=7.25
 pd=42.32
 ps=52.9
-nrd=0.00725
-nrs=0.00725
+nrd=0.058
+nrs=0.058
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt
@@ -182,17 +182,17 @@ C {lab_pin.sym} 620 470 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 500 0 0 {name=l36 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 530 0 0 {name=l37 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 620 500 0 0 {name=l38 sig_type=std_logic lab=tail}
-T {input pair} 640 540 0 0 0.2 0.2 {}
+T {input pair, 40 uA each, short L for gm per gate load} 640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MN3
 L=3
-W=30
+W=60
 nf=5
-ad=5.22
-as=5.22
-pd=37.74
-ps=37.74
-nrd=0.009667
-nrs=0.009667
+ad=10.44
+as=10.44
+pd=73.74
+ps=73.74
+nrd=0.024167
+nrs=0.024167
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -202,17 +202,17 @@ C {lab_pin.sym} 1020 470 0 0 {name=l39 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 980 500 0 0 {name=l40 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 530 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 500 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {folding source, fixed share (25 uA) at vbn} 1040 540 0 0 0.2 0.2 {}
+T {folding source, fixed share 50 uA at vbn} 1040 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MN4
 L=3
-W=30
+W=60
 nf=5
-ad=5.22
-as=5.22
-pd=37.74
-ps=37.74
-nrd=0.009667
-nrs=0.009667
+ad=10.44
+as=10.44
+pd=73.74
+ps=73.74
+nrd=0.024167
+nrs=0.024167
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -222,7 +222,7 @@ C {lab_pin.sym} 1420 470 0 0 {name=l43 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1380 500 0 0 {name=l44 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1420 530 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 500 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {folding source, fixed share (25 uA) at vbn} 1440 540 0 0 0.2 0.2 {}
+T {folding source, fixed share 50 uA at vbn} 1440 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MN5
 L=2
 W=16

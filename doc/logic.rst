@@ -280,24 +280,3 @@ copy of the measurement in turn. Each failed at least one case. They were
 noise power doubled, the sign of 1.76 in ENOB, the first spur taken instead
 of the largest, DC counted as noise, an unsigned decode, the Nyquist bin
 counted twice, no bit-order check and the SNDR ratio inverted.
-
-4. Design failures
-------------------
-
-Yosys read_verilog failed on the first version, which kept each stage's delay
-line as a packed two-dimensional array inside a generate loop ("Failed to
-detect width of signal access"). The delay lines were rewritten as flat
-vectors with a separate branch for a one-stage line.
-
-vlnggen built a library named ``.so`` from the .sv sources, because it takes
-the library name from the first argument ending in .v. The build now passes a
-link named sibpipe_cosim.v with -sv.
-
-In the first tests the reference for a spur at the Nyquist bin was taken as
-an amplitude ratio, which is 3 dB off for that bin, whose power is the square
-of its amplitude. The reference now uses power by direct correlation, which
-agrees with the measurement.
-
-The record reader first opened files with universal newlines, which turned a
-stray carriage return inside a line into a line break. Files are now read
-with newline translation off, so such a line is refused.

@@ -211,53 +211,7 @@ The bias current follows 1/(mobility R^2), so it spans 6.3 to 14.5 uA over
 the corners while the gm that it sets stays constant. The stage OTAs must
 be sized for that range.
 
-4. Design notes
-===============
-
-4.1 Hysteresis from the SR latch load
--------------------------------------
-
-The first cut connected a NAND SR latch straight to the latch nodes. The
-gate capacitance that a NAND input presents depends on the state of its
-output, so the stored decision unbalanced the latch nodes. A development
-run at tt_1v80_27c found the threshold at 158.5 mV on a rising ramp and at
-137.5 mV on a falling one. Two minimum inverters now buffer the latch
-nodes and drive a NOR SR latch. Both inverters sit in the same state during
-every reset, and the same runs gave 147.5 mV and 149.5 mV, within the 1 mV
-step.
-
-4.2 Threshold that depended on the time step
---------------------------------------------
-
-With the default trapezoidal integration the latch outputs rang at the
-time step, and the threshold found moved from 142.5 mV to 82.5 mV when
-the largest step went from 0.1 ns to 0.5 ns. The comp_offset testbench now
-sets method=gear, and both steps then gave the same threshold.
-
-4.3 Offset of the first cut
----------------------------
-
-With 1/0.15 um latch devices the offset sigma was 7.8 mV in 30 development
-samples at tt_1v80_27c. The latch devices are now 2/0.3 um, which gave
-6.3 mV and added 0.2 ns of delay at tt_1v80_27c.
-
-4.4 Beta multiplier without start-up
-------------------------------------
-
-With the start-up device that pulls vbp low removed, the operating point
-still found the 9.66 uA state, but the 1 us ramp left the core at zero
-current and current_ratio read 5e-7. The operating point alone therefore
-cannot show start-up, and the ramp in bias_start can.
-
-4.5 Control-block values across analyses
-----------------------------------------
-
-In an ngspice control block, a vector made from one analysis is not
-visible after the next analysis, because each analysis opens a new plot.
-The testbenches keep values that must survive (the search window, the
-threshold, the operating-point current) in control variables.
-
-5. Open items
+4. Open items
 =============
 
 The comp_offset testbench holds one comparator on the ladder. At chip

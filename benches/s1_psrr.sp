@@ -1,0 +1,149 @@
+s1_psrr stage-1 residue rejection of 1 MHz ripple on vdda
+* ------------------------------------------------------------------------
+* s1_psrr.sp   stage-1 differential residue against analog-supply ripple
+* ------------------------------------------------------------------------
+.include spice/mdac_core.spice
+.include spice/refladder.spice
+
+.options reltol=1e-5 klu
+
+* ---------------------------------------------------------------- timing
+* 16 warm-up conversions and a record of 5, one period of the ripple. The
+* same run is made with and without the ripple.
+.param nconv  = 21
+.param tstop  = {nconv*200n + 5n}
+.param ripple = 0
+.param vlogic = {vddd}
+.param cmfbic = 0.65
+.csparam tstop  = {tstop}
+.csparam vlogic = {vlogic}
+
+* ---------------------------------------------------------------- supplies
+vdda vdda 0 dc {vdd} sin({vdd} {ripple} 1meg 0 0 0)
+vddd vddd 0 {vddd}
+vss  vss  0 0
+
+* ---------------------------------------------------------------- references
+* 50 pF of MIM on each reference and on vcm
+vrefp  refp_src  0     1.2
+rrefp  refp_src  refp  50
+xdrefp refp vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
+vrefn  refn_src  0     0.6
+rrefn  refn_src  refn  50
+xdrefn refn vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
+vvcm   vcm_src   0     0.9
+rvcm   vcm_src   vcm   50
+xdvcm  vcm  vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
+xlad refp refn t150p t75p tmid t75n t150n vss refladder
+
+* ---------------------------------------------------------------- clock
+vclk clk_src 0 pulse(0 {vlogic} 0 1n 1n 99n 200n)
+rclk clk_src clk 50
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
+
+* ---------------------------------------------------------------- input and decision
+* 0.2 V differential with D = 0 puts the residue at 0.4 V.
+vinp inp_src 0 1.0
+rinp inp_src inp 50
+vinn inn_src 0 0.8
+rinn inn_src inn 50
+vdh dh_src 0 0
+rdh dh_src dh 50
+vdl dl_src 0 {vlogic}
+rdl dl_src dl 50
+
+* ---------------------------------------------------------------- bias
+xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
+vib3 ib3 vdda 0
+vib4 ib4 vdda 0
+vib5 ib5 vdda 0
+vib6 ib6 vdda 0
+vib7 ib7 vdda 0
+vib8 ib8 vdda 0
+
+* ---------------------------------------------------------------- stage 1
+xctl p2 vddd dh dl a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
++ vddd vss mdac_ctrl
+xdut inp inn outp outn refp refn vcm vcmi ib1 p1 p1b p1e p2 p2b
++ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s1_core
+
+* ---------------------------------------------------------------- stage-2 load
+* Stage 2 holds with D = 0 while stage 1 samples. Its switch controls are
+* idle while stage 1 holds, so they come straight from the phases.
+xs2 outp outn r2p r2n refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b
++ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s2_core
+xk2h outp outn t75p t75n p2eb d2h d2hn vdda vss strongarm
+xk2l outp outn t75n t75p p2eb d2l d2ln vdda vss strongarm
+cwop outp vss 10f
+cwon outn vss 10f
+
+* ---------------------------------------------------------------- CMFB start
+* The CMFB capacitors start charged to vcm less vbn, near their settled
+* charge. The control block reads vbn from an operating point first.
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmfbic}
+.ic v(r2p)=0.9 v(r2n)=0.9 v(xs2.cmfb)={cmfbic}
+
+.control
+set num_threads=1
+op
+let x = v(xdut.vbn)
+alterparam cmfbic = $&x
+
+* residues at the stage-2 sampling instants of conversions 12 to 21
+foreach amplitude 0 10m
+  alterparam ripple = $amplitude
+  reset
+  save v(outp) v(outn) v(p2e)
+  tran 0.1n $&tstop 0 0.5n
+  let vod = v(outp) - v(outn)
+  let half = vlogic/2
+  let residue = vector(10)
+  let tsample = vector(10)
+  let k = 0
+  while k < 10
+    let edge = k + 13
+    meas tran tk when v(p2e)=$&half fall=$&edge
+    meas tran rk find vod at=$&tk
+    let residue[k] = rk
+    let tsample[k] = tk
+    let k = k + 1
+  end
+  set runplot_$amplitude = $curplot
+end
+
+* ripple response, least-squares sine at 1 MHz through one period
+let record = vector(5)
+let previous = vector(5)
+let trecord = vector(5)
+let k = 0
+while k < 5
+  let record[k] = {$runplot_10m}.residue[k + 5] - {$runplot_0}.residue[k + 5]
+  let previous[k] = {$runplot_0}.residue[k + 5] - {$runplot_0}.residue[k]
+  let trecord[k] = {$runplot_0}.tsample[k + 5]
+  let k = k + 1
+end
+let s = sin(2*pi*1e6*trecord)
+let c = cos(2*pi*1e6*trecord)
+let sss = mean(s*s)
+let scc = mean(c*c)
+let ssc = mean(s*c)
+let det = sss*scc - ssc*ssc
+
+let d = record - mean(record)
+let a = (scc*mean(d*s) - ssc*mean(d*c))/det
+let b = (sss*mean(d*c) - ssc*mean(d*s))/det
+let ripple_uv = 1e6*sqrt(a*a + b*b)
+let rejection_db = 20*log10(10e-3/sqrt(a*a + b*b))
+
+* The same fit to the ripple-free record less the five conversions before
+* it shows whether the record still carries the CMFB start-up.
+let d = previous - mean(previous)
+let a = (scc*mean(d*s) - ssc*mean(d*c))/det
+let b = (sss*mean(d*c) - ssc*mean(d*s))/det
+* A 1 pV floor keeps the logarithm finite on an exactly repeated record.
+let zero_ripple_db = 20*log10(10e-3/(sqrt(a*a + b*b) + 1e-12))
+
+let residue_v = {$runplot_0}.residue[9]
+print residue_v ripple_uv rejection_db zero_ripple_db
+.endc
+.end

@@ -35,11 +35,25 @@ built. What is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-The figures below come from schematic simulations of the whole converter
-and its blocks (transistor level, estimated wire loads, no layout yet).
-Each names the `signoff sim` run that made it.
+The table below lists the figures of this revision. Every one is a
+schematic simulation at transistor level (estimated wire loads, no layout
+yet), made by `signoff sim signoff/sibpipe.toml BENCH --corner CORNER` on
+the bench and corner named, or by the whole `signoff run` of CI where it
+says so.
 
-RESULTS_TABLE
+| figure | limit | value | bench, corner |
+|---|---|---|---|
+| ENOB, 64-sample record, -0.5 dBFS at 13/64 fs | >= 9.0 bit | 9.87 bit | converter, tt_1v80_27c |
+| SNDR / SFDR, same record | | 61.2 dB / 69.1 dB | converter, tt_1v80_27c |
+| power, vdda and vddd | <= 5 mW | 1.92 mW | converter, tt_1v80_27c |
+| CPU time of the converter bench | | 39.1 s per conversion, 82 conversions | converter, tt_1v80_27c |
+| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 82.1 / 81.1 deg worst | s1_loop, three corners at -40 and 85 C |
+| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.084 to 0.713 mV, missed at tt, -40 C | s1_settle, three corners at -40 and 85 C |
+| stage-1 supply rejection, 1 MHz | >= 50 dB | 53.4 dB worst corner, 53.0 dB worst of 10 mismatch samples | s1_psrr, three corners and tt with mismatch |
+| stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 83.7 / 84.3 deg worst | s2_loop, s3_loop, three corners |
+| bias current after a supply ramp of 1 us and 1 ms | 0.95 to 1.05 | 1.000 | bias_start, three corners |
+| comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -26.7 to +20.1 mV | comp_offset, three corners |
+| stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`) |
 
 The converter transient is noise-free: ngspice's devices make no noise in a
 transient, and the seeded noise sequence sized from `.noise` arrives with the
