@@ -2,6 +2,7 @@ s1_loop stage-1 differential and common-mode loop gain in hold
 * ------------------------------------------------------------------------
 * s1_loop.sp   stage-1 hold-loop margins, A0 and crossover
 * ------------------------------------------------------------------------
+* Written by benches/gen_loop.py. Edit the script, not this deck.
 .include spice/mdac_core.spice
 .include spice/refladder.spice
 

@@ -93,4 +93,8 @@ Other targets: `make netlists` (xschem netlists into `build/xschem`),
 | python/ | ENOB measurement and its pytest cases |
 | tests/ | cases/ (written here), fixtures/, faults/ (planted patches) |
 | signoff/ | sibpipe.toml, the copy of the locked limits, pending |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, block notes |
+
+The leaf schematics were first placed by short drafting scripts and have
+been edited as schematics since, so they are the sources. The three loop
+decks are written by `benches/gen_loop.py` and are never edited by hand.
