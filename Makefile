@@ -9,7 +9,7 @@ CONFIG    := signoff/sibpipe.toml
 CORNER    ?= tt_1v80_27c
 PYTHON    ?= python3
 
-.PHONY: all netlists cosim test converter ron signoff check clean
+.PHONY: all netlists cosim test converter ron plots signoff check clean
 
 all: netlists cosim
 
@@ -52,6 +52,13 @@ converter: all
 
 ron: netlists
 	signoff sim $(CONFIG) ron --corner ss_1v70_m40c
+
+# The spectrum plot needs matplotlib and a converter run at tt first.
+plots:
+	$(PYTHON) python/plot_spectrum.py \
+	    build/signoff/sibpipe.sim.converter/spec/converter/tt_1v80_27c/converter.rec \
+	    doc/plots/converter_spectrum_tt.png \
+	    --title "converter, tt_1v80_27c, schematic, 64 samples"
 
 signoff: all
 	signoff run $(CONFIG)

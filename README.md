@@ -55,6 +55,11 @@ says so.
 | comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -26.7 to +20.1 mV | comp_offset, three corners |
 | stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`) |
 
+The spectrum of the typical record is shown in
+`doc/plots/converter_spectrum_tt.png`, written by `make plots`
+(`python/plot_spectrum.py`, which needs matplotlib) from the record of the
+converter bench at tt_1v80_27c.
+
 The converter transient is noise-free: ngspice's devices make no noise in a
 transient, and the seeded noise sequence sized from `.noise` arrives with the
 model. Transistor ENOB is taken with the swap running and the calibration
