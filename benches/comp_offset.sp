@@ -4,7 +4,8 @@ comp_offset threshold search on the +vref/4 comparator
 * ------------------------------------------------------------------------
 
 .include spice/refladder.spice
-.option method=gear
+* A 1 mV overdrive is resolved only with reltol at 1e-4 or tighter.
+.option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------- search settings
 * Pass 1 ramps the differential input by 3 mV a decision over +/-90 mV.

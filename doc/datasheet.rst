@@ -83,6 +83,7 @@ resolution                                              10 bit, 12-bit
                                                         word
 conversion rate                                         5 MS/s
 ENOB, -0.5 dBFS at 13/64 fs, 64 samples  >= 9.0 bit     9.87 bit          converter, tt
+ENOB, same record                        >= 8.5 bit     9.75 / 9.48 bit   converter, ss / ff
 SNDR                                                    61.2 dB           converter, tt
 SFDR                                                    69.1 dB           converter, tt
 power, vdda and vddd                     <= 5 mW        1.92 mW           converter, tt

@@ -45,8 +45,9 @@ says so.
 |---|---|---|---|
 | ENOB, 64-sample record, -0.5 dBFS at 13/64 fs | >= 9.0 bit | 9.87 bit | converter, tt_1v80_27c |
 | SNDR / SFDR, same record | | 61.2 dB / 69.1 dB | converter, tt_1v80_27c |
+| ENOB at the slow and fast corners | >= 8.5 bit | 9.75 bit (ss), 9.48 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, whole CI run |
 | power, vdda and vddd | <= 5 mW | 1.92 mW | converter, tt_1v80_27c |
-| CPU time of the converter bench | | 39.1 s per conversion, 82 conversions | converter, tt_1v80_27c |
+| CPU time of the converter bench | | 39.1 s per conversion alone, 32.0 s in the whole CI run, 82 conversions | converter, tt_1v80_27c |
 | stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 82.1 / 81.1 deg worst | s1_loop, three corners at -40 and 85 C |
 | stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.084 to 0.713 mV, missed at tt, -40 C | s1_settle, three corners at -40 and 85 C |
 | stage-1 supply rejection, 1 MHz | >= 50 dB | 53.4 dB worst corner, 53.0 dB worst of 10 mismatch samples | s1_psrr, three corners and tt with mismatch |
