@@ -170,6 +170,15 @@ With the start-up device removed, the operating point still found the
 (current_ratio 5e-7). Start-up is therefore judged from the ramp, never
 from the operating point.
 
+3.5 Comparator bench at the default tolerance
+---------------------------------------------
+
+Once the configuration's global reltol of 1e-4 was removed (see 5.1), the
+first whole CI run found comp_offset unable to resolve its 1 mV overdrive,
+so its delay measures found nothing at every run. The bench now sets
+reltol=1e-4 itself, and comp_threshold and comp_delay passed again at every
+corner (``signoff sim signoff/sibpipe.toml comp_offset``).
+
 4. Logic and measurement
 ========================
 
@@ -209,3 +218,21 @@ In an ngspice control block a vector made in one analysis is gone after
 the next, because each analysis opens a new plot. The benches keep values
 that must survive, such as a search window or an operating-point current,
 in control variables.
+
+5. Converter bench
+==================
+
+5.1 Run time over budget
+------------------------
+
+The first converter run took about 318 s for the first 600 ns, about two
+hours for the 82 conversions at tt. A profile of 300 ns showed the matrix
+load at 7.4 ms an iteration and five iterations a time point, and the
+logic's bridges doubled the time points (607 without them, 1205 with
+them). The decision gates of stages 3 to 8, which never swap, became
+mdac_ctrl_fixed (24 devices against 174), and the global reltol of 1e-4 was
+removed, which halved the time points again. The bench now takes 39 s a
+conversion at tt run alone and about 54 minutes a corner, against the 25
+minutes planned, and its ``minutes`` is 90 from a measured 52-minute run at
+ss. The converter runs at ngspice's default reltol of 1e-3 with gear
+integration.
