@@ -245,8 +245,6 @@ def deck(bench, title, banner, copies, extra, twin_lines, tstop, figures):
     lines.append(f'* {bench}.sp   {banner}')
     lines.append('* ' + '-' * 72)
     lines.append('* Written by benches/gen_loop.py. Edit the script, not this deck.')
-    if not twin_lines:
-        lines.append('.include spice/s1_core.spice')
     lines.append('.include spice/mdac_core.spice')
     lines.append('.include spice/refladder.spice')
     if any(k == 'flash' for (_, _, _, _, k, _) in copies):

@@ -3,7 +3,6 @@ s2_loop stage-2 differential and common-mode loop gain in hold
 * s2_loop.sp   stage-2 hold-loop margins, A0 and crossover
 * ------------------------------------------------------------------------
 * Written by benches/gen_loop.py. Edit the script, not this deck.
-.include spice/s1_core.spice
 .include spice/mdac_core.spice
 .include spice/refladder.spice
 

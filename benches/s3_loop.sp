@@ -3,7 +3,6 @@ s3_loop stage-3 and stage-8 loop gain in hold
 * s3_loop.sp   quarter-size stage hold-loop margins, stages 3 and 8
 * ------------------------------------------------------------------------
 * Written by benches/gen_loop.py. Edit the script, not this deck.
-.include spice/s1_core.spice
 .include spice/mdac_core.spice
 .include spice/refladder.spice
 .include spice/flash2.spice

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------
 * mdac_core.spice   stage-2 and quarter-size MDAC cores, flash dummy load
 * ------------------------------------------------------------------------
-* mdac_net, tgate, the OTAs and cmfb_sc come from s1_core.spice and the
-* netlisted leaf cells, which the including deck loads first.
+* mdac_net, tgate, the OTAs and cmfb_sc are listed cells, which sign-off
+* loads ahead of the including deck.
 
 * ------------------------------------------------------------------------
 * stage-2 core, half of stage 1
@@ -13,7 +13,7 @@
 * 0.25 pF per capacitor
 xnet inp inn outp outn sump sumn refp refn vcm vcmi ps psb pse ph phb
 + a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss
-+ mdac_net cw=11.03 nin=3 nfb=2 nref=1 nsh=1 wtop=2 wtoph=1 m=1
++ mdac_net cw=11.03 nin=3 nfb=2 nref=1 nsh=1 wtop=2 wtoph=1
 
 xota sumn sump outp outn cmfb vbn ibias vdda vss ota_fc_s2
 xcmfb outp outn vcm vbn cmfb ps psb ph phb vdda vss cmfb_sc
@@ -34,7 +34,7 @@ cwsn sumn vss 4f
 * 0.125 pF per capacitor
 xnet inp inn outp outn sump sumn refp refn vcm vcmi ps psb pse ph phb
 + a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss
-+ mdac_net cw=7.76 nin=2 nfb=1 nref=1 nsh=1 wtop=1 wtoph=0.5 m=1
++ mdac_net cw=7.76 nin=2 nfb=1 nref=1 nsh=1 wtop=1 wtoph=0.5
 
 xota sumn sump outp outn cmfb vbn ibias vdda vss ota_fc_s3
 xcmfb outp outn vcm vbn cmfb ps psb ph phb vdda vss cmfb_sc
@@ -53,5 +53,5 @@ cwsn sumn vss 3f
 .subckt q_stage_load inp inn refp refn vcm vcmi ps psb pse ph phb vdda vss
 xnet inp inn vcm vcm sump sumn refp refn vcm vcmi ps psb pse ph phb
 + vss vdda vss vdda ph phb vss vdda vss vdda vss vdda ph phb vss vdda vdda vss
-+ mdac_net cw=7.76 nin=2 nfb=1 nref=1 nsh=1 wtop=1 wtoph=0.5 m=1
++ mdac_net cw=7.76 nin=2 nfb=1 nref=1 nsh=1 wtop=1 wtoph=0.5
 .ends q_stage_load
