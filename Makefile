@@ -9,7 +9,7 @@ CONFIG    := signoff/sibpipe.toml
 CORNER    ?= tt_1v80_27c
 PYTHON    ?= python3
 
-.PHONY: all netlists cosim test converter ron plots signoff check clean
+.PHONY: all netlists cosim test converter ron crossings plots signoff check clean
 
 all: netlists cosim
 
@@ -52,6 +52,10 @@ converter: all
 
 ron: netlists
 	signoff sim $(CONFIG) ron --corner ss_1v70_m40c
+
+# Block benches at crossed corners, outside CI; figures in build/crossings.
+crossings: netlists
+	tclsh benches/crossings.tcl
 
 # The spectrum plot needs matplotlib and a converter run at tt first.
 plots:
