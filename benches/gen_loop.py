@@ -9,14 +9,47 @@ from pathlib import Path
 
 ROOT = str(Path(__file__).resolve().parent.parent) + '/'
 
-ODD = dict(ps='p1 p1b p1e', pseb='p1eb', ph='p2 p2b', phn='p2', hold_dc='0',
-           t=['599n', '799n', '999n'],
-           dh='pwl(0 0 650n 0 651n {vlogic} 850n {vlogic} 851n 0)',
-           dl='pwl(0 {vlogic} 850n {vlogic} 851n 0)')
-EVEN = dict(ps='p2 p2b p2e', pseb='p2eb', ph='p1 p1b', phn='p1', hold_dc='{vddd}',
-            t=['699n', '899n', '1099n'],
-            dh='pwl(0 0 750n 0 751n {vlogic} 950n {vlogic} 951n 0)',
-            dl='pwl(0 {vlogic} 950n {vlogic} 951n 0)')
+# Conversions 0 to 2 warm up at D = 0. Conversions 3 to 10 each give one
+# operating state, from its decision and its differential input.
+DECISION = [0, 0, 0, 1, -1, 0, 0, 0, 0, 0, 0]
+INPUT = [0, 0, 0, 0, 0, 0.15, -0.15, 0.225, -0.225, 0.275, -0.275]
+STATES = len(DECISION) - 2
+MARGIN_STATES = 3
+
+
+def steps(values, offset, level):
+    """PWL of one value per conversion, changing offset after each conversion starts."""
+    points = [f'0 {level(values[0])}']
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = 200 * k + offset
+            points.append(f'{t}n {level(values[k - 1])} {t + 1}n {level(values[k])}')
+    return 'pwl(' + ' '.join(points) + ')'
+
+
+def timing(odd):
+    """Phases, hold ends and drive waveforms of a stage that samples on p1 (odd) or p2."""
+    shift = 0 if odd else 100
+    high = [1 if d == 1 else 0 for d in DECISION]
+    low = [0 if d == -1 else 1 for d in DECISION]
+    logic = lambda v: '{vlogic}' if v else '0'
+    return dict(
+        ps='p1 p1b p1e' if odd else 'p2 p2b p2e',
+        pseb='p1eb' if odd else 'p2eb',
+        ph='p2 p2b' if odd else 'p1 p1b',
+        phn='p2' if odd else 'p1',
+        t=[f'{599 + shift + 200 * j}n' for j in range(STATES)],
+        dh=steps(high, 50 + shift, logic),
+        dl=steps(low, 50 + shift, logic),
+        inp=steps(INPUT, shift - 50, lambda v: f'{0.9 + v / 2:.5g}'),
+        inn=steps(INPUT, shift - 50, lambda v: f'{0.9 - v / 2:.5g}'),
+        state_dh=[logic(h).strip('{}') for h in high[2:]],
+        state_dl=[logic(v).strip('{}') for v in low[2:]],
+        tstop=f'{200 * len(DECISION) + shift}n')
+
+
+ODD = timing(True)
+EVEN = timing(False)
 
 NET = {
     1: 'cw=15.66 nin=10 nfb=3 nref=2 nsh=2 wtop=4 wtoph=2',
@@ -25,6 +58,31 @@ NET = {
 }
 WIRE = {1: ('20f', '5f'), 2: ('15f', '4f'), 3: ('10f', '3f')}
 OTA = {1: 'ota_fc_s1', 2: 'ota_fc_s2', 3: 'ota_fc_s3'}
+BOOSTERS = ('XBN1', 'XBP1')
+
+
+def open_ota(size):
+    """The OTA netlist with the outputs of two boosters brought out to pins.
+
+    The copy is read from the netlist that `make netlists` writes, so run
+    that first. Each booster output and its cascode gate become two pins,
+    which the testbench joins through the loop break."""
+    cell = OTA[size]
+    text = open(ROOT + f'build/xschem/{cell}.spice').read()
+    lines = text.replace('\n+', ' ').split('\n')
+    out = []
+    pins = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in BOOSTERS:
+            drive = words[0].lower()[1:] + '_out'
+            pins += [drive, words[3]]
+            words[3] = drive
+            line = ' '.join(words)
+        out.append(line)
+    out[0] = out[0].replace(f'.subckt {cell} ', f'.subckt {cell}_open ') + ' ' + ' '.join(pins)
+    out = [line for line in out if line and not line.startswith('*')]
+    return ['* ' + '-' * 64 + f' {cell} with its boosters opened, copied from its netlist'] + out + ['']
 
 
 def copy_block(name, size, timing, ibias, load, label):
@@ -44,7 +102,8 @@ def copy_block(name, size, timing, ibias, load, label):
     out.append(f'xnet_{c} in_{c}p in_{c}n op_{c} on_{c} sp_{c} sn_{c} refp refn vcm vcmi {p["ps"]} {p["ph"]}')
     out.append(f'+ {ctl} vdda vss')
     out.append(f'+ mdac_net {NET[size]}')
-    out.append(f'xota_{c} gn_{c} gp_{c} op_{c} on_{c} cg_{c} vbn_{c} {ibias} vdda vss {OTA[size]}')
+    out.append(f'xota_{c} gn_{c} gp_{c} op_{c} on_{c} cg_{c} vbn_{c} {ibias} vdda vss')
+    out.append(f'+ bn_{c}_out bn_{c}_gate bp_{c}_out bp_{c}_gate {OTA[size]}_open')
     ph_pair = p['ph']
     ps_pair = ' '.join(p['ps'].split()[:2])
     out.append(f'xcmfb_{c} op_{c} on_{c} vcm vbn_{c} cm_{c} {ps_pair} {ph_pair} vdda vss cmfb_sc')
@@ -59,16 +118,34 @@ def copy_block(name, size, timing, ibias, load, label):
     out.append(f'idn_{c} 0 sn_{c} dc 0 ac 0')
     out.append(f'vcb_{c} cg_{c} cm_{c} dc 0 ac 0')
     out.append(f'icb_{c} 0 cm_{c} dc 0 ac 0')
-    out.append(f'rsp_{c} op_{c} ssp_{c} {{rservo}}')
-    out.append(f'vsp_{c} ssp_{c} sp_{c} {{osp_{c}}}')
-    out.append(f'rsn_{c} on_{c} ssn_{c} {{rservo}}')
-    out.append(f'vsn_{c} ssn_{c} sn_{c} {{osn_{c}}}')
-    out.append(f'rcp_{c} op_{c} scp_{c} {{rservo}}')
-    out.append(f'vcp_{c} scp_{c} cm_{c} {{ocp_{c}}}')
-    out.append(f'rcn_{c} on_{c} scn_{c} {{rservo}}')
-    out.append(f'vcn_{c} scn_{c} cm_{c} {{ocn_{c}}}')
+    for b in ('bn', 'bp'):
+        out.append(f'v{b}r_{c} {b}_{c}_gate {b}_{c}_out dc 0 ac 0')
+        out.append(f'i{b}r_{c} 0 {b}_{c}_out dc 0 ac 0')
+    for (r, node, ref, off) in (('sp', 'op', 'sp', 'osp'), ('sn', 'on', 'sn', 'osn'),
+                                ('cp', 'op', 'cm', 'ocp'), ('cn', 'on', 'cm', 'ocn')):
+        out.append(f'r{r}_{c} {node}_{c} s{r}_{c} {{rservo}}')
+        out.append(f'l{r}_{c} s{r}_{c} t{r}_{c} 1e12')
+        out.append(f'v{r}_{c} t{r}_{c} {ref}_{c} {{{off}_{c}}}')
     out.extend(load)
+    if any(' lm_' in line for line in load):
+        for (r, node, off) in (('lp', 'lp', 'olp'), ('ln', 'ln', 'oln')):
+            out.append(f'r{r}_{c} {node}_{c} s{r}_{c} {{rservo}}')
+            out.append(f'l{r}_{c} s{r}_{c} t{r}_{c} 1e12')
+            out.append(f'v{r}_{c} t{r}_{c} lm_{c} {{{off}_{c}}}')
     return out
+
+
+def open_core(core):
+    """The core of a load stage with its CMFB node brought out to a pin."""
+    text = open(ROOT + 'spice/mdac_core.spice').read()
+    a = text.index(f'.subckt {core} ')
+    b = text.index(f'.ends {core}', a)
+    lines = [line for line in text[a:b].split('\n') if line and not line.startswith('*')]
+    k = max(i for i, line in enumerate(lines[:3]) if line.startswith(('.subckt', '+')))
+    lines[k] += ' cmfb'
+    lines[0] = lines[0].replace(f'.subckt {core} ', f'.subckt {core}_open ')
+    return ['* ' + '-' * 64 + f' {core} with its CMFB node as a pin, copied from mdac_core.spice'] + lines + [
+        f'.ends {core}_open', '']
 
 
 def stage_load(c, kind, ibias):
@@ -76,7 +153,7 @@ def stage_load(c, kind, ibias):
     if kind == 's2':
         return [
             f'xload_{c} op_{c} on_{c} lp_{c} ln_{c} refp refn vcm vcmi {ibias} p2 p2b p2e p1 p1b',
-            '+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s2_core',
+            f'+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss lm_{c} s2_core_open',
             f'xkh_{c} op_{c} on_{c} t75p t75n p2eb kh_{c} khn_{c} vdda vss strongarm',
             f'xkl_{c} op_{c} on_{c} t75n t75p p2eb kl_{c} kln_{c} vdda vss strongarm',
             f'cwlp_{c} op_{c} vss 10f',
@@ -85,7 +162,7 @@ def stage_load(c, kind, ibias):
     if kind == 's3odd':
         return [
             f'xload_{c} op_{c} on_{c} lp_{c} ln_{c} refp refn vcm vcmi {ibias} p1 p1b p1e p2 p2b',
-            '+ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss s3_core',
+            f'+ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss lm_{c} s3_core_open',
             f'xkh_{c} op_{c} on_{c} t75p t75n p1eb kh_{c} khn_{c} vdda vss strongarm',
             f'xkl_{c} op_{c} on_{c} t75n t75p p1eb kl_{c} kln_{c} vdda vss strongarm',
             f'cwlp_{c} op_{c} vss 10f',
@@ -94,7 +171,7 @@ def stage_load(c, kind, ibias):
     if kind == 's3even':
         return [
             f'xload_{c} op_{c} on_{c} lp_{c} ln_{c} refp refn vcm vcmi {ibias} p2 p2b p2e p1 p1b',
-            '+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s3_core',
+            f'+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss lm_{c} s3_core_open',
             f'xkh_{c} op_{c} on_{c} t75p t75n p2eb kh_{c} khn_{c} vdda vss strongarm',
             f'xkl_{c} op_{c} on_{c} t75n t75p p2eb kl_{c} kln_{c} vdda vss strongarm',
             f'cwlp_{c} op_{c} vss 10f',
@@ -112,24 +189,20 @@ def stage_load(c, kind, ibias):
 
 CONTROL_STATE = r'''
 * ---- settled hold states of copy {c}
-let hold_{c} = vector(3)
-let dh_state_{c} = vector(3)
-let dh_state_{c}[1] = vlogic
-let dl_state_{c} = vector(3)
-let dl_state_{c}[0] = vlogic
-let dl_state_{c}[1] = vlogic
-let osp_{c} = vector(3)
-let osn_{c} = vector(3)
-let ocp_{c} = vector(3)
-let ocn_{c} = vector(3)
-let cm_tran_{c} = vector(3)
-let vod_{c} = vector(3)
-let tstate = vector(3)
-let tstate[0] = {t0}
-let tstate[1] = {t1}
-let tstate[2] = {t2}
+let dh_state_{c} = vector({n})
+let dl_state_{c} = vector({n})
+let osp_{c} = vector({n})
+let osn_{c} = vector({n})
+let ocp_{c} = vector({n})
+let ocn_{c} = vector({n})
+let olp_{c} = vector({n})
+let oln_{c} = vector({n})
+let cm_tran_{c} = vector({n})
+let vod_{c} = vector({n})
+let tstate = vector({n})
+{assign}
 let i = 0
-while i < 3
+while i < {n}
   let t = tstate[i]
   meas tran op_t find v(op_{c}) at=$&t
   meas tran on_t find v(on_{c}) at=$&t
@@ -140,21 +213,72 @@ while i < 3
   let osn_{c}[i] = on_t - sn_t
   let ocp_{c}[i] = op_t - cm_t
   let ocn_{c}[i] = on_t - cm_t
+  {loadstate}
   let cm_tran_{c}[i] = cm_t
   let vod_{c}[i] = op_t - on_t
   let i = i + 1
 end
 '''
 
-CONTROL_AC = r'''
-* ---- return ratios of copy {c}
-let pm_{c} = vector(3)
-let cm_pm_{c} = vector(3)
-let ugf_{c} = vector(3)
-let a0_{c} = vector(3)
-let cm_op_{c} = vector(3)
+RETURN_RATIO = r'''
+  alter {vsrc} acmag = {mag}
+  {vneg}
+  ac dec 20 10k 10g
+  let tv = -({ret})/({inj})
+  set vplot = $curplot
+  alter {vsrc} acmag = 0
+  {vneg0}
+  alter {isrc} acmag = {mag}
+  {ineg}
+  ac dec 20 10k 10g
+  let y = {cur}
+  let ti = -(1 + y)/y
+  let tv = {{$vplot}}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_ph = 180/pi*cph(loop)
+  meas ac ugf_{tag} when loop_db=0 fall=1
+  meas ac phase_{tag} find loop_ph at=ugf_{tag}
+  let x = 180 + phase_{tag}
+  set pm_{tag} = "$&x"
+  set ugf_{tag} = "$&ugf_{tag}"
+  alter {isrc} acmag = 0
+  {ineg0}
+'''
+
+
+def return_ratio(tag, vsrc, isrc, ret, inj, cur, pair=None):
+    # pair: the second source of a differential injection, driven in antiphase
+    v2, i2 = pair if pair else (None, None)
+    return RETURN_RATIO.format(
+        tag=tag, vsrc=vsrc, isrc=isrc, ret=ret, inj=inj, cur=cur,
+        mag='0.5' if pair else '1',
+        vneg=f'alter {v2} acmag = -0.5' if pair else '',
+        vneg0=f'alter {v2} acmag = 0' if pair else '',
+        ineg=f'alter {i2} acmag = -0.5' if pair else '',
+        ineg0=f'alter {i2} acmag = 0' if pair else '')
+
+
+def control_ac(c, hold):
+    loops = (return_ratio('dm', f'vdp_{c}', f'idp_{c}', f'v(sp_{c}) - v(sn_{c})', f'v(gp_{c}) - v(gn_{c})',
+                          f'i(vdp_{c}) - i(vdn_{c})', (f'vdn_{c}', f'idn_{c}'))
+             + return_ratio('cm', f'vcb_{c}', f'icb_{c}', f'v(cm_{c})', f'v(cg_{c})', f'i(vcb_{c})')
+             + return_ratio('bn', f'vbnr_{c}', f'ibnr_{c}', f'v(bn_{c}_out)', f'v(bn_{c}_gate)', f'i(vbnr_{c})')
+             + return_ratio('bp', f'vbpr_{c}', f'ibpr_{c}', f'v(bp_{c}_out)', f'v(bp_{c}_gate)', f'i(vbpr_{c})'))
+    loops = '\n'.join('  ' + line.strip() for line in loops.split('\n') if line.strip())
+    return f'''
+* ---- A0 in every state, return ratios in the first {MARGIN_STATES}, copy {c}
+let pm_{c} = vector({MARGIN_STATES})
+let cm_pm_{c} = vector({MARGIN_STATES})
+let ugf_{c} = vector({MARGIN_STATES})
+let bn_pm_{c} = vector({MARGIN_STATES})
+let bp_pm_{c} = vector({MARGIN_STATES})
+let bn_ugf_{c} = vector({MARGIN_STATES})
+let bp_ugf_{c} = vector({MARGIN_STATES})
+let a0_{c} = vector({STATES})
+let cm_op_{c} = vector({STATES})
 let i = 0
-while i < 3
+while i < {STATES}
   setplot $tranplot
   let x = osp_{c}[i]
   alterparam osp_{c} = $&x
@@ -164,81 +288,60 @@ while i < 3
   alterparam ocp_{c} = $&x
   let x = ocn_{c}[i]
   alterparam ocn_{c} = $&x
+  let x = olp_{c}[i]
+  alterparam olp_{c} = $&x
+  let x = oln_{c}[i]
+  alterparam oln_{c} = $&x
   let x = dh_state_{c}[i]
   alterparam dhdc_{c} = $&x
   let x = dl_state_{c}[i]
   alterparam dldc_{c} = $&x
   alterparam clkdc = {hold}
-  alterparam rservo = 1e8
+  alterparam rservo = 1
   reset
 
   op
   let x = v(cm_{c})
   set cm_op = "$&x"
 
-* differential loop, voltage then current injection
+* OTA gain at 1 Hz, output over input
   alter vdp_{c} acmag = 0.5
   alter vdn_{c} acmag = -0.5
-  ac dec 20 10k 10g
-  let tv = -(v(sp_{c}) - v(sn_{c}))/(v(gp_{c}) - v(gn_{c}))
+  ac lin 1 1 1
   let a_ota = (v(op_{c}) - v(on_{c}))/(v(gn_{c}) - v(gp_{c}))
-  let x = db(mag(a_ota[0]))
+  let x = db(mag(a_ota))
   set a0 = "$&x"
-  set vplot = $curplot
   alter vdp_{c} acmag = 0
   alter vdn_{c} acmag = 0
-  alter idp_{c} acmag = 0.5
-  alter idn_{c} acmag = -0.5
-  ac dec 20 10k 10g
-  let y = i(vdp_{c}) - i(vdn_{c})
-  let ti = -(1 + y)/y
-  let tv = {{$vplot}}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_ph = 180/pi*cph(loop)
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase find loop_ph at=ugf
-  let x = 180 + phase
-  set pm = "$&x"
-  set ugf = "$&ugf"
-  alter idp_{c} acmag = 0
-  alter idn_{c} acmag = 0
-
-* common-mode loop, voltage then current injection
-  alter vcb_{c} acmag = 1
-  ac dec 20 10k 10g
-  let tv = -v(cm_{c})/v(cg_{c})
-  set vplot = $curplot
-  alter vcb_{c} acmag = 0
-  alter icb_{c} acmag = 1
-  ac dec 20 10k 10g
-  let y = i(vcb_{c})
-  let ti = -(1 + y)/y
-  let tv = {{$vplot}}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_ph = 180/pi*cph(loop)
-  meas ac ugf_cm when loop_db=0 fall=1
-  meas ac phase_cm find loop_ph at=ugf_cm
-  let x = 180 + phase_cm
-  set cm_pm = "$&x"
-  alter icb_{c} acmag = 0
 
   setplot $tranplot
-  let pm_{c}[i] = $pm
-  let cm_pm_{c}[i] = $cm_pm
-  let ugf_{c}[i] = $ugf
   let a0_{c}[i] = $a0
   let cm_op_{c}[i] = $cm_op
   let x = cm_tran_{c}[i]
   let y = vod_{c}[i]
-  echo {c} state $&i vod $&y pm $pm cm_pm $cm_pm ugf $ugf a0_db $a0 cmfb op $cm_op tran $&x
+  echo {c} state $&i vod $&y a0_db $a0 cmfb op $cm_op tran $&x
+
+  if i < {MARGIN_STATES}
+* differential, common-mode and booster loops, voltage then current injection
+{loops}
+    setplot $tranplot
+    let pm_{c}[i] = $pm_dm
+    let cm_pm_{c}[i] = $pm_cm
+    let ugf_{c}[i] = $ugf_dm
+    let bn_pm_{c}[i] = $pm_bn
+    let bp_pm_{c}[i] = $pm_bp
+    let bn_ugf_{c}[i] = $ugf_bn
+    let bp_ugf_{c}[i] = $ugf_bp
+    echo {c} state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
+  end
   let i = i + 1
 end
 '''
 
 
-def deck(bench, title, banner, copies, extra, twin_lines, tstop, figures):
+def deck(bench, title, banner, copies, extra, twin_lines, figures):
+    tstop = max(int(timing['tstop'][:-1]) for (_, _, timing, _, _, _) in copies)
+    sized = [c for (c, _, _, _, _, _) in copies]
     lines = []
     lines.append(f'{bench} {title}')
     lines.append('* ' + '-' * 72)
@@ -257,13 +360,14 @@ def deck(bench, title, banner, copies, extra, twin_lines, tstop, figures):
     lines.append('')
     lines.append('* ' + '-' * 64 + ' operating states')
     lines += extra
-    lines.append(f'.param tstop  = {tstop}')
+    lines.append(f'.param tstop  = {tstop}n')
     lines.append('.param vlogic = {vddd}')
     lines.append('.param clkdc  = 0')
     lines.append('.param rservo = 1e15')
-    for (c, _, _, _, _, _) in copies:
+    lines.append('.param cmic   = 0.65')
+    for c in sized:
         lines.append(f'.param dhdc_{c} = 0 dldc_{c} = {{vddd}}')
-        lines.append(f'.param osp_{c} = 0 osn_{c} = 0 ocp_{c} = 0 ocn_{c} = 0')
+        lines.append(f'.param osp_{c} = 0 osn_{c} = 0 ocp_{c} = 0 ocn_{c} = 0 olp_{c} = 0 oln_{c} = 0')
     lines.append('.csparam tstop  = {tstop}')
     lines.append('.csparam vlogic = {vlogic}')
     lines.append('')
@@ -298,42 +402,76 @@ def deck(bench, title, banner, copies, extra, twin_lines, tstop, figures):
     for (_, _, _, ib, _, lib) in copies:
         used.add(ib)
         used.add(lib)
-    if twin_lines:
-        used |= {'ib1', 'ib2'}
+    for line in twin_lines:
+        used |= {w for w in line.split() if w.startswith('ib')}
     for k in range(1, 9):
         if f'ib{k}' not in used:
             lines.append(f'vib{k} ib{k} vdda 0')
     lines.append('')
-    lines.append('* ' + '-' * 64 + ' stage input at mid-scale')
-    for (c, _, _, _, _, _) in copies:
-        lines.append(f'vin_{c}p in_{c}p_src 0 0.9')
+    lines.append('* ' + '-' * 64 + ' stage input')
+    lines.append('* Mid-scale through the warm-up and the full-scale states, then the')
+    lines.append('* inputs that give the intermediate residues with D = 0.')
+    for (c, _, timing, _, _, _) in copies:
+        lines.append(f'vin_{c}p in_{c}p_src 0 {timing["inp"]}')
         lines.append(f'rin_{c}p in_{c}p_src in_{c}p 50')
-        lines.append(f'vin_{c}n in_{c}n_src 0 0.9')
+        lines.append(f'vin_{c}n in_{c}n_src 0 {timing["inn"]}')
         lines.append(f'rin_{c}n in_{c}n_src in_{c}n 50')
     lines.append('')
     lines += twin_lines
+    for size in sorted({size for (_, size, _, _, _, _) in copies}):
+        lines += open_ota(size)
+    kinds = {kind for (_, _, _, _, kind, _) in copies}
+    if 's2' in kinds:
+        lines += open_core('s2_core')
+    if kinds & {'s3odd', 's3even'}:
+        lines += open_core('s3_core')
     lines.append('* ' + '-' * 64 + ' probed copies')
     lines.append('* Each copy is built from the cells of its core, with the loops opened')
     lines.append('* in the testbench. vdp and vdn sit between the summing nodes and the')
-    lines.append('* OTA inputs, vcb between the CMFB capacitors and the CMFB gate, and the')
-    lines.append('* current sources inject on the capacitor side. A voltage run and a')
-    lines.append('* current run give Middlebrook\'s return ratio, which holds whatever the')
-    lines.append('* impedances at the break.')
+    lines.append('* OTA inputs, vcb between the CMFB capacitors and the CMFB gate, vbn and')
+    lines.append('* vbp between a booster output and its cascode gate, and the current')
+    lines.append('* sources inject on the driving side. A voltage run and a current run')
+    lines.append('* give Middlebrook\'s return ratio, which holds whatever the impedances')
+    lines.append('* at the break.')
     lines.append('*')
     lines.append('* The summing nodes and the CMFB node hold charge in hold, so they have')
-    lines.append('* no DC level of their own. Each gets a 100 Mohm path from its output')
-    lines.append('* with a source at the settled difference, which restores that charge in')
-    lines.append('* the operating point. From 1 MHz up these paths carry under 3 % of the')
-    lines.append('* capacitor current, so the crossover is unaffected. They are open')
-    lines.append('* (1e15 ohm) during the transient.')
+    lines.append('* no DC level of their own. Each gets a path from its output through')
+    lines.append('* rservo, 1e12 H and a source at the settled difference, which restores')
+    lines.append('* that charge exactly in the operating point. The inductor keeps the')
+    lines.append('* path off the OTA output down to 1 Hz, where A0 is read. rservo is 1 ohm')
+    lines.append('* for the operating point and 1e15 ohm during the transient. The CMFB')
+    lines.append('* node of the load stage gets the same path. Left floating, it drifts to')
+    lines.append('* a rail in the operating point, and the railed load leaks into the')
+    lines.append('* outputs of the copy (A0 read 78 dB for 90 dB at ff, 85 C).')
     for (c, size, timing, ib, kind, lib) in copies:
         lines += copy_block(c, size, timing, ib, stage_load(c, kind, lib), f'copy {c}')
         lines.append('')
+    lines.append('* ' + '-' * 64 + ' CMFB start')
+    lines.append('* The CMFB capacitors of every stage start charged to vcm less vbn, the')
+    lines.append('* charge that the refresh capacitors settle them to, and the control')
+    lines.append('* block reads vbn from an operating point first. The common mode then')
+    lines.append('* settles within the warm-up.')
+    ics = []
+    for (c, _, _, _, kind, _) in copies:
+        ics.append(f'.ic v(op_{c})=0.9 v(on_{c})=0.9 v(cm_{c})={{cmic}}')
+        if kind != 'flash':
+            ics.append(f'.ic v(lp_{c})=0.9 v(ln_{c})=0.9 v(lm_{c})={{cmic}}')
+    if twin_lines:
+        ics.append('.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}')
+        ics.append('.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}')
+    lines += ics
+    lines.append('')
     lines.append('.control')
     lines.append('set num_threads=1')
+    lines.append('op')
+    lines.append(f'let x = v(vbn_{sized[0]})')
+    lines.append('alterparam cmic = $&x')
+    lines.append('reset')
     save = []
-    for (c, _, _, _, _, _) in copies:
+    for (c, _, _, _, kind, _) in copies:
         save += [f'v(op_{c})', f'v(on_{c})', f'v(sp_{c})', f'v(sn_{c})', f'v(cm_{c})']
+        if kind != 'flash':
+            save += [f'v(lp_{c})', f'v(ln_{c})', f'v(lm_{c})']
     if twin_lines:
         save += ['v(outp)', 'v(outn)', 'v(xdut.cmfb)']
     lines.append('save ' + ' '.join(save))
@@ -341,11 +479,24 @@ def deck(bench, title, banner, copies, extra, twin_lines, tstop, figures):
     lines.append('set tranplot = $curplot')
     ctl = []
     for (c, size, timing, ib, kind, lib) in copies:
-        t = timing['t']
-        ctl.append(CONTROL_STATE.replace('{c}', c).replace('{t0}', t[0]).replace('{t1}', t[1]).replace('{t2}', t[2]))
+        assign = []
+        for j in range(STATES):
+            assign.append(f'let tstate[{j}] = {timing["t"][j]}')
+            if timing['state_dh'][j] != '0':
+                assign.append(f'let dh_state_{c}[{j}] = {timing["state_dh"][j]}')
+            if timing['state_dl'][j] != '0':
+                assign.append(f'let dl_state_{c}[{j}] = {timing["state_dl"][j]}')
+        loadstate = '' if kind == 'flash' else '\n'.join([
+            'meas tran lp_t find v(lp_{c}) at=$&t',
+            '  meas tran ln_t find v(ln_{c}) at=$&t',
+            '  meas tran lm_t find v(lm_{c}) at=$&t',
+            '  let olp_{c}[i] = lp_t - lm_t',
+            '  let oln_{c}[i] = ln_t - lm_t'])
+        ctl.append(CONTROL_STATE.replace('{loadstate}', loadstate).replace('{c}', c).replace('{n}', str(STATES))
+                   .replace('{assign}', '\n'.join(assign)))
     for (c, size, timing, ib, kind, lib) in copies:
         hold = '0' if timing is ODD else '$&vlogic'
-        ctl.append(CONTROL_AC.replace('{{', '\x01').replace('}}', '\x02').replace('{c}', c).replace('{hold}', hold).replace('\x01', '{').replace('\x02', '}'))
+        ctl.append(control_ac(c, hold))
     lines += ''.join(ctl).split('\n')
     lines += figures
     lines.append('.endc')
@@ -353,104 +504,135 @@ def deck(bench, title, banner, copies, extra, twin_lines, tstop, figures):
     return '\n'.join(lines) + '\n'
 
 
-def figures_single(c):
+# Residue of each state, in the order of DECISION and INPUT after the warm-up
+RESIDUES = [('0', 0), ('m060', 1), ('p060', 2), ('p030', 3), ('m030', 4),
+            ('p045', 5), ('m045', 6), ('p055', 7), ('m055', 8)]
+INNER = [0, 3, 4, 5, 6, 7, 8]
+EDGE = [1, 2]
+
+
+def lowest(name, vectors, index=None, scale=''):
+    """Lines that set name to the lowest entry of the vectors, or of their entries at index."""
+    out = []
+    terms = []
+    for v in vectors:
+        if index is None:
+            terms.append(f'vecmin({v})')
+        else:
+            for j in index:
+                terms.append(f'{v}[{j}]')
+    out.append(f'let pick = vector({len(terms)})')
+    for k, t in enumerate(terms):
+        out.append(f'let pick[{k}] = {t}')
+    out.append(f'let {name} = {scale}vecmin(pick)')
+    return out
+
+
+def figures(cs):
+    out = ['* ---- figures' + (', the lower of the copies' if len(cs) > 1 else '')]
+    out += lowest('pm_deg', [f'pm_{c}' for c in cs])
+    out += lowest('cm_pm_deg', [f'cm_pm_{c}' for c in cs])
+    out += lowest('ugf_hz', [f'ugf_{c}' for c in cs])
+    out.append('let ugf_mhz = ugf_hz/1e6')
+    out += lowest('booster_pm_deg', [f'b{t}_pm_{c}' for c in cs for t in 'np'])
+    out += lowest('booster_ugf_hz', [f'b{t}_ugf_{c}' for c in cs for t in 'np'])
+    out.append('let booster_ugf_mhz = booster_ugf_hz/1e6')
+    for (tag, j) in RESIDUES:
+        out += lowest(f'a0_at_{tag}_db', [f'a0_{c}' for c in cs], [j])
+    out += lowest('a0_min_db', [f'a0_{c}' for c in cs], INNER)
+    out += lowest('a0_full_scale_db', [f'a0_{c}' for c in cs], EDGE)
+    out.append(f'let gap = vector({len(cs)})')
+    for k, c in enumerate(cs):
+        out.append(f'let gap[{k}] = vecmax(abs(cm_op_{c} - cm_tran_{c}))')
+    out.append('let cmfb_gap_mv = 1000*vecmax(gap)')
+    out.append('print ' + ' '.join(f'a0_at_{tag}_db' for (tag, _) in RESIDUES))
+    out.append('print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv')
+    return out
+
+
+def twin(core, ctl_phase, phases, ibias, load):
+    # the core as drawn beside its copy, driven alike, with its own load
+    controls = 'a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb'
+    c = 'c' + core[1]
     return [
-        '* ---- figures',
-        f'let pm_deg = vecmin(pm_{c})',
-        f'let cm_pm_deg = vecmin(cm_pm_{c})',
-        f'let ugf_mhz = vecmin(ugf_{c})/1e6',
-        f'let a0_min_db = vecmin(a0_{c})',
-        f'let gap = abs(cm_op_{c} - cm_tran_{c})',
-        'let cmfb_gap_mv = 1000*vecmax(gap)',
-        f'let cmfb_op_v = cm_op_{c}[0]',
-        f'let cmfb_tran_v = cm_tran_{c}[0]',
-    ]
+        '* ' + '-' * 64 + f' {core}_core as drawn, for comparison with its copy',
+        f'xctl {ctl_phase} vddd dh_{c} dl_{c} {controls}',
+        '+ vddd vss mdac_ctrl',
+        f'xdut in_{c}p in_{c}n outp outn refp refn vcm vcmi {ibias[0]} {phases}',
+        f'+ {controls} vdda vss {core}_core',
+    ] + load + ['cwop outp vss 10f', 'cwon outn vss 10f', '']
 
 
-s1_twin = [
-    '* ' + '-' * 64 + ' s1_core as drawn, for comparison with its copy',
-    'xctl p2 vddd dh_c1 dl_c1 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb',
-    '+ vddd vss mdac_ctrl',
-    'xdut in_c1p in_c1n outp outn refp refn vcm vcmi ib1 p1 p1b p1e p2 p2b',
-    '+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s1_core',
-    'xs2 outp outn r2p r2n refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b',
+s1_twin = twin('s1', 'p2', 'p1 p1b p1e p2 p2b', ('ib1', 'ib2'), [
+    'xtl outp outn rlp rln refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b',
     '+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s2_core',
     'xk2h outp outn t75p t75n p2eb d2h d2hn vdda vss strongarm',
     'xk2l outp outn t75n t75p p2eb d2l d2ln vdda vss strongarm',
-    'cwop outp vss 10f',
-    'cwon outn vss 10f',
-    '',
-]
+])
+
+s2_twin = twin('s2', 'p1', 'p2 p2b p2e p1 p1b', ('ib5', 'ib6'), [
+    'xtl outp outn rlp rln refp refn vcm vcmi ib6 p1 p1b p1e p2 p2b',
+    '+ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss s3_core',
+    'xk3h outp outn t75p t75n p1eb d3h d3hn vdda vss strongarm',
+    'xk3l outp outn t75n t75p p1eb d3l d3ln vdda vss strongarm',
+])
+
+
+def twin_figures(c, times):
+    out = ['* ---- the copy against the core itself',
+           f'let tdut = vector({STATES})']
+    out += [f'let tdut[{j}] = {t}' for j, t in enumerate(times)]
+    out += [f'let vod_dut = vector({STATES})',
+            'let vod = v(outp) - v(outn)',
+            'let i = 0',
+            f'while i < {STATES}',
+            '  let t = tdut[i]',
+            '  meas tran vod_t find vod at=$&t',
+            '  let vod_dut[i] = vod_t',
+            '  let i = i + 1',
+            'end',
+            f'meas tran cmfb_t find v(xdut.cmfb) at={times[0]}',
+            f'let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_{c}))',
+            f'let cmfb_op_v = cm_op_{c}[0]',
+            f'let cmfb_tran_v = cm_tran_{c}[0]',
+            'let cmfb_dut_v = cmfb_t',
+            'print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv']
+    return out
+
 
 S1 = deck('s1_loop', 'stage-1 differential and common-mode loop gain in hold',
           'stage-1 hold-loop margins, A0 and crossover',
           [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
-          ['* Three warm-up conversions at D = 0, then D = +1 and D = -1. The end of',
-           '* each of the last three holds gives an operating point, with the residue',
-           '* at 0, -0.6 and +0.6 V.'],
-          s1_twin, '1000n',
-          figures_single('c1') + [
-              'let tdut = vector(3)',
-              'let tdut[0] = 599n',
-              'let tdut[1] = 799n',
-              'let tdut[2] = 999n',
-              'let vod_dut = vector(3)',
-              'let vod = v(outp) - v(outn)',
-              'let i = 0',
-              'while i < 3',
-              '  let t = tdut[i]',
-              '  meas tran vod_t find vod at=$&t',
-              '  let vod_dut[i] = vod_t',
-              '  let i = i + 1',
-              'end',
-              'meas tran cmfb_t find v(xdut.cmfb) at=599n',
-              'let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c1))',
-              'let cmfb_dut_v = cmfb_t',
-              'print pm_deg cm_pm_deg ugf_mhz a0_min_db cmfb_gap_mv cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv',
-          ])
+          ['* Three warm-up conversions at D = 0, then one conversion for each',
+           '* operating state. The end of each hold gives the state, with the residue',
+           '* at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V.'],
+          s1_twin,
+          figures(['c1']) + twin_figures('c1', ODD['t']))
 
 S2 = deck('s2_loop', 'stage-2 differential and common-mode loop gain in hold',
           'stage-2 hold-loop margins, A0 and crossover',
           [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
           ['* Stage 2 holds while the clock is high. Three warm-up conversions at',
-           '* D = 0, then D = +1 and D = -1, give three operating points with the',
-           '* residue at 0, -0.6 and +0.6 V.'],
-          [], '1100n',
-          figures_single('c2') + [
-              'print pm_deg cm_pm_deg ugf_mhz a0_min_db cmfb_gap_mv cmfb_op_v cmfb_tran_v',
-          ])
+           '* D = 0, then one conversion for each operating state, with the residue',
+           '* at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V.',
+           '* s2_core itself runs beside the copy.'],
+          s2_twin, figures(['c2']) + twin_figures('c2', EVEN['t']))
 
 S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
           'quarter-size stage hold-loop margins, stages 3 and 8',
           [('c3', 3, ODD, 'ib1', 's3even', 'ib2'), ('c8', 3, EVEN, 'ib3', 'flash', 'ib4')],
           ['* Stage 3 holds while the clock is low and is loaded by stage 4. Stage 8',
            '* holds while it is high and is loaded by the flash. Each runs three',
-           '* warm-up conversions at D = 0, then D = +1 and D = -1.'],
-          [], '1100n',
-          [
-              '* ---- figures, the lower of stages 3 and 8',
+           '* warm-up conversions at D = 0, then one conversion for each operating',
+           '* state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45,',
+           '* +0.55 and -0.55 V.'],
+          [], figures(['c3', 'c8']) + [
+              '* ---- each stage on its own',
               'let pm_stage3_deg = vecmin(pm_c3)',
               'let pm_stage8_deg = vecmin(pm_c8)',
               'let cm_pm_stage3_deg = vecmin(cm_pm_c3)',
               'let cm_pm_stage8_deg = vecmin(cm_pm_c8)',
-              'let both = vector(2)',
-              'let both[0] = pm_stage3_deg',
-              'let both[1] = pm_stage8_deg',
-              'let pm_deg = vecmin(both)',
-              'let both[0] = cm_pm_stage3_deg',
-              'let both[1] = cm_pm_stage8_deg',
-              'let cm_pm_deg = vecmin(both)',
-              'let both[0] = vecmin(ugf_c3)',
-              'let both[1] = vecmin(ugf_c8)',
-              'let ugf_mhz = vecmin(both)/1e6',
-              'let both[0] = vecmin(a0_c3)',
-              'let both[1] = vecmin(a0_c8)',
-              'let a0_min_db = vecmin(both)',
-              'let both[0] = vecmax(abs(cm_op_c3 - cm_tran_c3))',
-              'let both[1] = vecmax(abs(cm_op_c8 - cm_tran_c8))',
-              'let cmfb_gap_mv = 1000*vecmax(both)',
               'print pm_stage3_deg pm_stage8_deg cm_pm_stage3_deg cm_pm_stage8_deg',
-              'print pm_deg cm_pm_deg ugf_mhz a0_min_db cmfb_gap_mv',
           ])
 
 for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3)):

@@ -13,14 +13,16 @@ s2_loop stage-2 differential and common-mode loop gain in hold
 
 * ---------------------------------------------------------------- operating states
 * Stage 2 holds while the clock is high. Three warm-up conversions at
-* D = 0, then D = +1 and D = -1, give three operating points with the
-* residue at 0, -0.6 and +0.6 V.
-.param tstop  = 1100n
+* D = 0, then one conversion for each operating state, with the residue
+* at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V.
+* s2_core itself runs beside the copy.
+.param tstop  = 2300n
 .param vlogic = {vddd}
 .param clkdc  = 0
 .param rservo = 1e15
+.param cmic   = 0.65
 .param dhdc_c2 = 0 dldc_c2 = {vddd}
-.param osp_c2 = 0 osn_c2 = 0 ocp_c2 = 0 ocn_c2 = 0
+.param osp_c2 = 0 osn_c2 = 0 ocp_c2 = 0 ocn_c2 = 0 olp_c2 = 0 oln_c2 = 0
 .csparam tstop  = {tstop}
 .csparam vlogic = {vlogic}
 
@@ -53,42 +55,105 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
 vib3 ib3 vdda 0
 vib4 ib4 vdda 0
-vib5 ib5 vdda 0
-vib6 ib6 vdda 0
 vib7 ib7 vdda 0
 vib8 ib8 vdda 0
 
-* ---------------------------------------------------------------- stage input at mid-scale
-vin_c2p in_c2p_src 0 0.9
+* ---------------------------------------------------------------- stage input
+* Mid-scale through the warm-up and the full-scale states, then the
+* inputs that give the intermediate residues with D = 0.
+vin_c2p in_c2p_src 0 pwl(0 0.9 1050n 0.9 1051n 0.975 1250n 0.975 1251n 0.825 1450n 0.825 1451n 1.0125 1650n 1.0125 1651n 0.7875 1850n 0.7875 1851n 1.0375 2050n 1.0375 2051n 0.7625)
 rin_c2p in_c2p_src in_c2p 50
-vin_c2n in_c2n_src 0 0.9
+vin_c2n in_c2n_src 0 pwl(0 0.9 1050n 0.9 1051n 0.825 1250n 0.825 1251n 0.975 1450n 0.975 1451n 0.7875 1650n 0.7875 1651n 1.0125 1850n 1.0125 1851n 0.7625 2050n 0.7625 2051n 1.0375)
 rin_c2n in_c2n_src in_c2n 50
+
+* ---------------------------------------------------------------- s2_core as drawn, for comparison with its copy
+xctl p1 vddd dh_c2 dl_c2 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
++ vddd vss mdac_ctrl
+xdut in_c2p in_c2n outp outn refp refn vcm vcmi ib5 p2 p2b p2e p1 p1b
++ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s2_core
+xtl outp outn rlp rln refp refn vcm vcmi ib6 p1 p1b p1e p2 p2b
++ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss s3_core
+xk3h outp outn t75p t75n p1eb d3h d3hn vdda vss strongarm
+xk3l outp outn t75n t75p p1eb d3l d3ln vdda vss strongarm
+cwop outp vss 10f
+cwon outn vss 10f
+
+* ---------------------------------------------------------------- ota_fc_s2 with its boosters opened, copied from its netlist
+.subckt ota_fc_s2_open inp inn outp outn cmfb vbn ibias vdda vss bn1_out gcn bp1_out gpn
+XMPB vrp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
+XMPBC ibias vgp vrp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
+XMPGD vgp vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0  sb=0 sd=0 mult=1 m=1
+XMNGS vgp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
+XMPL1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
+XMNRC vbn vgc vrn vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
+XMNR vrn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
+XMPGS vgc ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
+XMNGD vgc vgc vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0  mult=1 m=1
+XCRN vrn vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCRP vrp vdda sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XMP0 tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=192 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 nrd=0.00151 nrs=0.00151  sa=0 sb=0 sd=0 mult=1 m=1
+XMP1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0  sb=0 sd=0 mult=1 m=1
+XMP2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0  sb=0 sd=0 mult=1 m=1
+XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0.003867 nrs=0.003867 sa=0  sb=0 sd=0 mult=1 m=1
+XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0.003867 nrs=0.003867 sa=0  sb=0 sd=0 mult=1 m=1
+XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0  mult=1 m=1
+XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0  mult=1 m=1
+XMN5 outn gcn foldn vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
+XMN6 outp gcp foldp vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
+XMP3 srcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=72 nf=3 ad=13.92 as=13.92 pd=97.16 ps=97.16 nrd=0.004028 nrs=0.004028  sa=0 sb=0 sd=0 mult=1 m=1
+XMP4 srcp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=72 nf=3 ad=13.92 as=13.92 pd=97.16 ps=97.16 nrd=0.004028 nrs=0.004028  sa=0 sb=0 sd=0 mult=1 m=1
+XMP5 outn gpn srcn vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042  sa=0 sb=0 sd=0 mult=1 m=1
+XMP6 outp gpp srcp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042  sa=0 sb=0 sd=0 mult=1 m=1
+XBN1 vrn foldn bn1_out ibias vdda vss booster_n units=2
+XBN2 vrn foldp gcp ibias vdda vss booster_n units=2
+XBP1 vrp srcn bp1_out vbn vdda vss booster_p units=2
+XBP2 vrp srcp gpp vbn vdda vss booster_p units=2
+.ends
+
+* ---------------------------------------------------------------- s3_core with its CMFB node as a pin, copied from mdac_core.spice
+.subckt s3_core_open inp inn outp outn refp refn vcm vcmi ibias ps psb pse ph phb
++ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss cmfb
+xnet inp inn outp outn sump sumn refp refn vcm vcmi ps psb pse ph phb
++ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss
++ mdac_net cw=7.76 nin=2 nfb=1 nref=1 nsh=1 wtop=1 wtoph=0.5
+xota sumn sump outp outn cmfb vbn ibias vdda vss ota_fc_s3
+xcmfb outp outn vcm vbn cmfb ps psb ph phb vdda vss cmfb_sc
+cwop outp vss 10f
+cwon outn vss 10f
+cwsp sump vss 3f
+cwsn sumn vss 3f
+.ends s3_core_open
 
 * ---------------------------------------------------------------- probed copies
 * Each copy is built from the cells of its core, with the loops opened
 * in the testbench. vdp and vdn sit between the summing nodes and the
-* OTA inputs, vcb between the CMFB capacitors and the CMFB gate, and the
-* current sources inject on the capacitor side. A voltage run and a
-* current run give Middlebrook's return ratio, which holds whatever the
-* impedances at the break.
+* OTA inputs, vcb between the CMFB capacitors and the CMFB gate, vbn and
+* vbp between a booster output and its cascode gate, and the current
+* sources inject on the driving side. A voltage run and a current run
+* give Middlebrook's return ratio, which holds whatever the impedances
+* at the break.
 *
 * The summing nodes and the CMFB node hold charge in hold, so they have
-* no DC level of their own. Each gets a 100 Mohm path from its output
-* with a source at the settled difference, which restores that charge in
-* the operating point. From 1 MHz up these paths carry under 3 % of the
-* capacitor current, so the crossover is unaffected. They are open
-* (1e15 ohm) during the transient.
+* no DC level of their own. Each gets a path from its output through
+* rservo, 1e12 H and a source at the settled difference, which restores
+* that charge exactly in the operating point. The inductor keeps the
+* path off the OTA output down to 1 Hz, where A0 is read. rservo is 1 ohm
+* for the operating point and 1e15 ohm during the transient. The CMFB
+* node of the load stage gets the same path. Left floating, it drifts to
+* a rail in the operating point, and the railed load leaks into the
+* outputs of the copy (A0 read 78 dB for 90 dB at ff, 85 C).
 * ---------------------------------------------------------------- copy c2
 vdh_c2 dh_c2_src 0 dc {dhdc_c2} pwl(0 0 750n 0 751n {vlogic} 950n {vlogic} 951n 0)
 rdh_c2 dh_c2_src dh_c2 50
-vdl_c2 dl_c2_src 0 dc {dldc_c2} pwl(0 {vlogic} 950n {vlogic} 951n 0)
+vdl_c2 dl_c2_src 0 dc {dldc_c2} pwl(0 {vlogic} 950n {vlogic} 951n 0 1150n 0 1151n {vlogic})
 rdl_c2 dl_c2_src dl_c2 50
 xctl_c2 p1 vddd dh_c2 dl_c2 a_fb_c2 a_fbb_c2 a_p_c2 a_pb_c2 a_z_c2 a_zb_c2 a_m_c2 a_mb_c2 b_fb_c2 b_fbb_c2 b_p_c2 b_pb_c2 b_z_c2 b_zb_c2 b_m_c2 b_mb_c2
 + vddd vss mdac_ctrl
 xnet_c2 in_c2p in_c2n op_c2 on_c2 sp_c2 sn_c2 refp refn vcm vcmi p2 p2b p2e p1 p1b
 + a_fb_c2 a_fbb_c2 a_p_c2 a_pb_c2 a_z_c2 a_zb_c2 a_m_c2 a_mb_c2 b_fb_c2 b_fbb_c2 b_p_c2 b_pb_c2 b_z_c2 b_zb_c2 b_m_c2 b_mb_c2 vdda vss
 + mdac_net cw=11.03 nin=3 nfb=2 nref=1 nsh=1 wtop=2 wtoph=1
-xota_c2 gn_c2 gp_c2 op_c2 on_c2 cg_c2 vbn_c2 ib1 vdda vss ota_fc_s2
+xota_c2 gn_c2 gp_c2 op_c2 on_c2 cg_c2 vbn_c2 ib1 vdda vss
++ bn_c2_out bn_c2_gate bp_c2_out bp_c2_gate ota_fc_s2_open
 xcmfb_c2 op_c2 on_c2 vcm vbn_c2 cm_c2 p2 p2b p1 p1b vdda vss cmfb_sc
 cwop_c2 op_c2 vss 15f
 cwon_c2 on_c2 vss 15f
@@ -100,46 +165,87 @@ idp_c2 0 sp_c2 dc 0 ac 0
 idn_c2 0 sn_c2 dc 0 ac 0
 vcb_c2 cg_c2 cm_c2 dc 0 ac 0
 icb_c2 0 cm_c2 dc 0 ac 0
+vbnr_c2 bn_c2_gate bn_c2_out dc 0 ac 0
+ibnr_c2 0 bn_c2_out dc 0 ac 0
+vbpr_c2 bp_c2_gate bp_c2_out dc 0 ac 0
+ibpr_c2 0 bp_c2_out dc 0 ac 0
 rsp_c2 op_c2 ssp_c2 {rservo}
-vsp_c2 ssp_c2 sp_c2 {osp_c2}
+lsp_c2 ssp_c2 tsp_c2 1e12
+vsp_c2 tsp_c2 sp_c2 {osp_c2}
 rsn_c2 on_c2 ssn_c2 {rservo}
-vsn_c2 ssn_c2 sn_c2 {osn_c2}
+lsn_c2 ssn_c2 tsn_c2 1e12
+vsn_c2 tsn_c2 sn_c2 {osn_c2}
 rcp_c2 op_c2 scp_c2 {rservo}
-vcp_c2 scp_c2 cm_c2 {ocp_c2}
+lcp_c2 scp_c2 tcp_c2 1e12
+vcp_c2 tcp_c2 cm_c2 {ocp_c2}
 rcn_c2 on_c2 scn_c2 {rservo}
-vcn_c2 scn_c2 cm_c2 {ocn_c2}
+lcn_c2 scn_c2 tcn_c2 1e12
+vcn_c2 tcn_c2 cm_c2 {ocn_c2}
 xload_c2 op_c2 on_c2 lp_c2 ln_c2 refp refn vcm vcmi ib2 p1 p1b p1e p2 p2b
-+ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss s3_core
++ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss lm_c2 s3_core_open
 xkh_c2 op_c2 on_c2 t75p t75n p1eb kh_c2 khn_c2 vdda vss strongarm
 xkl_c2 op_c2 on_c2 t75n t75p p1eb kl_c2 kln_c2 vdda vss strongarm
 cwlp_c2 op_c2 vss 10f
 cwln_c2 on_c2 vss 10f
+rlp_c2 lp_c2 slp_c2 {rservo}
+llp_c2 slp_c2 tlp_c2 1e12
+vlp_c2 tlp_c2 lm_c2 {olp_c2}
+rln_c2 ln_c2 sln_c2 {rservo}
+lln_c2 sln_c2 tln_c2 1e12
+vln_c2 tln_c2 lm_c2 {oln_c2}
+
+* ---------------------------------------------------------------- CMFB start
+* The CMFB capacitors of every stage start charged to vcm less vbn, the
+* charge that the refresh capacitors settle them to, and the control
+* block reads vbn from an operating point first. The common mode then
+* settles within the warm-up.
+.ic v(op_c2)=0.9 v(on_c2)=0.9 v(cm_c2)={cmic}
+.ic v(lp_c2)=0.9 v(ln_c2)=0.9 v(lm_c2)={cmic}
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}
+.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}
 
 .control
 set num_threads=1
-save v(op_c2) v(on_c2) v(sp_c2) v(sn_c2) v(cm_c2)
+op
+let x = v(vbn_c2)
+alterparam cmic = $&x
+reset
+save v(op_c2) v(on_c2) v(sp_c2) v(sn_c2) v(cm_c2) v(lp_c2) v(ln_c2) v(lm_c2) v(outp) v(outn) v(xdut.cmfb)
 tran 0.1n $&tstop 0 0.5n
 set tranplot = $curplot
 
 * ---- settled hold states of copy c2
-let hold_c2 = vector(3)
-let dh_state_c2 = vector(3)
-let dh_state_c2[1] = vlogic
-let dl_state_c2 = vector(3)
-let dl_state_c2[0] = vlogic
-let dl_state_c2[1] = vlogic
-let osp_c2 = vector(3)
-let osn_c2 = vector(3)
-let ocp_c2 = vector(3)
-let ocn_c2 = vector(3)
-let cm_tran_c2 = vector(3)
-let vod_c2 = vector(3)
-let tstate = vector(3)
+let dh_state_c2 = vector(9)
+let dl_state_c2 = vector(9)
+let osp_c2 = vector(9)
+let osn_c2 = vector(9)
+let ocp_c2 = vector(9)
+let ocn_c2 = vector(9)
+let olp_c2 = vector(9)
+let oln_c2 = vector(9)
+let cm_tran_c2 = vector(9)
+let vod_c2 = vector(9)
+let tstate = vector(9)
 let tstate[0] = 699n
+let dl_state_c2[0] = vlogic
 let tstate[1] = 899n
+let dh_state_c2[1] = vlogic
+let dl_state_c2[1] = vlogic
 let tstate[2] = 1099n
+let tstate[3] = 1299n
+let dl_state_c2[3] = vlogic
+let tstate[4] = 1499n
+let dl_state_c2[4] = vlogic
+let tstate[5] = 1699n
+let dl_state_c2[5] = vlogic
+let tstate[6] = 1899n
+let dl_state_c2[6] = vlogic
+let tstate[7] = 2099n
+let dl_state_c2[7] = vlogic
+let tstate[8] = 2299n
+let dl_state_c2[8] = vlogic
 let i = 0
-while i < 3
+while i < 9
   let t = tstate[i]
   meas tran op_t find v(op_c2) at=$&t
   meas tran on_t find v(on_c2) at=$&t
@@ -150,19 +256,28 @@ while i < 3
   let osn_c2[i] = on_t - sn_t
   let ocp_c2[i] = op_t - cm_t
   let ocn_c2[i] = on_t - cm_t
+  meas tran lp_t find v(lp_c2) at=$&t
+  meas tran ln_t find v(ln_c2) at=$&t
+  meas tran lm_t find v(lm_c2) at=$&t
+  let olp_c2[i] = lp_t - lm_t
+  let oln_c2[i] = ln_t - lm_t
   let cm_tran_c2[i] = cm_t
   let vod_c2[i] = op_t - on_t
   let i = i + 1
 end
 
-* ---- return ratios of copy c2
+* ---- A0 in every state, return ratios in the first 3, copy c2
 let pm_c2 = vector(3)
 let cm_pm_c2 = vector(3)
 let ugf_c2 = vector(3)
-let a0_c2 = vector(3)
-let cm_op_c2 = vector(3)
+let bn_pm_c2 = vector(3)
+let bp_pm_c2 = vector(3)
+let bn_ugf_c2 = vector(3)
+let bp_ugf_c2 = vector(3)
+let a0_c2 = vector(9)
+let cm_op_c2 = vector(9)
 let i = 0
-while i < 3
+while i < 9
   setplot $tranplot
   let x = osp_c2[i]
   alterparam osp_c2 = $&x
@@ -172,26 +287,45 @@ while i < 3
   alterparam ocp_c2 = $&x
   let x = ocn_c2[i]
   alterparam ocn_c2 = $&x
+  let x = olp_c2[i]
+  alterparam olp_c2 = $&x
+  let x = oln_c2[i]
+  alterparam oln_c2 = $&x
   let x = dh_state_c2[i]
   alterparam dhdc_c2 = $&x
   let x = dl_state_c2[i]
   alterparam dldc_c2 = $&x
   alterparam clkdc = $&vlogic
-  alterparam rservo = 1e8
+  alterparam rservo = 1
   reset
 
   op
   let x = v(cm_c2)
   set cm_op = "$&x"
 
-* differential loop, voltage then current injection
+* OTA gain at 1 Hz, output over input
+  alter vdp_c2 acmag = 0.5
+  alter vdn_c2 acmag = -0.5
+  ac lin 1 1 1
+  let a_ota = (v(op_c2) - v(on_c2))/(v(gn_c2) - v(gp_c2))
+  let x = db(mag(a_ota))
+  set a0 = "$&x"
+  alter vdp_c2 acmag = 0
+  alter vdn_c2 acmag = 0
+
+  setplot $tranplot
+  let a0_c2[i] = $a0
+  let cm_op_c2[i] = $cm_op
+  let x = cm_tran_c2[i]
+  let y = vod_c2[i]
+  echo c2 state $&i vod $&y a0_db $a0 cmfb op $cm_op tran $&x
+
+  if i < 3
+* differential, common-mode and booster loops, voltage then current injection
   alter vdp_c2 acmag = 0.5
   alter vdn_c2 acmag = -0.5
   ac dec 20 10k 10g
   let tv = -(v(sp_c2) - v(sn_c2))/(v(gp_c2) - v(gn_c2))
-  let a_ota = (v(op_c2) - v(on_c2))/(v(gn_c2) - v(gp_c2))
-  let x = db(mag(a_ota[0]))
-  set a0 = "$&x"
   set vplot = $curplot
   alter vdp_c2 acmag = 0
   alter vdn_c2 acmag = 0
@@ -204,18 +338,16 @@ while i < 3
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase find loop_ph at=ugf
-  let x = 180 + phase
-  set pm = "$&x"
-  set ugf = "$&ugf"
+  meas ac ugf_dm when loop_db=0 fall=1
+  meas ac phase_dm find loop_ph at=ugf_dm
+  let x = 180 + phase_dm
+  set pm_dm = "$&x"
+  set ugf_dm = "$&ugf_dm"
   alter idp_c2 acmag = 0
   alter idn_c2 acmag = 0
-
-* common-mode loop, voltage then current injection
   alter vcb_c2 acmag = 1
   ac dec 20 10k 10g
-  let tv = -v(cm_c2)/v(cg_c2)
+  let tv = -(v(cm_c2))/(v(cg_c2))
   set vplot = $curplot
   alter vcb_c2 acmag = 0
   alter icb_c2 acmag = 1
@@ -229,30 +361,150 @@ while i < 3
   meas ac ugf_cm when loop_db=0 fall=1
   meas ac phase_cm find loop_ph at=ugf_cm
   let x = 180 + phase_cm
-  set cm_pm = "$&x"
+  set pm_cm = "$&x"
+  set ugf_cm = "$&ugf_cm"
   alter icb_c2 acmag = 0
-
-  setplot $tranplot
-  let pm_c2[i] = $pm
-  let cm_pm_c2[i] = $cm_pm
-  let ugf_c2[i] = $ugf
-  let a0_c2[i] = $a0
-  let cm_op_c2[i] = $cm_op
-  let x = cm_tran_c2[i]
-  let y = vod_c2[i]
-  echo c2 state $&i vod $&y pm $pm cm_pm $cm_pm ugf $ugf a0_db $a0 cmfb op $cm_op tran $&x
+  alter vbnr_c2 acmag = 1
+  ac dec 20 10k 10g
+  let tv = -(v(bn_c2_out))/(v(bn_c2_gate))
+  set vplot = $curplot
+  alter vbnr_c2 acmag = 0
+  alter ibnr_c2 acmag = 1
+  ac dec 20 10k 10g
+  let y = i(vbnr_c2)
+  let ti = -(1 + y)/y
+  let tv = {$vplot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_ph = 180/pi*cph(loop)
+  meas ac ugf_bn when loop_db=0 fall=1
+  meas ac phase_bn find loop_ph at=ugf_bn
+  let x = 180 + phase_bn
+  set pm_bn = "$&x"
+  set ugf_bn = "$&ugf_bn"
+  alter ibnr_c2 acmag = 0
+  alter vbpr_c2 acmag = 1
+  ac dec 20 10k 10g
+  let tv = -(v(bp_c2_out))/(v(bp_c2_gate))
+  set vplot = $curplot
+  alter vbpr_c2 acmag = 0
+  alter ibpr_c2 acmag = 1
+  ac dec 20 10k 10g
+  let y = i(vbpr_c2)
+  let ti = -(1 + y)/y
+  let tv = {$vplot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_ph = 180/pi*cph(loop)
+  meas ac ugf_bp when loop_db=0 fall=1
+  meas ac phase_bp find loop_ph at=ugf_bp
+  let x = 180 + phase_bp
+  set pm_bp = "$&x"
+  set ugf_bp = "$&ugf_bp"
+  alter ibpr_c2 acmag = 0
+    setplot $tranplot
+    let pm_c2[i] = $pm_dm
+    let cm_pm_c2[i] = $pm_cm
+    let ugf_c2[i] = $ugf_dm
+    let bn_pm_c2[i] = $pm_bn
+    let bp_pm_c2[i] = $pm_bp
+    let bn_ugf_c2[i] = $ugf_bn
+    let bp_ugf_c2[i] = $ugf_bp
+    echo c2 state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
+  end
   let i = i + 1
 end
 
 * ---- figures
-let pm_deg = vecmin(pm_c2)
-let cm_pm_deg = vecmin(cm_pm_c2)
-let ugf_mhz = vecmin(ugf_c2)/1e6
-let a0_min_db = vecmin(a0_c2)
-let gap = abs(cm_op_c2 - cm_tran_c2)
+let pick = vector(1)
+let pick[0] = vecmin(pm_c2)
+let pm_deg = vecmin(pick)
+let pick = vector(1)
+let pick[0] = vecmin(cm_pm_c2)
+let cm_pm_deg = vecmin(pick)
+let pick = vector(1)
+let pick[0] = vecmin(ugf_c2)
+let ugf_hz = vecmin(pick)
+let ugf_mhz = ugf_hz/1e6
+let pick = vector(2)
+let pick[0] = vecmin(bn_pm_c2)
+let pick[1] = vecmin(bp_pm_c2)
+let booster_pm_deg = vecmin(pick)
+let pick = vector(2)
+let pick[0] = vecmin(bn_ugf_c2)
+let pick[1] = vecmin(bp_ugf_c2)
+let booster_ugf_hz = vecmin(pick)
+let booster_ugf_mhz = booster_ugf_hz/1e6
+let pick = vector(1)
+let pick[0] = a0_c2[0]
+let a0_at_0_db = vecmin(pick)
+let pick = vector(1)
+let pick[0] = a0_c2[1]
+let a0_at_m060_db = vecmin(pick)
+let pick = vector(1)
+let pick[0] = a0_c2[2]
+let a0_at_p060_db = vecmin(pick)
+let pick = vector(1)
+let pick[0] = a0_c2[3]
+let a0_at_p030_db = vecmin(pick)
+let pick = vector(1)
+let pick[0] = a0_c2[4]
+let a0_at_m030_db = vecmin(pick)
+let pick = vector(1)
+let pick[0] = a0_c2[5]
+let a0_at_p045_db = vecmin(pick)
+let pick = vector(1)
+let pick[0] = a0_c2[6]
+let a0_at_m045_db = vecmin(pick)
+let pick = vector(1)
+let pick[0] = a0_c2[7]
+let a0_at_p055_db = vecmin(pick)
+let pick = vector(1)
+let pick[0] = a0_c2[8]
+let a0_at_m055_db = vecmin(pick)
+let pick = vector(7)
+let pick[0] = a0_c2[0]
+let pick[1] = a0_c2[3]
+let pick[2] = a0_c2[4]
+let pick[3] = a0_c2[5]
+let pick[4] = a0_c2[6]
+let pick[5] = a0_c2[7]
+let pick[6] = a0_c2[8]
+let a0_min_db = vecmin(pick)
+let pick = vector(2)
+let pick[0] = a0_c2[1]
+let pick[1] = a0_c2[2]
+let a0_full_scale_db = vecmin(pick)
+let gap = vector(1)
+let gap[0] = vecmax(abs(cm_op_c2 - cm_tran_c2))
 let cmfb_gap_mv = 1000*vecmax(gap)
+print a0_at_0_db a0_at_m060_db a0_at_p060_db a0_at_p030_db a0_at_m030_db a0_at_p045_db a0_at_m045_db a0_at_p055_db a0_at_m055_db
+print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv
+* ---- the copy against the core itself
+let tdut = vector(9)
+let tdut[0] = 699n
+let tdut[1] = 899n
+let tdut[2] = 1099n
+let tdut[3] = 1299n
+let tdut[4] = 1499n
+let tdut[5] = 1699n
+let tdut[6] = 1899n
+let tdut[7] = 2099n
+let tdut[8] = 2299n
+let vod_dut = vector(9)
+let vod = v(outp) - v(outn)
+let i = 0
+while i < 9
+  let t = tdut[i]
+  meas tran vod_t find vod at=$&t
+  let vod_dut[i] = vod_t
+  let i = i + 1
+end
+meas tran cmfb_t find v(xdut.cmfb) at=699n
+let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c2))
 let cmfb_op_v = cm_op_c2[0]
 let cmfb_tran_v = cm_tran_c2[0]
-print pm_deg cm_pm_deg ugf_mhz a0_min_db cmfb_gap_mv cmfb_op_v cmfb_tran_v
+let cmfb_dut_v = cmfb_t
+print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv
 .endc
 .end
