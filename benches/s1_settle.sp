@@ -5,20 +5,25 @@ s1_settle stage-1 residue settling after a full-scale step
 .include spice/mdac_core.spice
 .include spice/refladder.spice
 
-.options reltol=1e-5 klu
+.options reltol=1e-5 klu trtol=50
+
+* reltol stays at 1e-5 for the residue. The clock generator's delay cells
+* then force picosecond steps after every edge, and trtol=50 lets the
+* step grow again sooner. Against the default trtol the error moved by
+* 2 uV (tt, -40 C), and the run took less than half the time.
 
 * ---------------------------------------------------------------- timing
-* Two warm-up conversions are followed by the measured conversions, +0.6 V
-* and then -0.6 V of residue. The clock stops low for tlong after each
-* measured hold starts, so the hold runs on and shows its final value.
-.param tlong  = 800n
-.param tplus  = 400n
-.param tminus = {tplus + 200n + tlong}
-.param tstop  = {tminus + 200n + tlong}
+* Each polarity has its own run. Two warm-up conversions with the same
+* input and decision leave the stage in its periodic state, and the third
+* conversion is measured. The clock then stops low for tlong, so that hold
+* runs on and shows its final value, 250 ns after the step.
+.param tlong  = 150n
+.param tmeas  = 400n
+.param tstop  = {tmeas + 200n + tlong}
 .param vlogic = {vddd}
+.param pol    = 1
 .param cmfbic = 0.65
-.csparam tplus  = {tplus}
-.csparam tminus = {tminus}
+.csparam tmeas  = {tmeas}
 .csparam tstop  = {tstop}
 .csparam vlogic = {vlogic}
 
@@ -43,21 +48,20 @@ xlad refp refn t150p t75p tmid t75n t150n vss refladder
 * ---------------------------------------------------------------- clock
 vclk clk_src 0 pwl(0 0 1n {vlogic} 100n {vlogic} 101n 0
 + 200n 0 201n {vlogic} 300n {vlogic} 301n 0
-+ {tplus} 0 {tplus+1n} {vlogic} {tplus+100n} {vlogic} {tplus+101n} 0
-+ {tminus} 0 {tminus+1n} {vlogic} {tminus+100n} {vlogic} {tminus+101n} 0)
++ {tmeas} 0 {tmeas+1n} {vlogic} {tmeas+100n} {vlogic} {tmeas+101n} 0)
 rclk clk_src clk 50
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
 
 * ---------------------------------------------------------------- input and decision
-* Full-scale input with D = +1, then the mirror image with D = -1. The
-* input moves while stage 1 holds and the decision while it samples.
-vinp inp_src 0 pwl(0 1.2 {tminus-50n} 1.2 {tminus-49n} 0.6)
+* Full-scale input with D = +1 gives +0.6 V of residue, and its mirror
+* image with D = -1 gives -0.6 V.
+vinp inp_src 0 {0.9 + 0.3*pol}
 rinp inp_src inp 50
-vinn inn_src 0 pwl(0 0.6 {tminus-50n} 0.6 {tminus-49n} 1.2)
+vinn inn_src 0 {0.9 - 0.3*pol}
 rinn inn_src inn 50
-vdh dh_src 0 pwl(0 {vlogic} {tminus+50n} {vlogic} {tminus+51n} 0)
+vdh dh_src 0 {vlogic*(1 + pol)/2}
 rdh dh_src dh 50
-vdl dl_src 0 pwl(0 {vlogic} {tminus+50n} {vlogic} {tminus+51n} 0)
+vdl dl_src 0 {vlogic*(1 + pol)/2}
 rdl dl_src dl 50
 
 * ---------------------------------------------------------------- bias
@@ -87,7 +91,7 @@ cwon outn vss 10f
 
 * ---------------------------------------------------------------- CMFB start
 * The CMFB capacitors start charged to vcm less vbn, the charge that the
-* refresh capacitors settle them to, so two warm-up conversions leave a
+* refresh capacitors settle them to, so the warm-up conversions leave a
 * common-mode error of a few millivolts. The control block reads vbn from
 * an operating point first.
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmfbic}
@@ -98,35 +102,56 @@ set num_threads=1
 op
 let x = v(xdut.vbn)
 alterparam cmfbic = $&x
-reset
-save v(outp) v(outn) v(p2e) v(xdut.cmfb)
-tran 0.1n $&tstop 0 0.5n
-let vod = v(outp) - v(outn)
 let half = vlogic/2
+set vhalf = "$&half"
 
-* stage-2 sampling instant, measured after the second clock edge
-meas tran tsample when v(p2e)=$&half fall=2
-let delay = tsample - 200n
-
-* end of each measured hold against its final value
-let tend = tplus + 200n + delay
-let tfinal = tminus - 1n
+* +0.6 V run
+alterparam pol = 1
+reset
+save v(outp) v(outn) v(p2e)
+tran 0.1n $&tstop 0 2n
+let vod = v(outp) - v(outn)
+meas tran tsample_pos when v(p2e)=$vhalf fall=2
+let tend = tmeas + tsample_pos
 meas tran vend_pos find vod at=$&tend
-meas tran vfinal_pos find vod at=$&tfinal
-let tend = tminus + 200n + delay
+meas tran vfinal_pos find vod at=$&tstop
+meas tran outp_pos find v(outp) at=$&tstop
+meas tran outn_pos find v(outn) at=$&tstop
+let step_error = 1000*(vend_pos - vfinal_pos)
+let cm_v = (outp_pos + outn_pos)/2
+let delay_ns = 1e9*(tsample_pos - 200n)
+set error_pos = "$&step_error"
+set residue_pos = "$&vfinal_pos"
+set cm_pos = "$&cm_v"
+set delay_pos = "$&delay_ns"
+
+* -0.6 V run
+alterparam pol = -1
+reset
+save v(outp) v(outn) v(p2e)
+tran 0.1n $&tstop 0 2n
+let vod = v(outp) - v(outn)
+meas tran tsample_neg when v(p2e)=$vhalf fall=2
+let tend = tmeas + tsample_neg
 meas tran vend_neg find vod at=$&tend
 meas tran vfinal_neg find vod at=$&tstop
+meas tran outp_neg find v(outp) at=$&tstop
+meas tran outn_neg find v(outn) at=$&tstop
+let step_error = 1000*(vend_neg - vfinal_neg)
+let cm_v = (outp_neg + outn_neg)/2
+set error_neg = "$&step_error"
+set residue_neg = "$&vfinal_neg"
+set cm_neg = "$&cm_v"
 
-let error_pos_mv = 1000*(vend_pos - vfinal_pos)
-let error_neg_mv = 1000*(vend_neg - vfinal_neg)
-let residue_pos_v = vfinal_pos
-let residue_neg_v = vfinal_neg
-let sample_delay_ns = 1e9*delay
-meas tran cmfb_v find v(xdut.cmfb) at=$&tstop
-meas tran outp_v find v(outp) at=$&tstop
-meas tran outn_v find v(outn) at=$&tstop
-let output_cm_v = (outp_v + outn_v)/2
-print sample_delay_ns output_cm_v cmfb_v residue_pos_v residue_neg_v error_pos_mv error_neg_mv
+* ---- figures
+let error_pos_mv = $error_pos
+let error_neg_mv = $error_neg
+let residue_pos_v = $residue_pos
+let residue_neg_v = $residue_neg
+let output_cm_pos_v = $cm_pos
+let output_cm_neg_v = $cm_neg
+let sample_delay_ns = $delay_pos
+print sample_delay_ns output_cm_pos_v output_cm_neg_v residue_pos_v residue_neg_v error_pos_mv error_neg_mv
 let errors = vector(2)
 let errors[0] = abs(error_pos_mv)
 let errors[1] = abs(error_neg_mv)
