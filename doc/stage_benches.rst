@@ -20,15 +20,20 @@ The testbenches are listed below.
 ==========  ===============================================================
 Testbench   Method
 ==========  ===============================================================
-s1_settle   Two warm-up conversions, then a +0.6 V and a -0.6 V residue.
-            The clock stops low for 800 ns after each measured hold
-            starts, so the same conversion shows its final value. The
-            error is read at the stage-2 sampling instant, one period
-            after the p2e fall of the running clock. reltol is 1e-5.
-s1_loop     Three warm-up conversions at D = 0, then D = +1 and D = -1,
-s2_loop     in a copy of the core built from its cells. The end of each
-s3_loop     of the last three holds gives an operating point with the
-            residue at 0, -0.6 and +0.6 V. Margins are the lowest of the
+s1_settle   One run for each polarity. Two warm-up conversions with a
+            full-scale input and the matching decision leave the stage in
+            its periodic state, and the third conversion is measured, +0.6 V
+            of residue in one run and -0.6 V in the other. The clock stops
+            low for 150 ns after the measured hold starts, so the same
+            conversion shows its final value. The error is read at the
+            stage-2 sampling instant, one period after the p2e fall of the
+            running clock. reltol is 1e-5 and trtol 50.
+s1_loop     Three warm-up conversions at D = 0, then one conversion for
+s2_loop     each of nine operating states, in a copy of the core built
+s3_loop     from its cells. The states have the residue at 0, -0.6, +0.6,
+            +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V (D = +1 and -1 for
+            the full-scale pair, D = 0 and a stage input for the others).
+            A0 is taken in every state, and the loop margins in the first
             three. s1_loop also runs s1_core itself beside the copy and
             prints the difference of their settled residues.
 s1_psrr     21 conversions at a 0.4 V residue, once with 10 mV at 1 MHz
@@ -36,6 +41,15 @@ s1_psrr     21 conversions at a 0.4 V residue, once with 10 mV at 1 MHz
             fitted by least squares to the difference of the last five
             residues (one ripple period).
 ==========  ===============================================================
+
+The warm-up count of s1_settle was checked against a third warm-up
+conversion, which moved the error by 2 uV (tt, -40 C). With one warm-up
+it moved by 10 uV, because the stage-2 load and the common mode are not
+yet periodic. The stages of this revision need picosecond steps for a few
+nanoseconds after every clock edge, set by the delay cells of the clock
+generator at reltol 1e-5. Most of the run time goes there, so the bench
+keeps the number of edges down and runs at trtol 50, which moved the
+error by 2 uV against the default.
 
 2. Loop gain
 ============
@@ -50,17 +64,43 @@ gives the common-mode loop. The double injection is exact whatever the
 impedances at the break, which matters at the CMFB gate, where the gate
 and the sense capacitors are of the same order.
 
-In hold the summing nodes and the CMFB node hold only charge, so a plain
-operating point leaves them at a rail. The copy therefore carries a 100 Mohm
-path from each output to each of these nodes, in series with a source at
-the difference taken from the settled transient. The operating point then
-reproduces the charge of the hold state, and the CMFB node is printed beside
-its transient value (cmfb_op_v, cmfb_tran_v, cmfb_gap_mv, at most 10 mV).
-The paths are 1e15 ohm during the transient. A 1 Tohm shunt on every node
-(rshunt) lets the operating point of the sampling loads converge.
+The OTA of the copy is its netlist with the outputs of one NMOS-cascode
+booster and one PMOS-cascode booster brought out to pins, which
+``benches/gen_loop.py`` reads from ``build/xschem`` (run ``make netlists``
+first). The testbench joins each pair through a zero-volt source, and a
+third and fourth pair of runs give the two booster loops, broken between
+the booster output and its cascode gate. The other side's boosters are the
+mirror image, and the full-scale states at -0.6 and +0.6 V load both sides
+in turn. booster_pm_deg and booster_ugf_mhz are the lowest of both loops
+over the three margin states.
 
-A0 is the OTA's own gain, output over input, at 10 kHz. The unity-gain
-frequency is that of the differential loop.
+In hold the summing nodes and the CMFB node hold only charge, so a plain
+operating point leaves them at a rail. The copy therefore carries a path
+from each output to each of these nodes, through rservo, a 1e12 H
+inductor and a source at the difference taken from the settled transient.
+The operating point then reproduces the charge of the hold state exactly,
+whatever the shunt conductances, and the CMFB node is printed beside its
+transient value (cmfb_gap_mv, at most 10 mV). The CMFB node of the load
+stage gets the same path from the load's outputs. Left floating it
+drifted to 0.37 V in the operating point at ff, 85 C, the load's outputs
+rose to 1.71 V, and the load's switches pulled A0 of the copy from 90 to
+78 dB. The inductor keeps the path
+off the output down to 1 Hz, where its impedance is about 6 Tohm. rservo
+is 1 ohm for the operating point and 1e15 ohm during the transient. A
+1 Tohm shunt on every node (rshunt) lets the operating point of the
+sampling loads converge.
+
+The CMFB capacitors of every core start charged to vcm less vbn, as in
+s1_settle, so the common mode has settled before the first state. The
+first gaps, up to 21.8 mV in s3_loop at ss, came from a common mode still
+moving after three conversions from an uncharged start.
+
+A0 is the OTA's own gain, output over input, at 1 Hz. With gain boosting
+the dominant pole of the OTA sits near 1 kHz, so the 10 kHz reading of the
+first cut would be 10 to 20 dB low. a0_min_db is the lowest A0 over the
+states within +/-0.55 V, a0_full_scale_db the lower of the two at +/-0.6 V,
+and a0_at_STATE_db each state's own value (m055 is -0.55 V). The
+unity-gain frequency is that of the differential loop.
 
 3. Results
 ==========
