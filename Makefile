@@ -9,7 +9,7 @@ CONFIG    := signoff/sibpipe.toml
 CORNER    ?= tt_1v80_27c
 PYTHON    ?= python3
 
-.PHONY: all netlists cosim test converter ron plots signoff check clean
+.PHONY: all netlists cosim test converter ron plots layout layout-plot signoff check clean
 
 all: netlists cosim
 
@@ -41,6 +41,25 @@ $(COSIM): rtl/sibpipe_cosim.sv rtl/sibpipe_cal.sv
 	mkdir -p build/cosim
 	ln -s ../../rtl/sibpipe_cosim.sv build/cosim/sibpipe_cosim.v
 	cd build/cosim && ngspice vlnggen -- -sv sibpipe_cosim.v ../../rtl/sibpipe_cal.sv
+	test -f $@
+
+# ---------------------------------------------------------------- stage-1 layout
+# Magic runs from the project's root and writes only into build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/s1_core.gds build/layout/s1_core.spice
+
+# LVS compares against s1_core without its estimated wire loads (cw*),
+# which the drawn wires replace.
+build/layout/s1_core.spice: spice/s1_core.spice
+	@mkdir -p build/layout
+	grep -v -i '^cw' $< > $@
+
+build/layout/s1_core.gds: layout/s1_core.tcl
+	@mkdir -p build/layout
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/s1_core.tcl \
+	    > build/layout/s1_core.log 2>&1 < /dev/null
+	@grep -q 's1_core size' build/layout/s1_core.log || { tail -20 build/layout/s1_core.log; exit 1; }
 	test -f $@
 
 # ---------------------------------------------------------------- tests and benches

@@ -8,10 +8,16 @@
 + cw=15.66 nin=10 nfb=3 nref=2 nsh=2 wtop=4 wtoph=2
 
 * capacitors, top plate on the summing node
-xcap sump bap sky130_fd_pr__cap_mim_m3_1 W={cw} L={cw} MF=1 m=1
-xcbp sump bbp sky130_fd_pr__cap_mim_m3_1 W={cw} L={cw} MF=1 m=1
-xcan sumn ban sky130_fd_pr__cap_mim_m3_1 W={cw} L={cw} MF=1 m=1
-xcbn sumn bbn sky130_fd_pr__cap_mim_m3_1 W={cw} L={cw} MF=1 m=1
+* Each capacitor is two units of half its area, the halves of a common-centroid
+* quad, drawn as separate instances so that their mismatch draws are apart.
+xcap1 sump bap sky130_fd_pr__cap_mim_m3_1 W={cw*0.70710678} L={cw*0.70710678} MF=1 m=1
+xcap2 sump bap sky130_fd_pr__cap_mim_m3_1 W={cw*0.70710678} L={cw*0.70710678} MF=1 m=1
+xcbp1 sump bbp sky130_fd_pr__cap_mim_m3_1 W={cw*0.70710678} L={cw*0.70710678} MF=1 m=1
+xcbp2 sump bbp sky130_fd_pr__cap_mim_m3_1 W={cw*0.70710678} L={cw*0.70710678} MF=1 m=1
+xcan1 sumn ban sky130_fd_pr__cap_mim_m3_1 W={cw*0.70710678} L={cw*0.70710678} MF=1 m=1
+xcan2 sumn ban sky130_fd_pr__cap_mim_m3_1 W={cw*0.70710678} L={cw*0.70710678} MF=1 m=1
+xcbn1 sumn bbn sky130_fd_pr__cap_mim_m3_1 W={cw*0.70710678} L={cw*0.70710678} MF=1 m=1
+xcbn2 sumn bbn sky130_fd_pr__cap_mim_m3_1 W={cw*0.70710678} L={cw*0.70710678} MF=1 m=1
 
 * input switches
 xinap inp bap ps psb vdda vss tgate units={nin}
