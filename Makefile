@@ -62,6 +62,10 @@ build/layout/s1_core.gds: layout/s1_core.tcl
 	@grep -q 's1_core size' build/layout/s1_core.log || { tail -20 build/layout/s1_core.log; exit 1; }
 	test -f $@
 
+# The layout plot is committed, so it is remade only on request.
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py
+
 # ---------------------------------------------------------------- tests and benches
 test:
 	$(PYTHON) -m pytest -q python/tests

@@ -1,18 +1,13 @@
 # ------------------------------------------------------------------------
 # s1_core.tcl   stage-1 MDAC core layout, drawn by Magic
 # ------------------------------------------------------------------------
-# Devices come from the kit's generators. Each row of devices brings its
-# source and drain stubs down on metal1 to metal2 tracks below it and its
-# gate stubs up to tracks above it. Every net has one metal3 spine in the
-# band on the core's axis, and each track runs straight to its spine.
-
 set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $outdir
 
 # ---------------------------------------------------------------- rules
 set track_pitch  0.8
 set track_width  0.4
-set spine_pitch  1.0
+set spine_pitch  0.8
 set spine_width  0.4
 set device_gap   0.6
 set bulky_gap    1.5
@@ -20,8 +15,9 @@ set tap_height   0.5
 set stub_width   0.23
 
 # ---------------------------------------------------------------- OTA devices
-# Nets are those of the OTA instance in s1_core (its inp is sumn and its
-# inn is sump). Width is the total, fingers the count drawn.
+# Sizes are the schematic's. Nets are those of the OTA instance in s1_core
+# (its inp is sumn, its inn sump). Width is the total, fingers the count
+# drawn, chosen for rows of at most 12 um.
 #        name  model     drain  gate   source body   width  length fingers
 set ota_devices {
     PB   pfet_lvt  ibias  ibias  vdda   vdda     24    3      2
@@ -44,19 +40,23 @@ set ota_devices {
     N4C  nfet      foldp  cmfb   vss    vss       8    1      1
 }
 
-#        name  model     end1   end2   length
+#        name  model                end1   end2   length
 set ota_resistors {
-    RN   res       vbn    vbnc   15
-    RP   res       vbpc   vbpd   32
+    RN   res_high_po_0p35     vbn    vbnc   15
+    RP   res_high_po_0p35     vbpc   vbpd   32
+}
+
+#        name  top    bottom  side
+set ota_caps {
 }
 
 # Input pair as a common-centroid quad over two rows, the other pairs
 # interdigitated between dummies (a token ~X is a one-finger dummy of X).
 set ota_rows {
-    n  vss   {~N3 N3 N4 N3 N4 N3 N4 N3 N4 ~N3 ~N3C N3C N4C ~N3C NR NL3}
-    n  vss   {~N5 N5 N6 N5 N6 ~N5 RN RP sh.n}
     p  tail  {~P1 P1 P2 ~P1}
     p  tail  {~P1 P2 P1 ~P1}
+    n  vss   {~N3 N3 N4 N3 N4 N3 N4 N3 N4 ~N3 ~N3C N3C N4C ~N3C NR NL3}
+    n  vss   {~N5 N5 N6 N5 N6 ~N5 RN RP sh.n}
     p  vdda  {~P3 P3 P4 P3 P4 P3 P4 P3 P4 P3 P4 P3 P4 ~P3 ~P5 P5 P6 P5 P6 P5 P6 P5 P6 ~P5}
     p  vdda  {~P0 P0 ~P0 PB PL1 PD sh.p}
 }
@@ -135,11 +135,19 @@ set ports {inp inn outp outn refp refn vcm vcmi ibias ps psb pse ph phb
     b_m b_mb vdda vss}
 set probes {sump sumn cmfb vbn}
 
-# Spines of a differential pair sit mirrored about the axis.
+# Spines of a differential pair sit mirrored about the axis, listed from
+# the outside in.
 set spine_pairs {
-    {inp inn} {bap ban} {bbp bbn} {sump sumn} {outp outn}
+    {bap ban} {bbp bbn} {sump sumn} {inp inn} {outp outn}
     {crp_in crn_in} {crp_out crn_out} {foldp foldn} {srcp srcn}
 }
+
+# Switch controls and phases run side by side. Every other spine and track
+# is shielded by a vss line from its neighbours, because a few femtofarads
+# from a phase or an output onto the CMFB node or a summing node show up in
+# the residue.
+set digital_nets {a_fb a_fbb a_m a_mb a_p a_pb a_z a_zb b_fb b_fbb b_m b_mb
+    b_p b_pb b_z b_zb ph phb ps psb pse}
 
 # ---------------------------------------------------------------- device list
 array set device {}
@@ -153,7 +161,10 @@ foreach {name model d g s b width length fingers} $ota_devices {
     add_mos $name $model $d $g $s $b $width $length $fingers
 }
 foreach {name model a b length} $ota_resistors {
-    set device($name) [dict create kind res a $a b $b l $length]
+    set device($name) [dict create kind res model $model a $a b $b l $length]
+}
+foreach {name top bottom side} $ota_caps {
+    set device($name) [dict create kind cap top $top bottom $bottom side $side]
 }
 foreach {name model d g s b width length fingers} $cmfb_devices {
     add_mos $name $model $d $g $s $b $width $length $fingers
@@ -272,8 +283,8 @@ proc pad_top {model} { return [expr {[string match p* $model] ? 0.435 : 0.39}] }
 proc pad_bottom {model} { return [expr {[string match p* $model] ? 0.205 : 0.16}] }
 
 # ---------------------------------------------------------------- row planning
-# Each planned piece: kind, x centre, half width, and its cell data. Stubs
-# are {net x y} with y where the stub leaves the device.
+# A piece is one drawn cell with its kind, sizes and nets. Stubs are
+# {net x y}, y being where the stub leaves the device.
 proc plan_pieces {tokens body} {
     set pieces {}
     foreach token $tokens {
@@ -296,7 +307,7 @@ proc plan_pieces {tokens body} {
                         $each [dict get $dev d] [dict get $dev g] [dict get $dev s]]
                 }
             }
-            res { lappend pieces [list res [dict get $dev l] [dict get $dev a] [dict get $dev b]] }
+            res { lappend pieces [list res [dict get $dev l] [dict get $dev a] [dict get $dev b] [dict get $dev model]] }
             cap { lappend pieces [list cap [dict get $dev side] [dict get $dev top] [dict get $dev bottom]] }
         }
     }
@@ -419,20 +430,31 @@ set all_nets [lsort -unique $all_nets]
 set left_spines {}
 set right_spines {}
 foreach pair $spine_pairs {
-    lappend left_spines [lindex $pair 0]
-    set right_spines [linsert $right_spines 0 [lindex $pair 1]]
+    lappend left_spines [lindex $pair 0] |
+    set right_spines [linsert $right_spines 0 | [lindex $pair 1]]
 }
 set middle_spines {}
 foreach net $all_nets {
-    if {$net ni $left_spines && $net ni $right_spines} { lappend middle_spines $net }
+    if {$net ni $left_spines && $net ni $right_spines && $net ni $digital_nets} {
+        lappend middle_spines $net |
+    }
+}
+foreach net $all_nets {
+    if {$net in $digital_nets} { lappend middle_spines $net }
 }
 set spine_order [concat $left_spines $middle_spines $right_spines]
 
 set band_left  [expr {$zone_width + 1.0}]
 array set spine_x {}
+set shield_x {}
 set i 0
 foreach net $spine_order {
-    set spine_x($net) [expr {$band_left + 0.5 + $i * $spine_pitch}]
+    set x [expr {$band_left + 0.5 + $i * $spine_pitch}]
+    if {$net eq "|"} {
+        lappend shield_x $x
+    } else {
+        set spine_x($net) $x
+    }
     incr i
 }
 set band_right [expr {$band_left + 1.0 + ($i - 1) * $spine_pitch}]
@@ -455,7 +477,7 @@ foreach plan $plans {
                 lassign $piece kind model fw l nf
                 mos_cell $model $fw $l $nf
             }
-            res { gencell res_high_po_0p35 l [lindex $piece 1] guard 0 }
+            res { gencell [lindex $piece 4] l [lindex $piece 1] guard 0 }
             cap { gencell cap_mim_m3_1 w [lindex $piece 1] l [lindex $piece 1] }
         }
     }
@@ -562,6 +584,11 @@ draw_array p $array_x0 0.0
 draw_array n $array_x0 0.0
 
 # ---------------------------------------------------------------- device rows
+# Each row brings its source and drain stubs down on metal1 to metal2
+# tracks below it, and its gate stubs up to tracks above it. Every net has
+# one metal3 spine in the band on the axis, and each track runs straight
+# to its spine.
+#
 # Rows of the two zones are drawn in mirrored pairs that share one set of
 # tracks, a p net and its n partner on the same track. Their tracks meet in
 # the band only where they carry the same net.
@@ -575,13 +602,21 @@ proc canon {net} {
     return $::canonical($net)
 }
 
-proc row_x0 {zone} {
-    return [expr {$zone eq "right" ? $::right_start + 1.5 : 1.5}]
+# Full rows are centred on the axis.
+proc row_x0 {zone pieces} {
+    switch $zone {
+        left  { return 1.5 }
+        right { return [expr {$::right_start + 1.5}] }
+        full {
+            lassign [place_row_x $pieces 0.0 ""] xs width
+            return [expr {max(1.5, $::axis - $width / 2.0)}]
+        }
+    }
 }
 
 proc row_layout {plan} {
     lassign $plan zone type body pieces
-    set x0 [row_x0 $zone]
+    set x0 [row_x0 $zone $pieces]
     set band [expr {$zone eq "full" ? [list $::band_left $::band_right] : ""}]
     lassign [place_row_x $pieces $x0 $band] xs x1
     set down_all {}
@@ -594,6 +629,41 @@ proc row_layout {plan} {
     set height 0.0
     foreach piece $pieces { set height [expr {max($height, [piece_height $piece])}] }
     return [list $x0 $x1 $xs $down_all $up_all $height]
+}
+
+# Track order of a channel: controls together, then each analog net
+# between shields. vss and vdda serve as shields first.
+proc channel_order {keys} {
+    set digital {}
+    set analog {}
+    set power {}
+    foreach key [lsort -unique $keys] {
+        if {$key in $::digital_nets} {
+            lappend digital $key
+        } elseif {$key in {vss vdda}} {
+            lappend power $key
+        } else {
+            lappend analog $key
+        }
+    }
+    set order $digital
+    set count 0
+    foreach key $analog {
+        if {[llength $order] > 0} {
+            if {[llength $power] > 0} {
+                set power [lassign $power shield]
+            } else {
+                set shield shield[incr count]
+            }
+            lappend order $shield
+        }
+        lappend order $key
+    }
+    return [concat $order $power]
+}
+
+proc key_net {key} {
+    return [expr {[string match shield* $key] ? "vss" : $key}]
 }
 
 proc draw_rows {plans y_base} {
@@ -621,14 +691,14 @@ proc draw_rows {plans y_base} {
         set height [expr {max($height, $row_height)}]
     }
     set y [expr {$y_base + 0.6}]
-    foreach key [lsort -unique $down_keys] {
+    foreach key [channel_order $down_keys] {
         set track($key,down) $y
         set y [expr {$y + $track_pitch}]
     }
     set tap_y [expr {$y - $track_pitch + 0.9}]
     set y0 [expr {$tap_y + $tap_height + 0.45}]
     set y [expr {$y0 + $height + 0.6}]
-    foreach key [lsort -unique $up_keys] {
+    foreach key [channel_order $up_keys] {
         set track($key,up) $y
         set y [expr {$y + $track_pitch}]
     }
@@ -659,7 +729,7 @@ proc draw_rows {plans y_base} {
                     }
                 }
                 res {
-                    place [gencell res_high_po_0p35 l [lindex $piece 1] guard 0] $xc [expr {$y0 + 1.0}] 90
+                    place [gencell [lindex $piece 4] l [lindex $piece 1] guard 0] $xc [expr {$y0 + 1.0}] 90
                 }
                 cap {
                     set side [lindex $piece 1]
@@ -707,6 +777,7 @@ proc draw_rows {plans y_base} {
         # Via pads of one net closer than the metal1 spacing are joined.
         foreach key [array names extent] {
             set ty $track([canon [lindex [split $key ,] 0]],[lindex [split $key ,] 1])
+            if {[string match shield* $key]} { continue }
             set previous ""
             foreach x [lsort -real $extent($key)] {
                 if {$previous ne "" && $x - $previous < 0.6} {
@@ -722,9 +793,14 @@ proc draw_rows {plans y_base} {
             via via1 $x $ty
             lappend extent($net,up) $x
         }
+        foreach key [array names track] {
+            lassign [split $key ,] name way
+            if {[string match shield* $name] || $name in {vss vdda}} { lappend extent($name,$way) $x0 $x1 }
+        }
         foreach key [array names extent] {
             lassign [split $key ,] net way
             set ty $track([canon $net],$way)
+            set net [key_net $net]
             set sx $spine_x($net)
             set xs_net [concat $extent($key) $sx]
             set xa [tcl::mathfunc::min {*}$xs_net]
@@ -756,20 +832,34 @@ set y_full $y_row
 
 # ---------------------------------------------------------------- spines and labels
 set label_y [expr {$y_full + 1.0}]
-foreach net $spine_order {
+set strap_y -1.5
+reach_spine vss $strap_y
+foreach net [array names spine_x] {
     if {![info exists spine_low($net)]} { continue }
     set x $spine_x($net)
     set y1 [expr {max($spine_high($net), $spine_low($net) + 1.0)}]
-    if {$net in $ports || $net in $probes} { set y1 $label_y }
+    if {$net in $ports} { set y1 $label_y }
     rect metal3 [expr {$x - $spine_width / 2.0}] [expr {$spine_low($net) - 0.2}] \
         [expr {$x + $spine_width / 2.0}] [expr {$y1 + 0.2}]
 }
 
+# shields, tied to vss by a strap under the band
+foreach x $shield_x {
+    rect metal3 [expr {$x - $spine_width / 2.0}] [expr {$strap_y - 0.2}] \
+        [expr {$x + $spine_width / 2.0}] [expr {$label_y + 0.2}]
+    via via2 $x $strap_y
+}
+via via2 $spine_x(vss) $strap_y
+set strap_ends [concat $shield_x $spine_x(vss)]
+rect metal2 [expr {[tcl::mathfunc::min {*}$strap_ends] - 0.2}] [expr {$strap_y - 0.2}] \
+    [expr {[tcl::mathfunc::max {*}$strap_ends] + 0.2}] [expr {$strap_y + 0.2}]
+
 set index 1
 foreach net [concat $ports $probes] {
     set x $spine_x($net)
-    box values [um [expr {$x - $spine_width / 2.0}]] [um [expr {$label_y - 0.2}]] \
-        [um [expr {$x + $spine_width / 2.0}]] [um [expr {$label_y + 0.2}]]
+    set y [expr {$net in $ports ? $label_y : $spine_high($net)}]
+    box values [um [expr {$x - $spine_width / 2.0}]] [um [expr {$y - 0.2}]] \
+        [um [expr {$x + $spine_width / 2.0}]] [um [expr {$y + 0.2}]]
     label $net c metal3
     if {$net in $ports} {
         port make $index
