@@ -459,7 +459,6 @@ foreach net $spine_order {
 }
 set band_right [expr {$band_left + 1.0 + ($i - 1) * $spine_pitch}]
 set axis [expr {($band_left + $band_right) / 2.0}]
-set right_start [expr {$band_right + 1.0}]
 
 array set spine_low {}
 array set spine_high {}
@@ -602,15 +601,13 @@ proc canon {net} {
     return $::canonical($net)
 }
 
-# Full rows are centred on the axis.
+# Right rows are the mirror images of left rows, full rows are centred.
 proc row_x0 {zone pieces} {
+    lassign [place_row_x $pieces 0.0 ""] xs width
     switch $zone {
         left  { return 1.5 }
-        right { return [expr {$::right_start + 1.5}] }
-        full {
-            lassign [place_row_x $pieces 0.0 ""] xs width
-            return [expr {max(1.5, $::axis - $width / 2.0)}]
-        }
+        right { return [expr {2.0 * $::axis - 1.5 - $width}] }
+        full  { return [expr {max(1.5, $::axis - $width / 2.0)}] }
     }
 }
 
