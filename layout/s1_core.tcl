@@ -36,8 +36,8 @@ set ota_devices {
     N4   nfet      foldp  vbn    vss    vss      96    3      8
     N5   nfet      outn   vbnc   foldn  vss      32    2      4
     N6   nfet      outp   vbnc   foldp  vss      32    2      4
-    N3C  nfet      foldn  cmfb   vss    vss       8    1      1
-    N4C  nfet      foldp  cmfb   vss    vss       8    1      1
+    N3C  nfet      foldn  cmfb   vss    vss       8    1      2
+    N4C  nfet      foldp  cmfb   vss    vss       8    1      2
 }
 
 #        name  model                end1   end2   length
@@ -51,14 +51,17 @@ set ota_caps {
 }
 
 # Input pair as a common-centroid quad over two rows, the other pairs
-# interdigitated between dummies (a token ~X is a one-finger dummy of X).
+# interdigitated A B B A between dummies (a token ~X is a one-finger dummy
+# of X). The group in brackets is centred on the axis, so that the two
+# halves of the OTA see mirrored tracks.
 set ota_rows {
-    p  tail  {~P1 P1 P2 ~P1}
-    p  tail  {~P1 P2 P1 ~P1}
-    n  vss   {~N3 N3 N4 N3 N4 N3 N4 N3 N4 ~N3 ~N3C N3C N4C ~N3C NR NL3}
-    n  vss   {~N5 N5 N6 N5 N6 ~N5 RN RP sh.n}
-    p  vdda  {~P3 P3 P4 P3 P4 P3 P4 P3 P4 P3 P4 P3 P4 ~P3 ~P5 P5 P6 P5 P6 P5 P6 P5 P6 ~P5}
-    p  vdda  {~P0 P0 ~P0 PB PL1 PD sh.p}
+    p  tail  {[ ~P1 P1 P2 ~P1 ]}
+    p  tail  {[ ~P1 P2 P1 ~P1 ]}
+    n  vss   {NR [ ~N3 N3 N4 N4 N3 N3 N4 N4 N3 ~N3 ] ~N3C N3C N4C N4C N3C ~N3C NL3}
+    n  vss   {RN [ ~N5 N5 N6 N6 N5 ~N5 ] sh.n RP}
+    p  vdda  {[ ~P5 P5 P6 P6 P5 P5 P6 P6 P5 ~P5 ]}
+    p  vdda  {[ ~P3 P3 P4 P4 P3 P3 P4 P4 P3 P3 P4 P4 P3 ~P3 ]}
+    p  vdda  {PB PL1 [ ~P0 P0 ~P0 ] PD sh.p}
 }
 
 # ---------------------------------------------------------------- CMFB devices
@@ -220,7 +223,8 @@ foreach {type body tokens} $ota_rows {
 # Fingers of a device are shared out among its tokens.
 foreach {zone type body tokens} $rows {
     foreach token $tokens {
-        if {[string index $token 0] ne "~" && [dict get $device($token) kind] eq "mos"} {
+        if {$token in {[ ]} || [string index $token 0] eq "~"} { continue }
+        if {[dict get $device($token) kind] eq "mos"} {
             dict incr device($token) used
         }
     }
@@ -407,10 +411,19 @@ proc unique_nets {stubs} {
 set plans {}
 set zone_width 0.0
 foreach {zone type body tokens} $rows {
+    set first [lsearch -exact $tokens "\["]
+    set last [lsearch -exact $tokens "\]"]
+    set centre {}
+    if {$first >= 0} {
+        set before [plan_pieces [lrange $tokens 0 [expr {$first - 1}]] $body]
+        set group [plan_pieces [lrange $tokens [expr {$first + 1}] [expr {$last - 1}]] $body]
+        set centre [list [llength $before] [expr {[llength $before] + [llength $group] - 1}]]
+        set tokens [lreplace [lreplace $tokens $last $last] $first $first]
+    }
     set pieces [plan_pieces $tokens $body]
     lassign [place_row_x $pieces 0.0 ""] xs x1
     if {$zone ne "full"} { set zone_width [expr {max($zone_width, $x1 + 3.0)}] }
-    lappend plans [list $zone $type $body $pieces]
+    lappend plans [list $zone $type $body $pieces $centre]
 }
 set array_width [expr {4 * $cap_pitch_x - 1.4}]
 set zone_width [expr {max($zone_width, $array_width + 3.0)}]
@@ -601,19 +614,28 @@ proc canon {net} {
     return $::canonical($net)
 }
 
-# Right rows are the mirror images of left rows, full rows are centred.
-proc row_x0 {zone pieces} {
+# Right rows are the mirror images of left rows. Full rows are centred, on
+# their bracketed group where they have one.
+proc row_x0 {zone pieces centre} {
     lassign [place_row_x $pieces 0.0 ""] xs width
     switch $zone {
         left  { return 1.5 }
         right { return [expr {2.0 * $::axis - 1.5 - $width}] }
-        full  { return [expr {max(1.5, $::axis - $width / 2.0)}] }
+        full {
+            if {$centre eq ""} { return [expr {$::axis - $width / 2.0}] }
+            lassign $centre i0 i1
+            set p0 [lindex $pieces $i0]
+            set p1 [lindex $pieces $i1]
+            set left [expr {[lindex $xs $i0] - [piece_width $p0] / 2.0}]
+            set right [expr {[lindex $xs $i1] + [piece_width $p1] / 2.0}]
+            return [expr {$::axis - ($left + $right) / 2.0}]
+        }
     }
 }
 
 proc row_layout {plan} {
-    lassign $plan zone type body pieces
-    set x0 [row_x0 $zone $pieces]
+    lassign $plan zone type body pieces centre
+    set x0 [row_x0 $zone $pieces $centre]
     set band [expr {$zone eq "full" ? [list $::band_left $::band_right] : ""}]
     lassign [place_row_x $pieces $x0 $band] xs x1
     set down_all {}
