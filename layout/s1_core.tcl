@@ -151,6 +151,7 @@ set spine_pairs {
 # the residue.
 set digital_nets {a_fb a_fbb a_m a_mb a_p a_pb a_z a_zb b_fb b_fbb b_m b_mb
     b_p b_pb b_z b_zb ph phb ps psb pse}
+set quiet_nets {vss vdda vcm vcmi refp refn ibias vbn vbnc vbpc vbpd}
 
 # ---------------------------------------------------------------- device list
 array set device {}
@@ -446,12 +447,27 @@ foreach pair $spine_pairs {
     lappend left_spines [lindex $pair 0] |
     set right_spines [linsert $right_spines 0 | [lindex $pair 1]]
 }
-set middle_spines {}
+# In the middle, quiet nets separate the moving ones, and a shield is
+# added only where quiet nets run out.
+set moving {}
+set quiet {}
 foreach net $all_nets {
-    if {$net ni $left_spines && $net ni $right_spines && $net ni $digital_nets} {
-        lappend middle_spines $net |
-    }
+    if {$net in $left_spines || $net in $right_spines || $net in $digital_nets} { continue }
+    if {$net in $quiet_nets} { lappend quiet $net } else { lappend moving $net }
 }
+set middle_spines {}
+foreach net $moving {
+    if {[llength $quiet] > 0} {
+        set quiet [lassign $quiet shield]
+    } else {
+        set shield |
+    }
+    lappend middle_spines $net $shield
+}
+foreach net $quiet {
+    lappend middle_spines $net
+}
+lappend middle_spines |
 foreach net $all_nets {
     if {$net in $digital_nets} { lappend middle_spines $net }
 }
