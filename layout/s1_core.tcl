@@ -53,15 +53,20 @@ set ota_caps {
 # Input pair as a common-centroid quad over two rows, the other pairs
 # interdigitated A B B A between dummies (a token ~X is a one-finger dummy
 # of X). The group in brackets is centred on the axis, so that the two
-# halves of the OTA see mirrored tracks.
+# halves of the OTA see mirrored tracks. Rows of one slot sit side by side
+# and share their tracks.
+#        slot zone  type body  tokens
 set ota_rows {
-    p  tail  {[ ~P1 P1 P2 ~P1 ]}
-    p  tail  {[ ~P1 P2 P1 ~P1 ]}
-    n  vss   {NR [ ~N3 N3 N4 N4 N3 N3 N4 N4 N3 ~N3 ] ~N3C N3C N4C N4C N3C ~N3C NL3}
-    n  vss   {RN [ ~N5 N5 N6 N6 N5 ~N5 ] sh.n RP}
-    p  vdda  {[ ~P5 P5 P6 P6 P5 P5 P6 P6 P5 ~P5 ]}
-    p  vdda  {[ ~P3 P3 P4 P4 P3 P3 P4 P4 P3 P3 P4 P4 P3 ~P3 ]}
-    p  vdda  {PB PL1 [ ~P0 P0 ~P0 ] PD sh.p}
+    o1   full  p    tail  {[ ~P1 P1 P2 ~P1 ]}
+    o1   left  p    vdda  {PB PL1 PD}
+    o1   right p    vdda  {sh.p}
+    o2   full  p    tail  {[ ~P1 P2 P1 ~P1 ]}
+    o2   left  n    vss   {NR NL3 RN}
+    o3   full  n    vss   {~N3C N3C N4C ~N3 N3 N4 N4 N3 [ ~N5 N5 N6 N6 N5 ~N5 ] N3 N4 N4 N3 ~N3 N4C N3C ~N3C}
+    o4   full  p    vdda  {~P3 P3 P4 P4 P3 P3 P4 [ ~P5 P5 P6 P6 P5 P5 P6 P6 P5 ~P5 ] P4 P3 P3 P4 P4 P3 ~P3}
+    o5   full  p    vdda  {[ ~P0 P0 ~P0 ]}
+    o5   left  n    vss   {RP}
+    o5   right n    vss   {sh.n}
 }
 
 # ---------------------------------------------------------------- CMFB devices
@@ -209,20 +214,18 @@ proc tgate_row {side type} {
 }
 
 set rows {}
-lappend rows left  n vss  [tgate_row p n]
-lappend rows left  p vdda [tgate_row p p]
-lappend rows left  n vss  {CSP CRP SPN SPBN HPN HPBN}
-lappend rows left  p vdda {SPP SPBP HPP HPBP}
-lappend rows right n vss  [lreverse [tgate_row n n]]
-lappend rows right p vdda [lreverse [tgate_row n p]]
-lappend rows right n vss  {HNBN HNN SNBN SNN CRN CSN}
-lappend rows right p vdda {HNBP HNP SNBP SNP}
-foreach {type body tokens} $ota_rows {
-    lappend rows full $type $body $tokens
-}
+lappend rows z1 left  n vss  [tgate_row p n]
+lappend rows z1 right n vss  [lreverse [tgate_row n n]]
+lappend rows z2 left  p vdda [tgate_row p p]
+lappend rows z2 right p vdda [lreverse [tgate_row n p]]
+lappend rows z3 left  n vss  {CSP CRP SPN SPBN HPN HPBN}
+lappend rows z3 right n vss  {HNBN HNN SNBN SNN CRN CSN}
+lappend rows z4 left  p vdda {SPP SPBP HPP HPBP}
+lappend rows z4 right p vdda {HNBP HNP SNBP SNP}
+lappend rows {*}$ota_rows
 
 # Fingers of a device are shared out among its tokens.
-foreach {zone type body tokens} $rows {
+foreach {slot zone type body tokens} $rows {
     foreach token $tokens {
         if {$token in {[ ]} || [string index $token 0] eq "~"} { continue }
         if {[dict get $device($token) kind] eq "mos"} {
@@ -411,7 +414,7 @@ proc unique_nets {stubs} {
 # ---------------------------------------------------------------- floorplan
 set plans {}
 set zone_width 0.0
-foreach {zone type body tokens} $rows {
+foreach {slot zone type body tokens} $rows {
     set first [lsearch -exact $tokens "\["]
     set last [lsearch -exact $tokens "\]"]
     set centre {}
@@ -424,7 +427,7 @@ foreach {zone type body tokens} $rows {
     set pieces [plan_pieces $tokens $body]
     lassign [place_row_x $pieces 0.0 ""] xs x1
     if {$zone ne "full"} { set zone_width [expr {max($zone_width, $x1 + 3.0)}] }
-    lappend plans [list $zone $type $body $pieces $centre]
+    lappend plans [list $zone $type $body $pieces $centre $slot]
 }
 set array_width [expr {4 * $cap_pitch_x - 1.4}]
 set zone_width [expr {max($zone_width, $array_width + 3.0)}]
@@ -701,11 +704,25 @@ proc key_net {key} {
     return [expr {[string match shield* $key] ? "vss" : $key}]
 }
 
-proc draw_rows {plans y_base} {
+proc draw_rows {plans y_base paired} {
     global track_pitch track_width stub_width spine_x tap_height
 
+    # rows of one slot side by side
+    set spans {}
+    foreach plan $plans {
+        lassign [row_layout $plan] x0 x1
+        lappend spans [list $x0 $x1]
+    }
+    set previous ""
+    foreach span [lsort -real -index 0 $spans] {
+        if {$previous ne "" && [lindex $span 0] < [lindex $previous 1] + 3.0} {
+            error "rows of slot [lindex $plans 0 5] overlap"
+        }
+        set previous $span
+    }
+
     # shared tracks
-    set ::paired [expr {[llength $plans] > 1}]
+    set ::paired $paired
     foreach plan $plans {
         lassign [row_layout $plan] x0 x1 xs down_all up_all
         set nets [unique_nets [concat $down_all $up_all]]
@@ -849,19 +866,15 @@ proc draw_rows {plans y_base} {
     return [expr {$row_top + 0.4}]
 }
 
-set left_plans {}
-set right_plans {}
-set full_plans {}
+set slots {}
 foreach plan $plans {
-    lappend [lindex $plan 0]_plans $plan
+    set slot [lindex $plan 5]
+    if {$slot ni $slots} { lappend slots $slot }
+    lappend slot_plans($slot) $plan
 }
 set y_row [expr {$array_height + 3.0}]
-foreach left $left_plans right $right_plans {
-    set y_row [draw_rows [list $left $right] $y_row]
-}
-set y_row [expr {$y_row + 1.0}]
-foreach plan $full_plans {
-    set y_row [draw_rows [list $plan] $y_row]
+foreach slot $slots {
+    set y_row [draw_rows $slot_plans($slot) $y_row [string match z* $slot]]
 }
 set y_full $y_row
 
