@@ -150,8 +150,8 @@ set spine_pairs {
     {crp_in crn_in} {crp_out crn_out} {foldp foldn} {srcp srcn}
 }
 
-# Switch controls and phases run side by side. Every other spine and track
-# is shielded by a vss line from its neighbours, because a few femtofarads
+# Switch controls and phases run side by side. Analog spines and tracks
+# are kept apart by a vss line or a quiet net, because a few femtofarads
 # from a phase or an output onto the CMFB node or a summing node show up in
 # the residue.
 set digital_nets {a_fb a_fbb a_m a_mb a_p a_pb a_z a_zb b_fb b_fbb b_m b_mb
