@@ -53,20 +53,18 @@ set ota_caps {
 # Input pair as a common-centroid quad over two rows, the other pairs
 # interdigitated A B B A between dummies (a token ~X is a one-finger dummy
 # of X). The group in brackets is centred on the axis, so that the two
-# halves of the OTA see mirrored tracks. Rows of one slot sit side by side
-# and share their tracks.
+# halves of the OTA see mirrored tracks, and the output short sits on the
+# axis. Rows of one slot sit side by side and share their tracks.
 #        slot zone  type body  tokens
 set ota_rows {
     o1   full  p    tail  {[ ~P1 P1 P2 ~P1 ]}
     o1   left  p    vdda  {PB PL1 PD}
-    o1   right p    vdda  {sh.p}
     o2   full  p    tail  {[ ~P1 P2 P1 ~P1 ]}
     o2   left  n    vss   {NR NL3 RN}
-    o3   full  n    vss   {~N3C N3C N4C ~N3 N3 N4 N4 N3 [ ~N5 N5 N6 N6 N5 ~N5 ] N3 N4 N4 N3 ~N3 N4C N3C ~N3C}
-    o4   full  p    vdda  {~P3 P3 P4 P4 P3 P3 P4 [ ~P5 P5 P6 P6 P5 P5 P6 P6 P5 ~P5 ] P4 P3 P3 P4 P4 P3 ~P3}
+    o3   full  n    vss   {~N3C N3C N4C ~N3 N3 N4 N4 N3 [ ~N5 N5 N6 sh.n N6 N5 ~N5 ] N3 N4 N4 N3 ~N3 N4C N3C ~N3C}
+    o4   full  p    vdda  {~P3 P3 P4 P4 P3 P3 P4 [ ~P5 P5 P6 P6 P5 sh.p P5 P6 P6 P5 ~P5 ] P4 P3 P3 P4 P4 P3 ~P3}
     o5   full  p    vdda  {[ ~P0 P0 ~P0 ]}
     o5   left  n    vss   {RP}
-    o5   right n    vss   {sh.n}
 }
 
 # ---------------------------------------------------------------- CMFB devices
