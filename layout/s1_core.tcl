@@ -17,54 +17,83 @@ set stub_width   0.23
 # ---------------------------------------------------------------- OTA devices
 # Sizes are the schematic's. Nets are those of the OTA instance in s1_core
 # (its inp is sumn, its inn sump). Width is the total, fingers the count
-# drawn, chosen for rows of at most 12 um.
+# drawn, chosen for rows of at most 13 um.
 #        name  model     drain  gate   source body   width  length fingers
 set ota_devices {
-    PB   pfet_lvt  ibias  ibias  vdda   vdda     24    3      2
-    PL1  pfet_lvt  vbnc   ibias  vdda   vdda     48    3      4
-    PD   pfet_lvt  vbpd   vbpd   vdda   vdda     24    3      2
+    PB   pfet_lvt  vrp    ibias  vdda   vdda     24    3      2
+    PBC  pfet_lvt  ibias  vgp    vrp    vdda     24    1      2
+    PGD  pfet_lvt  vgp    vgp    vdda   vdda      6    3      1
+    NGS  nfet      vgp    vbn    vss    vss      12    3      1
+    PL1  pfet_lvt  vbn    ibias  vdda   vdda     48    3      4
+    NRC  nfet      vbn    vgc    vrn    vss      24    1      2
+    NR   nfet      vrn    vbn    vss    vss      24    3      2
+    PGS  pfet_lvt  vgc    ibias  vdda   vdda     24    3      2
+    NGD  nfet      vgc    vgc    vss    vss       2    3      1
     P0   pfet_lvt  tail   ibias  vdda   vdda    288    3     24
     P1   pfet_lvt  foldn  sumn   tail   tail     80    0.5    8
     P2   pfet_lvt  foldp  sump   tail   tail     80    0.5    8
-    P3   pfet_lvt  srcn   ibias  vdda   vdda     72    3      6
-    P4   pfet_lvt  srcp   ibias  vdda   vdda     72    3      6
-    P5   pfet_lvt  outn   vbpc   srcn   vdda     64    2      8
-    P6   pfet_lvt  outp   vbpc   srcp   vdda     64    2      8
-    NR   nfet      vbn    vbn    vss    vss      24    3      2
-    NL3  nfet      vbpc   vbn    vss    vss      12    3      1
-    N3   nfet      foldn  vbn    vss    vss      96    3      8
-    N4   nfet      foldp  vbn    vss    vss      96    3      8
-    N5   nfet      outn   vbnc   foldn  vss      32    2      4
-    N6   nfet      outp   vbnc   foldp  vss      32    2      4
-    N3C  nfet      foldn  cmfb   vss    vss       8    1      2
-    N4C  nfet      foldp  cmfb   vss    vss       8    1      2
+    N3   nfet      foldn  vbn    vss    vss     104    3      8
+    N4   nfet      foldp  vbn    vss    vss     104    3      8
+    N3C  nfet      foldn  cmfb   vss    vss      16    0.5    2
+    N4C  nfet      foldp  cmfb   vss    vss      16    0.5    2
+    N5   nfet      outn   gcn    foldn  vss      32    1      4
+    N6   nfet      outp   gcp    foldp  vss      32    1      4
+    P3   pfet_lvt  srcn   ibias  vdda   vdda    144    3     12
+    P4   pfet_lvt  srcp   ibias  vdda   vdda    144    3     12
+    P5   pfet_lvt  outn   gpn    srcn   vdda     64    1      8
+    P6   pfet_lvt  outp   gpp    srcp   vdda     64    1      8
+}
+
+# Boosters of the cascode gates, two units each: booster_n drives an NMOS
+# cascode (bn1 for N5, bn2 for N6), booster_p a PMOS cascode (bp1 for P5,
+# bp2 for P6).
+#        cell       name  ref  sense  out  bias
+set ota_boosters {
+    booster_n  bn1   vrn  foldn  gcn  ibias
+    booster_n  bn2   vrn  foldp  gcp  ibias
+    booster_p  bp1   vrp  srcn   gpn  vbn
+    booster_p  bp2   vrp  srcp   gpp  vbn
 }
 
 #        name  model                end1   end2   length
 set ota_resistors {
-    RN   res_high_po_0p35     vbn    vbnc   15
-    RP   res_high_po_0p35     vbpc   vbpd   32
 }
 
 #        name  top    bottom  side
 set ota_caps {
+    CBN   vrn    vss     10
+    CBP   vrp    vdda    10
 }
 
 # Input pair as a common-centroid quad over two rows, the other pairs
 # interdigitated A B B A between dummies (a token ~X is a one-finger dummy
 # of X). The group in brackets is centred on the axis, so that the two
 # halves of the OTA see mirrored tracks, and the output short sits on the
-# axis. Rows of one slot sit side by side and share their tracks.
-#        slot zone  type body  tokens
+# axis. Rows of one slot sit side by side and share their tracks, and a
+# booster's own nets stay inside its slot.
+#        slot zone  type body     tokens
 set ota_rows {
-    o1   full  p    tail  {[ ~P1 P1 P2 ~P1 ]}
-    o1   left  p    vdda  {PB PL1 PD}
-    o2   full  p    tail  {[ ~P1 P2 P1 ~P1 ]}
-    o2   left  n    vss   {NR NL3 RN}
-    o3   full  n    vss   {~N3C N3C N4C ~N3 N3 N4 N4 N3 [ ~N5 N5 N6 sh.n N6 N5 ~N5 ] N3 N4 N4 N3 ~N3 N4C N3C ~N3C}
-    o4   full  p    vdda  {~P3 P3 P4 P4 P3 P3 P4 [ ~P5 P5 P6 P6 P5 sh.p P5 P6 P6 P5 ~P5 ] P4 P3 P3 P4 P4 P3 ~P3}
-    o5   full  p    vdda  {[ ~P0 P0 ~P0 ]}
-    o5   left  n    vss   {RP}
+    o1   full  p    tail     {[ ~P1 P1 P2 ~P1 ]}
+    o1   left  p    vdda     {PB PBC PGD}
+    o1   right p    vdda     {PGS PL1}
+    o2   full  p    tail     {[ ~P1 P2 P1 ~P1 ]}
+    o2   left  n    vss      {NGS NGD}
+    o2   right n    vss      {NR NRC}
+    o3   full  n    vss      {~N3C N3C N4C ~N3 N3 N4 N4 N3 [ ~N5 N5 N6 sh.n N6 N5 ~N5 ] N3 N4 N4 N3 ~N3 N4C N3C ~N3C}
+    o4   full  p    vdda     {~P3 P3 P4 P4 P3 P3 P4 [ ~P5 P5 P6 P6 P5 sh.p P5 P6 P6 P5 ~P5 ] P4 P3 P3 P4 P4 P3 ~P3}
+    o5   full  p    vdda     {[ ~P0 P0 ~P0 ]}
+    b1   left  p    bn2_tail {~bn2.a bn2.a bn2.b bn2.b bn2.a ~bn2.a}
+    b1   left  p    vdda     {bn2.t bn2.pd bn2.po}
+    b1   left  n    vss      {bn2.d1 bn2.d2 bn2.m bn2.no}
+    b1   right p    bn1_tail {~bn1.a bn1.a bn1.b bn1.b bn1.a ~bn1.a}
+    b1   right p    vdda     {bn1.t bn1.pd bn1.po}
+    b1   right n    vss      {bn1.d1 bn1.d2 bn1.m bn1.no}
+    b2   left  n    vss      {bp2.t ~bp2.a bp2.a bp2.b bp2.b bp2.a ~bp2.a bp2.nd bp2.no}
+    b2   left  p    vdda     {bp2.d1 bp2.d2 bp2.m bp2.po}
+    b2   right n    vss      {bp1.t ~bp1.a bp1.a bp1.b bp1.b bp1.a ~bp1.a bp1.nd bp1.no}
+    b2   right p    vdda     {bp1.d1 bp1.d2 bp1.m bp1.po}
+    b3   left  n    vss      {bn2.c1 bn2.c2 bp2.c1 bp2.c2 CBN}
+    b3   right n    vss      {CBP bp1.c2 bp1.c1 bn1.c2 bn1.c1}
 }
 
 # ---------------------------------------------------------------- CMFB devices
@@ -146,6 +175,8 @@ set probes {sump sumn cmfb vbn}
 set spine_pairs {
     {bap ban} {bbp bbn} {sump sumn} {inp inn} {outp outn}
     {crp_in crn_in} {crp_out crn_out} {foldp foldn} {srcp srcn}
+    {gcp gcn} {gpp gpn} {bn2_tail bn1_tail} {bn2_d1 bn1_d1} {bn2_d2 bn1_d2}
+    {bn2_pd bn1_pd} {bp2_tail bp1_tail} {bp2_d1 bp1_d1} {bp2_d2 bp1_d2} {bp2_nd bp1_nd}
 }
 
 # Switch controls and phases run side by side. Analog spines and tracks
@@ -154,7 +185,7 @@ set spine_pairs {
 # the residue.
 set digital_nets {a_fb a_fbb a_m a_mb a_p a_pb a_z a_zb b_fb b_fbb b_m b_mb
     b_p b_pb b_z b_zb ph phb ps psb pse}
-set quiet_nets {vss vdda vcm vcmi refp refn ibias vbn vbnc vbpc vbpd}
+set quiet_nets {vss vdda vcm vcmi refp refn ibias vbn vrn vrp vgp vgc}
 
 # ---------------------------------------------------------------- device list
 array set device {}
@@ -182,6 +213,36 @@ foreach {name top bottom side} $cmfb_caps {
 foreach {name a b en enb units} $tgates {
     add_mos $name.n nfet_lvt $a $en $b vss [expr {5 * $units}] 0.15 $units
     add_mos $name.p pfet_lvt $a $enb $b vdda [expr {25 * $units}] 0.35 [expr {2 * $units}]
+}
+foreach {cell name ref sense out bias} $ota_boosters {
+    if {$cell eq "booster_n"} {
+        add_mos $name.t  pfet_lvt ${name}_tail $bias vdda vdda 24 3 2
+        add_mos $name.a  pfet_lvt ${name}_d1 $sense ${name}_tail ${name}_tail 4 0.5 2
+        add_mos $name.b  pfet_lvt ${name}_d2 $ref ${name}_tail ${name}_tail 4 0.5 2
+        add_mos $name.d1 nfet_lvt ${name}_d1 ${name}_d1 vss vss 2 1.5 2
+        add_mos $name.d2 nfet_lvt ${name}_d2 ${name}_d2 vss vss 2 1.5 2
+        add_mos $name.m  nfet_lvt ${name}_pd ${name}_d1 vss vss 2 1.5 2
+        add_mos $name.pd pfet_lvt ${name}_pd ${name}_pd vdda vdda 4 1.5 2
+        add_mos $name.po pfet_lvt $out ${name}_pd vdda vdda 4 1.5 2
+        add_mos $name.no nfet_lvt $out ${name}_d2 vss vss 2 1.5 2
+        set cap_ground vss
+        set booster_cap 5
+    } else {
+        add_mos $name.t  nfet ${name}_tail $bias vss vss 12 3 2
+        add_mos $name.a  nfet ${name}_d1 $sense ${name}_tail vss 4 0.5 2
+        add_mos $name.b  nfet ${name}_d2 $ref ${name}_tail vss 4 0.5 2
+        add_mos $name.d1 pfet_lvt ${name}_d1 ${name}_d1 vdda vdda 4 1.5 2
+        add_mos $name.d2 pfet_lvt ${name}_d2 ${name}_d2 vdda vdda 4 1.5 2
+        add_mos $name.m  pfet_lvt ${name}_nd ${name}_d1 vdda vdda 4 1.5 2
+        add_mos $name.nd nfet ${name}_nd ${name}_nd vss vss 2 1.5 2
+        add_mos $name.no nfet $out ${name}_nd vss vss 2 1.5 2
+        add_mos $name.po pfet_lvt $out ${name}_d2 vdda vdda 4 1.5 2
+        set cap_ground vdda
+        set booster_cap 7.9
+    }
+    foreach unit {c1 c2} {
+        set device($name.$unit) [dict create kind cap top $out bottom $cap_ground side $booster_cap]
+    }
 }
 foreach {name d g s b width length fingers} $top_switches {
     add_mos $name nfet $d $g $s $b $width $length $fingers
@@ -423,9 +484,15 @@ foreach {slot zone type body tokens} $rows {
         set tokens [lreplace [lreplace $tokens $last $last] $first $first]
     }
     set pieces [plan_pieces $tokens $body]
-    lassign [place_row_x $pieces 0.0 ""] xs x1
-    if {$zone ne "full"} { set zone_width [expr {max($zone_width, $x1 + 3.0)}] }
-    lappend plans [list $zone $type $body $pieces $centre $slot]
+    lassign [place_row_x $pieces 0.0 ""] xs width
+    set offset 0.0
+    if {$zone ne "full"} {
+        if {[info exists used_width($slot,$zone)]} { set offset $used_width($slot,$zone) }
+        set used_width($slot,$zone) [expr {$offset + $width + 6.0}]
+        if {![string match z* $slot]} { set width [expr {$width + 6.0}] }
+        set zone_width [expr {max($zone_width, $offset + $width + 3.0)}]
+    }
+    lappend plans [list $zone $type $body $pieces $centre $slot $offset]
 }
 set array_width [expr {4 * $cap_pitch_x - 1.4}]
 set zone_width [expr {max($zone_width, $array_width + 3.0)}]
@@ -442,9 +509,28 @@ foreach plan $plans {
     lappend all_nets $body
 }
 set all_nets [lsort -unique $all_nets]
+
+# A net that stays inside one slot needs no spine.
+foreach plan $plans {
+    lassign $plan zone type body pieces centre slot
+    foreach piece $pieces {
+        lassign [piece_stubs $piece 0 0] down up
+        foreach stub [concat $down $up] { dict lappend net_slots [lindex $stub 0] $slot }
+    }
+    dict lappend net_slots $body $slot
+}
+set local_nets {}
+dict for {net slots_of_net} $net_slots {
+    if {[llength [lsort -unique $slots_of_net]] == 1 && $net ni [concat $ports $probes bap bbp ban bbn]} {
+        lappend local_nets $net
+    }
+}
+set all_nets [lmap net $all_nets {expr {$net in $local_nets ? [continue] : $net}}]
+
 set left_spines {}
 set right_spines {}
 foreach pair $spine_pairs {
+    if {[lindex $pair 0] ni $all_nets} { continue }
     lappend left_spines [lindex $pair 0] |
     set right_spines [linsert $right_spines 0 | [lindex $pair 1]]
 }
@@ -633,11 +719,11 @@ proc canon {net} {
 
 # Right rows are the mirror images of left rows. Full rows are centred, on
 # their bracketed group where they have one.
-proc row_x0 {zone pieces centre} {
+proc row_x0 {zone pieces centre offset} {
     lassign [place_row_x $pieces 0.0 ""] xs width
     switch $zone {
-        left  { return 1.5 }
-        right { return [expr {2.0 * $::axis - 1.5 - $width}] }
+        left  { return [expr {1.5 + $offset}] }
+        right { return [expr {2.0 * $::axis - 1.5 - $offset - $width}] }
         full {
             if {$centre eq ""} { return [expr {$::axis - $width / 2.0}] }
             lassign $centre i0 i1
@@ -651,8 +737,8 @@ proc row_x0 {zone pieces centre} {
 }
 
 proc row_layout {plan} {
-    lassign $plan zone type body pieces centre
-    set x0 [row_x0 $zone $pieces $centre]
+    lassign $plan zone type body pieces centre slot offset
+    set x0 [row_x0 $zone $pieces $centre $offset]
     set band [expr {$zone eq "full" ? [list $::band_left $::band_right] : ""}]
     lassign [place_row_x $pieces $x0 $band] xs x1
     set down_all {}
@@ -707,13 +793,19 @@ proc draw_rows {plans y_base paired} {
 
     # rows of one slot side by side
     set spans {}
+    set jumper(left) 0.0
+    set jumper(right) 1e6
     foreach plan $plans {
         lassign [row_layout $plan] x0 x1
         lappend spans [list $x0 $x1]
+        switch [lindex $plan 0] {
+            left  { set jumper(left) [expr {max($jumper(left), $x1 + 1.5)}] }
+            right { set jumper(right) [expr {min($jumper(right), $x0 - 1.5)}] }
+        }
     }
     set previous ""
     foreach span [lsort -real -index 0 $spans] {
-        if {$previous ne "" && [lindex $span 0] < [lindex $previous 1] + 3.0} {
+        if {$previous ne "" && [lindex $span 0] < [lindex $previous 1] + 2.9} {
             error "rows of slot [lindex $plans 0 5] overlap"
         }
         set previous $span
@@ -757,7 +849,6 @@ proc draw_rows {plans y_base paired} {
     foreach plan $plans {
         lassign $plan zone type body pieces
         lassign [row_layout $plan] x0 x1 xs
-        array unset extent
 
         # devices
         set diff_top $y0
@@ -847,19 +938,42 @@ proc draw_rows {plans y_base paired} {
             lassign [split $key ,] name way
             if {[string match shield* $name] || $name in {vss vdda}} { lappend extent($name,$way) $x0 $x1 }
         }
-        foreach key [array names extent] {
-            lassign [split $key ,] net way
-            set ty $track([canon $net],$way)
-            set net [key_net $net]
-            set sx $spine_x($net)
-            set xs_net [concat $extent($key) $sx]
-            set xa [tcl::mathfunc::min {*}$xs_net]
-            set xb [tcl::mathfunc::max {*}$xs_net]
-            rect metal2 [expr {$xa - 0.15}] [expr {$ty - $track_width / 2.0}] \
-                [expr {$xb + 0.15}] [expr {$ty + $track_width / 2.0}]
-            via via2 $sx $ty
+    }
+
+    # one track for each net and channel, across the rows of the slot
+    foreach key [array names extent] {
+        lassign [split $key ,] net way
+        set ty $track([canon $net],$way)
+        set net [key_net $net]
+        set xs_net $extent($key)
+        if {$net ni $::local_nets} { lappend xs_net $spine_x($net) }
+        set xa [tcl::mathfunc::min {*}$xs_net]
+        set xb [tcl::mathfunc::max {*}$xs_net]
+        rect metal2 [expr {$xa - 0.15}] [expr {$ty - $track_width / 2.0}] \
+            [expr {$xb + 0.15}] [expr {$ty + $track_width / 2.0}]
+        if {$net ni $::local_nets} {
+            via via2 $spine_x($net) $ty
             reach_spine $net $ty
+        } else {
+            lappend joined($net) [list $ty [lindex $xs_net 0]]
         }
+    }
+
+    # A slot's own net with tracks above and below the rows is joined by a
+    # metal3 jumper beside its rows, on the side of its devices.
+    foreach net [lsort [array names joined]] {
+        if {[llength $joined($net)] < 2} { continue }
+        lassign [lsort -real -index 0 $joined($net)] lower upper
+        set side [expr {[lindex $lower 1] < $::axis ? "left" : "right"}]
+        set jx $jumper($side)
+        set jumper($side) [expr {$side eq "left" ? $jx + 1.0 : $jx - 1.0}]
+        foreach end [list $lower $upper] {
+            lassign $end ty tx
+            rect metal2 [expr {min($jx, $tx) - 0.15}] [expr {$ty - $track_width / 2.0}] \
+                [expr {max($jx, $tx) + 0.15}] [expr {$ty + $track_width / 2.0}]
+            via via2 $jx $ty
+        }
+        rect metal3 [expr {$jx - 0.2}] [expr {[lindex $lower 0] - 0.2}] [expr {$jx + 0.2}] [expr {[lindex $upper 0] + 0.2}]
     }
     return [expr {$row_top + 0.4}]
 }
