@@ -77,11 +77,13 @@ set ota_rows {
     o1   left  p    vdda     {PB PBC PGD}
     o1   right p    vdda     {PGS PL1}
     o2   full  p    tail     {[ ~P1 P2 P1 ~P1 ]}
-    o2   left  n    vss      {NGS NGD}
-    o2   right n    vss      {NR NRC}
+    o2   left  n    vss      {NGS NGD CBN}
+    o2   right n    vss      {CBP NR NRC}
     o3   full  n    vss      {~N3C N3C N4C ~N3 N3 N4 N4 N3 [ ~N5 N5 N6 sh.n N6 N5 ~N5 ] N3 N4 N4 N3 ~N3 N4C N3C ~N3C}
     o4   full  p    vdda     {~P3 P3 P4 P4 P3 P3 P4 [ ~P5 P5 P6 P6 P5 sh.p P5 P6 P6 P5 ~P5 ] P4 P3 P3 P4 P4 P3 ~P3}
     o5   full  p    vdda     {[ ~P0 P0 ~P0 ]}
+    o5   left  n    vss      {bn2.c1 bn2.c2 bp2.c1 bp2.c2}
+    o5   right n    vss      {bp1.c2 bp1.c1 bn1.c2 bn1.c1}
     b1   left  p    bn2_tail {~bn2.a bn2.a bn2.b bn2.b bn2.a ~bn2.a}
     b1   left  p    vdda     {bn2.t bn2.pd bn2.po}
     b1   left  n    vss      {bn2.d1 bn2.d2 bn2.m bn2.no}
@@ -92,8 +94,6 @@ set ota_rows {
     b2   left  p    vdda     {bp2.d1 bp2.d2 bp2.m bp2.po}
     b2   right n    vss      {bp1.t ~bp1.a bp1.a bp1.b bp1.b bp1.a ~bp1.a bp1.nd bp1.no}
     b2   right p    vdda     {bp1.d1 bp1.d2 bp1.m bp1.po}
-    b3   left  n    vss      {bn2.c1 bn2.c2 bp2.c1 bp2.c2 CBN}
-    b3   right n    vss      {CBP bp1.c2 bp1.c1 bn1.c2 bn1.c1}
 }
 
 # ---------------------------------------------------------------- CMFB devices
@@ -986,7 +986,7 @@ foreach plan $plans {
 }
 set y_row [expr {$array_height + 3.0}]
 foreach slot $slots {
-    set y_row [draw_rows $slot_plans($slot) $y_row [string match z* $slot]]
+    set y_row [draw_rows $slot_plans($slot) $y_row [regexp {^[zb]} $slot]]
 }
 set y_full $y_row
 
