@@ -87,10 +87,11 @@ plots:
 	    doc/plots/converter_spectrum_tt.png \
 	    --title "converter, tt_1v80_27c, schematic, 64 samples"
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
+	signoff run signoff/s1_core.toml
 
-check: all test signoff
+check: all layout test signoff
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@
 # named, moved to the crossing's supply and temperature. A crossing of the
 # passives reruns those decks with the kit's resistor and capacitor corner
 # swapped in the header. Figures are printed as the decks print them and
-# collected in build/crossings/figures.txt.
+# collected in build/crossings/figures.BENCHES.txt.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -89,7 +89,8 @@ proc swap_passives {deck res cap} {
 }
 
 file mkdir $out
-set summary [open [file join $out figures.txt] w]
+set table [file join $out figures.[join [dict keys $benches] _].txt]
+set summary [open $table w]
 
 foreach crossing $crossings {
     lassign $crossing name corner settings res cap
@@ -129,4 +130,4 @@ foreach crossing $crossings {
     }
 }
 close $summary
-puts [read_file [file join $out figures.txt]]
+puts [read_file $table]
