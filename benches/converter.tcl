@@ -8,12 +8,13 @@
 
 # ---------------------------------------------------------------- settings
 set period      200e-9
-set warmup      12
+set warmup      10
 set latency     6
 set samples     64
 set signal_bin  13
 set amplitude   [expr {0.3 * pow(10.0, -0.5 / 20.0)}]
 set strobe      60e-9
+set max_step    5n
 set root        [pwd]
 set python      [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
@@ -38,6 +39,16 @@ set stop        [expr {($conversions - 1) * $period + $strobe + 10e-9}]
 set record_from [expr {$warmup * $period}]
 set record_to   [expr {($warmup + $samples) * $period}]
 set fin         [expr {double($signal_bin) / $samples / $period}]
+
+# ---------------------------------------------------------------- settled start
+set settled_start {}
+set read_vbn      {}
+for {set stage 1} {$stage <= 8} {incr stage} {
+    lappend settled_start ".param cmfb$stage = 0.68"
+    lappend settled_start ".ic v(xadc.xs$stage.xcore.cmfb)=\{cmfb$stage\} v(xadc.r${stage}p)=0.9 v(xadc.r${stage}n)=0.9"
+    lappend read_vbn "let vbn = v(xadc.xs$stage.xcore.vbn)"
+    lappend read_vbn "alterparam cmfb$stage = \$&vbn"
+}
 
 # ---------------------------------------------------------------- deck
 set deck [open [file join $work converter.sp] w]
@@ -97,13 +108,30 @@ adrive \[n1_d n2_d\] \[n1_l n2_l\] bridge_drive
 xbn1 n1_l 0 0 vddd vddd n1 sky130_fd_sc_hd__buf_2
 xbn2 n2_l 0 0 vddd vddd n2 sky130_fd_sc_hd__buf_2
 
+* ---------------------------------------------------------------- settled start
+* Each stage starts with its outputs at vcm and its CMFB node at its own
+* vbn, the charge that the refresh capacitors settle the sense capacitors
+* to. The control block reads each vbn from an operating point first.
+[join $settled_start "\n"]
+
 * gear integration, since trapezoidal ringing at the latch outputs moves
 * the comparator thresholds
 .options klu method=gear
 .control
 set num_threads=1
+
+* ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE
+* instance is present, which triples the steps after each clock edge. The
+* default is restored, since the figures do not move with it.
+set xtrtol=7
+
+op
+[join $read_vbn "\n"]
+reset
+
 save v(valid) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(o8) v(o9) v(o10) v(o11) i(vdda) i(vddd)
-tran 1n $stop 0 1n
+tran 1n $stop 0 $max_step
+rusage traniter accept rejected
 let code = v(o0) + 2*v(o1) + 4*v(o2) + 8*v(o3) + 16*v(o4) + 32*v(o5) + 64*v(o6) + 128*v(o7) + 256*v(o8) + 512*v(o9) + 1024*v(o10) - 2048*v(o11)
 meas tran ia avg i(vdda) from=$record_from to=$record_to
 meas tran id avg i(vddd) from=$record_from to=$record_to
@@ -149,6 +177,15 @@ if {[llength $lines] != 2 || ![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} [linde
 }
 set cpu_s [expr {60 * $um + $us + 60 * $sm + $ss}]
 
+set counts {}
+foreach {name pattern} {iterations {Transient iterations} accepted {Accepted timepoints} rejected {Rejected timepoints}} {
+    if {![regexp "(?m)^$pattern = (\\d+)" $text -> count]} {
+        puts stderr "converter: '$pattern' not found in $log"
+        exit 1
+    }
+    dict set counts $name $count
+}
+
 # ---------------------------------------------------------------- record
 if {![regexp {(?m)^supply_currents (\S+) (\S+)} $text -> ia id]} {
     puts stderr "converter: supply currents not found in $log"
@@ -188,4 +225,8 @@ foreach name {sndr_db sfdr_db enob_bits} {
 }
 set power_mw [expr {-1000.0 * ($vdda * $ia + $vddd * $id)}]
 puts [format "power_mw = %.4f" $power_mw]
+puts [format "cpu_min = %.2f" [expr {$cpu_s / 60.0}]]
 puts [format "cpu_s_per_conversion = %.3f" [expr {$cpu_s / $conversions}]]
+puts [format "points_per_conversion = %.1f" [expr {double([dict get $counts accepted]) / $conversions}]]
+puts [format "rejected_per_conversion = %.1f" [expr {double([dict get $counts rejected]) / $conversions}]]
+puts [format "cpu_ms_per_iteration = %.2f" [expr {1000.0 * $cpu_s / [dict get $counts iterations]}]]
