@@ -5,17 +5,23 @@ s1_psrr stage-1 residue rejection of 1 MHz ripple on vdda
 .include spice/mdac_core.spice
 .include spice/refladder.spice
 
-.options reltol=1e-5 klu
+* reltol 1e-4 leaves the ripple-free residues repeating within 3 uV, and
+* 1e-5 gave a rejection_db within 0.6 dB of it at nearly three times the
+* CPU time.
+.options reltol=1e-4 klu
 
 * ---------------------------------------------------------------- timing
-* 16 warm-up conversions and a record of 5, one period of the ripple. The
-* same run is made with and without the ripple.
-.param nconv  = 21
-.param tstop  = {nconv*200n + 5n}
-.param ripple = 0
-.param vlogic = {vddd}
-.param cmfbic = 0.65
+* Three warm-up conversions, five before the record and a record of 5, one
+* period of the ripple. The same run is made with and without the ripple.
+.param nconv   = 12
+.param tstop   = {nconv*200n + 5n}
+.param tmax    = 2n
+.param ripple  = 0
+.param vlogic  = {vddd}
+.param cmfbic1 = 0.65
+.param cmfbic2 = 0.65
 .csparam tstop  = {tstop}
+.csparam tmax   = {tmax}
 .csparam vlogic = {vlogic}
 
 * ---------------------------------------------------------------- supplies
@@ -78,31 +84,37 @@ cwop outp vss 10f
 cwon outn vss 10f
 
 * ---------------------------------------------------------------- CMFB start
-* The CMFB capacitors start charged to vcm less vbn, near their settled
-* charge. The control block reads vbn from an operating point first.
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmfbic}
-.ic v(r2p)=0.9 v(r2n)=0.9 v(xs2.cmfb)={cmfbic}
+* Each CMFB capacitor starts charged to vcm less its own vbn, near its
+* settled charge. The control block reads both vbn from an operating point.
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmfbic1}
+.ic v(r2p)=0.9 v(r2n)=0.9 v(xs2.cmfb)={cmfbic2}
 
 .control
 set num_threads=1
 op
 let x = v(xdut.vbn)
-alterparam cmfbic = $&x
+alterparam cmfbic1 = $&x
+let x = v(xs2.vbn)
+alterparam cmfbic2 = $&x
 
-* residues at the stage-2 sampling instants of conversions 12 to 21
+* residues of conversions 4 to 13
+* Each residue is read 1 ns before the p2e fall. The stage-2 switches kick
+* the output by 5 mV within 50 ps of that edge, so a reading on the edge
+* itself moves by 100 uV with the time grid.
 foreach amplitude 0 10m
   alterparam ripple = $amplitude
   reset
   save v(outp) v(outn) v(p2e)
-  tran 0.1n $&tstop 0 0.5n
+  tran 0.1n $&tstop 0 $&tmax
   let vod = v(outp) - v(outn)
   let half = vlogic/2
   let residue = vector(10)
   let tsample = vector(10)
   let k = 0
   while k < 10
-    let edge = k + 13
+    let edge = k + 4
     meas tran tk when v(p2e)=$&half fall=$&edge
+    let tk = tk - 1n
     meas tran rk find vod at=$&tk
     let residue[k] = rk
     let tsample[k] = tk
