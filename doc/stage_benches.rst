@@ -31,10 +31,12 @@ s3_loop     of the last three holds gives an operating point with the
             residue at 0, -0.6 and +0.6 V. Margins are the lowest of the
             three. s1_loop also runs s1_core itself beside the copy and
             prints the difference of their settled residues.
-s1_psrr     21 conversions at a 0.4 V residue, once with 10 mV at 1 MHz
-            on vdda and once without, same mismatch draw. A 1 MHz sine is
+s1_psrr     12 conversions at a 0.4 V residue from a settled CMFB start,
+            once with 10 mV at 1 MHz on vdda and once without, same
+            mismatch draw. Each residue is read 1 ns before the p2e fall,
+            clear of the kick of the stage-2 switches. A 1 MHz sine is
             fitted by least squares to the difference of the last five
-            residues (one ripple period).
+            residues (one ripple period). reltol is 1e-4.
 ==========  ===============================================================
 
 2. Loop gain
@@ -78,8 +80,8 @@ s1_settle  tt_1v80_27c    85        error_mv 0.294, output CM 0.894 V
 s1_settle  ss_1v70_m40c   -40       error_mv 0.461, output CM 0.907 V
 s1_settle  ff_1v90_85c    -40       error_mv 0.396, output CM 0.906 V
 s1_settle  ff_1v90_85c    85        error_mv 0.734, output CM 0.887 V
-s1_psrr    tt_1v80_27c    27        rejection_db 55.8, zero_ripple_db
-                                    41.0, residue 0.395 V
+s1_psrr    tt_1v80_27c    27        rejection_db 54.7, zero_ripple_db
+                                    79.7, residue 0.400 V
 s1_loop    tt_1v80_27c    27        pm_deg 84.2, cm_pm_deg 84.0,
                                     ugf_mhz 21.2, a0_min_db 59.0,
                                     cmfb_gap_mv 4.9
@@ -103,12 +105,11 @@ The -0.6 V step is measured in the conversion after the 800 ns hold of the
 +0.6 V step, so part of its error may come from that history. Separate
 runs for the two polarities would settle the question.
 
-The supply rejection meets its limit at tt, but zero_ripple_db reads 41 dB
-against the 70 dB planned. The ripple-free residue still moves by 180 uV
-between conversions 12 and 21, so the record is not yet clear of the
-start-up. A0 is below the plan budget at the ends of the output range in
-every stage (76, 70 and 66 dB), and the quarter-size stages reach only
--0.57 and +0.54 V of their 0.6 V residue by the end of hold at tt.
+The supply rejection meets its limit at tt, and zero_ripple_db reads 80 dB
+against the 70 dB planned. A0 is below the plan budget at the ends of the
+output range in every stage (76, 70 and 66 dB), and the quarter-size stages
+reach only -0.57 and +0.54 V of their 0.6 V residue by the end of hold at
+tt.
 
 4. CMFB wiring slip
 ===================
