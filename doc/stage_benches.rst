@@ -82,6 +82,10 @@ s1_settle  ff_1v90_85c    -40       error_mv 0.396, output CM 0.906 V
 s1_settle  ff_1v90_85c    85        error_mv 0.734, output CM 0.887 V
 s1_psrr    tt_1v80_27c    27        rejection_db 54.7, zero_ripple_db
                                     79.7, residue 0.400 V
+s1_psrr    ss_1v70_m40c   -40       rejection_db 49.9, zero_ripple_db
+                                    70.6, residue 0.400 V
+s1_psrr    ff_1v90_85c    85        rejection_db 57.6, zero_ripple_db
+                                    82.0, residue 0.400 V
 s1_loop    tt_1v80_27c    27        pm_deg 84.2, cm_pm_deg 84.0,
                                     ugf_mhz 21.2, a0_min_db 59.0,
                                     cmfb_gap_mv 4.9
@@ -105,8 +109,9 @@ The -0.6 V step is measured in the conversion after the 800 ns hold of the
 +0.6 V step, so part of its error may come from that history. Separate
 runs for the two polarities would settle the question.
 
-The supply rejection meets its limit at tt, and zero_ripple_db reads 80 dB
-against the 70 dB planned. A0 is below the plan budget at the ends of the
+The supply rejection meets its limit at tt and ff but misses it by 0.1 dB at
+ss, where zero_ripple_db reads 70.6 dB against 80 and 82 dB at the other
+corners. A0 is below the plan budget at the ends of the
 output range in every stage (76, 70 and 66 dB), and the quarter-size stages
 reach only -0.57 and +0.54 V of their 0.6 V residue by the end of hold at
 tt.
