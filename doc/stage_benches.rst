@@ -108,54 +108,78 @@ unity-gain frequency is that of the differential loop.
 The figures below are from schematic runs of
 ``signoff sim signoff/sibpipe.toml BENCH --corner CORNER --at temp=T``
 with the cells of this revision. A corner or temperature that is not listed
-was not run.
+was not run with these cells.
 
 =========  =============  ========  ===================================
 Testbench  Corner         Temp (C)  Figures
 =========  =============  ========  ===================================
-s1_settle  tt_1v80_27c    -40       error_mv 0.687, output CM 0.907 V
-s1_settle  tt_1v80_27c    85        error_mv 0.294, output CM 0.894 V
-s1_settle  ss_1v70_m40c   -40       error_mv 0.461, output CM 0.907 V
-s1_settle  ff_1v90_85c    -40       error_mv 0.396, output CM 0.906 V
-s1_settle  ff_1v90_85c    85        error_mv 0.734, output CM 0.887 V
-s1_psrr    tt_1v80_27c    27        rejection_db 55.8, zero_ripple_db
-                                    41.0, residue 0.395 V
-s1_loop    tt_1v80_27c    27        pm_deg 84.2, cm_pm_deg 84.0,
-                                    ugf_mhz 21.2, a0_min_db 59.0,
-                                    cmfb_gap_mv 4.9
-s1_loop    ff_1v90_85c    85        pm_deg 84.7, cm_pm_deg 85.1,
-                                    ugf_mhz 23.2, a0_min_db 37.4,
-                                    cmfb_gap_mv 5.9
-s2_loop    tt_1v80_27c    27        pm_deg 86.9, cm_pm_deg 83.8,
-                                    ugf_mhz 9.8, a0_min_db 52.6,
-                                    cmfb_gap_mv 2.2
-s3_loop    tt_1v80_27c    27        pm_deg 88.1 (stage 3 88.2, stage 8
-                                    88.1), cm_pm_deg 85.4, ugf_mhz 5.9,
-                                    a0_min_db 49.3, cmfb_gap_mv 1.5
+s1_loop    tt_1v80_27c    -40       a0_min_db 95.6, a0_full_scale_db
+                                    95.4, pm_deg 83.0, cm_pm_deg 80.8,
+                                    ugf_mhz 25.5, booster_pm_deg 65.9,
+                                    cmfb_gap_mv 0.36
+s1_loop    tt_1v80_27c    85        a0_min_db 88.0, a0_full_scale_db
+                                    86.9, pm_deg 83.9, cm_pm_deg 83.1,
+                                    ugf_mhz 22.4, booster_pm_deg 62.6,
+                                    cmfb_gap_mv 0.21
+s1_loop    ss_1v70_m40c   -40       a0_min_db 95.3, a0_full_scale_db
+                                    94.9, pm_deg 83.7, cm_pm_deg 81.1,
+                                    ugf_mhz 22.8, booster_pm_deg 68.2,
+                                    cmfb_gap_mv 0.59
+s1_loop    ss_1v70_m40c   85        a0_min_db 87.9, a0_full_scale_db
+                                    86.1, pm_deg 84.4, cm_pm_deg 83.0,
+                                    ugf_mhz 19.6, booster_pm_deg 67.6,
+                                    cmfb_gap_mv 0.80
+s1_loop    ff_1v90_85c    85        a0_min_db 84.2, a0_full_scale_db
+                                    82.5, pm_deg 83.8, cm_pm_deg 83.7,
+                                    ugf_mhz 26.5, booster_pm_deg 56.7,
+                                    cmfb_gap_mv 0.01
+s1_settle  tt_1v80_27c    -40       error_mv 0.0129 (+0.6 V 0.0042,
+                                    -0.6 V 0.0129), output CM 0.913 V
+s1_settle  tt_1v80_27c    85        error_mv 0.0005 (+0.6 V 0.0003,
+                                    -0.6 V 0.0005), output CM 0.897 V
+s1_settle  ss_1v70_m40c   -40       error_mv 0.0208 (+0.6 V 0.0188,
+                                    -0.6 V 0.0208), output CM 0.914 V
+s1_settle  ss_1v70_m40c   85        error_mv 0.0086 (+0.6 V 0.0069,
+                                    -0.6 V 0.0086), output CM 0.902 V
+s1_settle  ff_1v90_85c    -40       error_mv 0.0038 (+0.6 V 0.0002,
+                                    -0.6 V 0.0038), output CM 0.911 V
+s1_settle  ff_1v90_85c    85        error_mv 0.0062 (+0.6 V 0.0007,
+                                    -0.6 V 0.0062), output CM 0.885 V
+s2_loop    ff_1v90_85c    85        a0_min_db 87.7, a0_full_scale_db
+                                    86.6, pm_deg 83.8, cm_pm_deg 87.7,
+                                    ugf_mhz 26.1, booster_pm_deg 54.7,
+                                    cmfb_gap_mv 4.63
+s3_loop    ff_1v90_85c    85        a0_min_db 88.5, a0_full_scale_db
+                                    87.4, pm_deg 83.4, cm_pm_deg 88.6,
+                                    ugf_mhz 22.0, booster_pm_deg 57.1,
+                                    cmfb_gap_mv 8.22
 =========  =============  ========  ===================================
 
-The settling error misses the 0.6 mV limit at tt, -40 C (0.687 mV) and at
-ff, 85 C (0.734 mV), and the 0.1 mV design target everywhere it was run. The residue runs past its final
-value and returns with a time constant near 45 ns, and the -0.6 V step
-always gives the larger error. At ff, 85 C the OTA gain at the ends of the
-output range falls to 37 dB, and the residue settles 6 mV short of 0.6 V.
-The -0.6 V step is measured in the conversion after the 800 ns hold of the
-+0.6 V step, so part of its error may come from that history. Separate
-runs for the two polarities would settle the question.
+Every stage-1 settling error is now under 0.021 mV, against the 0.6 mV
+limit and the 0.1 mV target. The -0.6 V step still gives the larger
+error at most points, by at most 9 uV. The tail of the first cut came from the common-mode loop, which
+crossed over near 6 MHz and carried a 9 mV common-mode disturbance of the
+hold step for about 25 ns. A short CMFB share (16/0.5 um) moved the
+common-mode crossover to 17 to 23 MHz. The cascode bias lines are now
+held by the boosters and by replica references of a few kilohms. In a
+diagnostic run at ss, 85 C with the same references, vrn and vrp moved by
+under 0.6 mV and vbn by 0.7 mV through the step.
 
-The supply rejection meets its limit at tt, but zero_ripple_db reads 41 dB
-against the 70 dB planned. The ripple-free residue still moves by 180 uV
-between conversions 12 and 21, so the record is not yet clear of the
-start-up. A0 is below the plan budget at the ends of the output range in
-every stage (76, 70 and 66 dB), and the quarter-size stages reach only
--0.57 and +0.54 V of their 0.6 V residue by the end of hold at tt.
+The lowest stage-1 A0 within +/-0.55 V is 84.2 dB at ff, 85 C, where the
+bias block delivers 1.5 times its nominal current. At +/-0.6 V it falls to
+82.5 dB there. The booster loops keep 54 degrees or more at every state
+run, and their crossover sits between 17 and 43 MHz.
+
+s2_loop and s3_loop were run only where the table shows, and s1_loop not
+at ff, -40 C. s1_psrr was not run with these cells. The OTAs draw 382,
+270 and 159 uA at tt (operating point with bias_beta), against about 220,
+140 and 105 uA in the first cut.
 
 4. CMFB wiring slip
 ===================
 
-A copy of the project with vcm and vbias swapped on the CMFB refresh
-switches, netlisted, takes s1_settle at tt, 85 C from 0.294 mV to 5.09 mV,
-with the output common mode near 0.49 V. The loop margins do not catch it
+With the first-cut cells, a copy of the project with vcm and vbias
+swapped on the CMFB refresh switches, netlisted, took s1_settle at tt, 85 C from 0.294 mV to 5.09 mV,
+with the output common mode near 0.49 V. The loop margins did not catch it
 (84 and 85 degrees), because the loops stay stable while the gain falls to
-30 dB. The s1_settling row is still open at tt, -40 C, so this slip is not
-yet a planted case of the sign-off.
+30 dB. The slip has not been rerun with the boosted OTAs.
