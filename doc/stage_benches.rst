@@ -145,6 +145,10 @@ s1_settle  ff_1v90_85c    -40       error_mv 0.0038 (+0.6 V 0.0002,
                                     -0.6 V 0.0038), output CM 0.911 V
 s1_settle  ff_1v90_85c    85        error_mv 0.0062 (+0.6 V 0.0007,
                                     -0.6 V 0.0062), output CM 0.885 V
+s2_loop    ss_1v70_m40c   -40       a0_min_db 96.7, a0_full_scale_db
+                                    96.5, pm_deg 82.4, cm_pm_deg 88.4,
+                                    ugf_mhz 24.8, booster_pm_deg 67.9,
+                                    cmfb_gap_mv 17.33
 s2_loop    ff_1v90_85c    85        a0_min_db 87.7, a0_full_scale_db
                                     86.6, pm_deg 83.8, cm_pm_deg 87.7,
                                     ugf_mhz 26.1, booster_pm_deg 54.7,
@@ -170,7 +174,9 @@ bias block delivers 1.5 times its nominal current. At +/-0.6 V it falls to
 82.5 dB there. The booster loops keep 54 degrees or more at every state
 run, and their crossover sits between 17 and 43 MHz.
 
-s2_loop and s3_loop were run only where the table shows, and s1_loop not
+s2_loop at ss, -40 C misses the 10 mV limit on cmfb_gap_mv with 17.3 mV,
+so the stage-2 common mode is still moving at the end of its warm-up
+there. s2_loop and s3_loop were run only where the table shows, and s1_loop not
 at ff, -40 C. s1_psrr was not run with these cells. The OTAs draw 382,
 270 and 159 uA at tt (operating point with bias_beta), against about 220,
 140 and 105 uA in the first cut.
