@@ -84,6 +84,9 @@ echo "op_current_ua = $op_ua"
 echo "bias_current_ua = $&ib_ua"
 echo "vcmi = $&vcmi_end"
 echo "bias_power_uw = $&power_uw"
+
+* CPU of this run, for the CI summary
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 
 .end

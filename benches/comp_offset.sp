@@ -128,6 +128,9 @@ echo "threshold_error_signed_mv = $error_signed"
 echo "decision_delay_ns = $&delay"
 echo "energy_pj = $&energy"
 echo "tap_kick_mv = $&kick_mv"
+
+* CPU of this run, for the CI summary
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 
 .end

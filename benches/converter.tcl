@@ -14,7 +14,7 @@ set samples     64
 set signal_bin  13
 set amplitude   [expr {0.3 * pow(10.0, -0.5 / 20.0)}]
 set strobe      60e-9
-set max_step    5n
+set max_step    1n
 set root        [pwd]
 set python      [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 

@@ -499,6 +499,7 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
         ctl.append(control_ac(c, hold))
     lines += ''.join(ctl).split('\n')
     lines += figures
+    lines += ['', '* CPU of this run, for the CI summary', 'shell tclsh $ROOT/benches/cpu_time.tcl']
     lines.append('.endc')
     lines.append('.end')
     return '\n'.join(lines) + '\n'

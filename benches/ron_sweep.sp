@@ -39,5 +39,8 @@ let s1_dac_ohm = vecmax(r_ref1)
 let s2_input_ohm = vecmax(r_in2)
 let s3_input_ohm = vecmax(r_in3)
 print unit_ohm s1_input_ohm s1_feedback_ohm s1_dac_ohm s2_input_ohm s3_input_ohm
+
+* CPU of this run, for the CI summary
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

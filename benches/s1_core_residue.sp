@@ -91,5 +91,8 @@ meas tran outn_v find v(outn) at=$&tend
 let output_cm_v = (outp_v + outn_v)/2
 let drift_mv = 1000*abs(residue_v - residue_last_v)
 print residue_v output_cm_v drift_mv
+
+* CPU of this run, for the CI summary
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

@@ -505,5 +505,8 @@ let cmfb_op_v = cm_op_c1[0]
 let cmfb_tran_v = cm_tran_c1[0]
 let cmfb_dut_v = cmfb_t
 print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv
+
+* CPU of this run, for the CI summary
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

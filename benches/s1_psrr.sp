@@ -157,5 +157,8 @@ let zero_ripple_db = 20*log10(10e-3/(sqrt(a*a + b*b) + 1e-12))
 
 let residue_v = {$runplot_0}.residue[9]
 print residue_v ripple_uv rejection_db zero_ripple_db
+
+* CPU of this run, for the CI summary
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

@@ -157,5 +157,8 @@ let errors[0] = abs(error_pos_mv)
 let errors[1] = abs(error_neg_mv)
 let error_mv = vecmax(errors)
 print error_mv
+
+* CPU of this run, for the CI summary
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

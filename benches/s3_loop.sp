@@ -748,5 +748,8 @@ let pm_stage8_deg = vecmin(pm_c8)
 let cm_pm_stage3_deg = vecmin(cm_pm_c3)
 let cm_pm_stage8_deg = vecmin(cm_pm_c8)
 print pm_stage3_deg pm_stage8_deg cm_pm_stage3_deg cm_pm_stage8_deg
+
+* CPU of this run, for the CI summary
+shell tclsh $ROOT/benches/cpu_time.tcl
 .endc
 .end

@@ -6,9 +6,9 @@
 Design Notes
 ============
 
-Each note below is a failure met while building the first cut, with its
+Each note below is a failure met while building the converter, with its
 cause and its fix. Figures come from schematic simulations at the run
-named.
+named, except where a note names the extracted layout.
 
 1. Stage core
 =============
@@ -45,8 +45,8 @@ takes W/L = 8.
 Long-channel cascodes (L = 3 um sources, L = 2 um cascodes) give about
 74 dB at mid-scale at tt but 63 to 65 dB at 0.6 and 1.2 V per side at every
 corner, against the 76 dB planned for stage 1 (open-loop development runs).
-Note 1.11 gives the part that was fixed. Gain-boosted cascodes, which the
-rest needs, are not built yet.
+Note 1.11 gives the part that was fixed, and notes 1.13 to 1.19 the
+gain-boosted cascodes that replaced this bias.
 
 1.5 Multiplied instances rejected by ngspice
 --------------------------------------------
@@ -113,9 +113,10 @@ at tt.
 The stage-1 OTA kept 37 dB of gain at the ends of the output range at ff,
 85 C (s1_loop). Its NMOS cascode gate sat 1.09 V up, so outputs under about
 0.6 V pushed the cascode out of saturation, and the PMOS cascode did the
-same above about 1.2 V. Shorter bias resistors now place both cascode gates
-for outputs from about 0.5 to 1.3 V (by hand calculation), and the lowest A0 is 48.8 dB (ss, 85 C) to
-67.2 dB (ff, -40 C) over the six s1_loop points.
+same above about 1.2 V. Shorter bias resistors then placed both cascode gates
+for outputs from about 0.5 to 1.3 V (by hand calculation), and the lowest A0 was 48.8 dB (ss, 85 C) to
+67.2 dB (ff, -40 C) over the six s1_loop points. The resistor bias has
+since been replaced (1.13).
 
 1.12 Loop injections that leaked into each other
 ------------------------------------------------
@@ -125,6 +126,73 @@ in the same AC run. At the ends of the output range the two halves of the
 OTA differ, so each injection leaked into the other loop and the crossover
 moved between 10 and 19 MHz with the sign of the residue. Each loop now has
 its own pair of runs.
+
+1.13 Booster references that drifted with the bias
+--------------------------------------------------
+
+The first booster references were a resistor fed from the bias current,
+which runs from 6.6 uA (ss, -40 C) to 14.9 uA (ff, 85 C), so vrn moved from
+0.22 to 0.43 V and A0 fell to 64 dB at +/-0.6 V at ff, 85 C (s1_loop).
+Replica devices now set the references, vrn from the folding sources and
+vrp from the top sources, so each follows its own saturation voltage
+(vrn 0.16 to 0.31 V over the corners).
+
+1.14 Output common mode low with the replica references
+-------------------------------------------------------
+
+With the replica drain at vrn, the 8/1 um CMFB device carried about 18 uA
+in place of 10 uA and the output common mode sat 40 to 49 mV low. The
+folding widths were rebalanced (104, 75 and 55 um in stages 1, 2 and 3 to
+8). Stages 2 and 3 were checked within +/-10 mV in scratch runs, and the
+stage-1 settle runs show an output common mode of 0.885 to 0.914 V.
+
+1.15 Booster pair in triode at the fast corner
+----------------------------------------------
+
+At ff, 85 C the booster input pair left saturation, which gave a 6.7 MHz
+booster and a 0.12 mV settling tail in a scratch step test. booster_n now
+has lvt mirrors.
+
+1.16 Booster loop margin
+------------------------
+
+The first booster loops had 23 degrees of margin. L = 1.5 um mirrors and
+MIM compensation capacitors give 54 to 68 degrees over the states run
+(booster_pm_deg of the loop benches).
+
+1.17 Narrow booster devices
+---------------------------
+
+Narrow booster devices cost about 4 dB of A0. The unit width was doubled
+and the unit count halved.
+
+1.18 Settling tail from the common-mode loop
+--------------------------------------------
+
+With boosters in place, s1_settle still left 0.13 to 0.20 mV at ss, 85 C.
+The common-mode loop crossed over near 6 MHz, and about 10 % of its 25 ns
+recovery reached the residue. A 16/0.5 um CMFB device moves the crossover
+to 17 to 23 MHz, and the error to 0.009 mV. In a diagnostic run at ss,
+85 C the replica references moved by under 0.6 mV through the step, where
+the first cut's resistor-biased cascode lines moved by up to 90 mV.
+
+1.19 A0 read below the dominant pole
+------------------------------------
+
+With gain boosting the OTA's dominant pole sits near 1 kHz, so A0 read at
+10 kHz was about 20 dB low. A0 is now read at 1 Hz, with the servo paths
+of the loop benches through 1e12 H inductors so that they stay open at
+that frequency. A0 of 78 dB in place of 90 dB at ff, 85 C came from the
+load stage's CMFB node, which floated in the AC operating point. That
+node now has its own servo.
+
+1.20 The -0.6 V settling error of the first cut
+-----------------------------------------------
+
+The 0.71 mV error of the -0.6 V step at tt, -40 C was measured straight
+after the long +0.6 V hold, so part of it was the bench. s1_settle now
+runs each polarity on its own from a periodic start, and the two
+polarities differ by at most 9 uV.
 
 2. Clock generator
 ==================
@@ -236,3 +304,102 @@ conversion at tt run alone and about 54 minutes a corner, against the 25
 minutes planned, and its ``minutes`` is 90 from a measured 52-minute run at
 ss. The converter runs at ngspice's default reltol of 1e-3 with gear
 integration.
+
+5.2 Time points doubled by the logic
+------------------------------------
+
+Any XSPICE instance in the deck doubled the accepted time points of the
+converter, even a bridge that never saw an event. ngspice's job set-up
+lowers trtol from 7 to 1 for the whole circuit once a code-model
+instance is present, unless the xtrtol variable is set, and the log says
+so ("Reducing trtol to 1 for xspice 'A' devices"). Only the steps limited
+by truncation error shrink, which are those after the clock edges. Three
+conversions at tt with the logic running took 2409 accepted points, 844
+rejected and 202 CPU-s at trtol 1, and 1221, 260 and 107 CPU-s with
+``set xtrtol=7`` (scratch copies of the converter deck, first-cut OTAs).
+The bench now sets xtrtol to 7, ngspice's default without XSPICE.
+
+5.3 A missing code at 5 ns steps
+--------------------------------
+
+With xtrtol at 7 and a 5 ns maximum step, the 64-sample record at tt moved
+by two codes of 1 LSB against a 1 ns step (ENOB 9.851 against 9.833 bit),
+but at ss_1v70_m40c one sample read 96 LSB low and ENOB fell to 4.50 bit
+(``signoff sim signoff/sibpipe.toml converter``, first-cut OTAs). A
+16-conversion run that put the same input on the same conversion gave the
+right code, and the cause was not found. The bench keeps the 1 ns maximum
+step of the first cut.
+
+5.4 Start-up of the converter
+-----------------------------
+
+The operating point put every stage output near 0.22 V, and the common
+mode then recovered by about half its error per conversion. Each stage now
+starts with its outputs at vcm and its CMFB node at its own vbn, read from
+a first operating point. ENOB over the record starting at conversions 1 to
+9 was 9.711 bit and from conversion 10 on 9.833 bit (tt, 1 ns step,
+first-cut OTAs), so the settled start needs 10 warm-up conversions, two
+fewer than before.
+
+6. Supply-rejection bench
+=========================
+
+zero_ripple_db read 41 to 43 dB, which looked like the CMFB start-up. The
+residue was read at the p2e crossing itself, where the stage-2 sampling
+switches kick the stage-1 output by 5 mV within 50 ps, so the
+interpolated reading jumped by up to 115 uV with the time grid. Read 1 ns
+earlier the residue repeats within 0.4 uV from the fourth conversion on.
+s1_psrr now reads there, starts both CMFB loops at their own vbn, and
+records 12 conversions in place of 21 at reltol 1e-4, which gave
+rejection_db 54.8 dB against 54.2 dB at 1e-5 in an 11-conversion version
+at tt (first-cut OTAs).
+
+7. Stage-1 layout
+=================
+
+7.1 Shared network inside the stage-1 file
+------------------------------------------
+
+mdac_net, which every stage uses, was defined in the stage-1 file, and an
+extracted s1_core is one flat subcircuit, so stages 2 to 8 would have lost
+it at the put-back. It is now a cell of its own, spice/mdac_net.spice. A
+plain include of that file was refused by sign-off ("the schematic of
+s1_core has no .subckt mdac_net"), because a cell's subcircuits must come
+from listed cells, so mdac_net is listed in the configuration.
+
+7.2 Residue short on the first extraction
+-----------------------------------------
+
+The first extracted core settled 9.8 mV short at tt, with the output
+common mode at 0.83 V. Adjacent wires coupled the CMFB node to the b_zb
+control (11.5 fF), sump to outp (15.4 fF), and the folding and output
+tracks to each other (29 and 30 fF). The same netlist without its wiring
+capacitors gave 0.48 mV. vss shields and quiet nets between analog
+wires, with the controls grouped apart, brought the error to 0.61 mV and
+the common mode to 0.888 V (s1_settle with the extracted core, first-cut
+OTA, tt).
+
+7.3 Wire loads in the LVS schematic
+-----------------------------------
+
+LVS refused spice/s1_core.spice, whose estimated wire loads are ideal
+capacitors. The layout target writes a copy without them for LVS, until
+the put-back removes them from the source.
+
+7.4 MIM contacts of the CMFB capacitors
+---------------------------------------
+
+The top-plate contacts of the CMFB capacitors sat too close to the plate
+(capm.2b_a, capm.11 and the metal3 minimum area). Each now sits 1.75 um
+below its plate on a 0.5 um square metal3 pad.
+
+7.5 Core area
+-------------
+
+A first area row held the core to 60,000 um2, a figure taken from the
+drawing of the first-cut OTA (51,142 um2), which had no basis in the
+plan. The boosted OTA adds four boosters, two reference capacitors and
+twice the top-source width, and the core now measures 193.94 um by
+357.84 um, 69,400 um2, after three attempts at a tighter floorplan
+(78,428, 71,912 and 69,400 um2). The area row was dropped, and the area is
+reported as a figure of ``signoff run signoff/s1_core.toml``.

@@ -11,9 +11,11 @@ Design Review
 
 The plan was read against the specification by reviewers who had no part
 in it, working concrete cases by hand. A second reading of the plan added
-three cases. No finding was found by simulation, and each is listed below
-with the test or run that now covers it. A finding that concerns a part not
-built yet is open, and its part is named.
+three cases. The first cut was then reviewed against its own runs, and a
+third reading of the remaining plan against the first cut added four
+findings, of which three concern the stages, the benches and the layout.
+Each is listed below with the test or run that now covers it. A finding
+that concerns a part not built yet is open, and its part is named.
 
 2. Findings
 ===========
@@ -70,4 +72,42 @@ The cases of the second reading are listed in the table below.
    mismatch estimates drift, since the                  exceeds 3/4 of full scale, and the         full-scale DC input followed by a sine,
    restoring term vanishes.                             accumulator saturates. Written in the      which needs the LMS.
                                                         logic's source.
+== ========================================== ======== ========================================== ==========================================
+
+The cases found in the runs of the first cut are listed in the table
+below, with the findings of the third reading that concern the stages,
+the benches and the layout.
+
+== ========================================== ======== ========================================== ==========================================
+#  Failing case                                Severity Fix                                        Covered by
+== ========================================== ======== ========================================== ==========================================
+15 The -0.6 V hold of s1_settle ended          high     The cascode lines are held by gain         Row s1_settling, s1_settle with one run
+   0.71 mV from its final value at tt,                  boosters and replica references, and a     per polarity from a periodic start, at
+   -40 C. The cascode bias lines were                   16/0.5 um CMFB device moves the            every corner and both temperature ends.
+   kicked by the output step and recovered              common-mode crossover to 17 to 23 MHz.
+   in about 40 ns.
+16 OTA gain of 38 to 67 dB at the ends of      high     Gain-boosted cascodes in every stage       Rows s1_ota_gain, s2_ota_gain and
+   the output range, so the uncalibrated                OTA, with A0 printed at residues of 0,     s3_ota_gain on s1_loop, s2_loop and
+   third harmonic hides the SFDR rise from              +/-0.3, +/-0.45, +/-0.55 and +/-0.6 V.     s3_loop at every corner and both
+   calibration.                                                                                    temperature ends; booster_pm_deg.
+17 The converter bench took 47 to 57           medium   xtrtol=7 restores ngspice's default        cpu_min of the converter bench and the
+   minutes a corner and the whole CI 338                trtol, which XSPICE lowers to 1. A         CPU table that .ci/run prints. The
+   CPU-minutes.                                         settled start saves two warm-up            budgets are not met yet and are listed
+                                                        conversions. s1_psrr records 12            in signoff/pending.
+                                                        conversions.
+18 zero_ripple_db of s1_psrr read 41 to 43     medium   The residue is read 1 ns before the        s1_psrr prints zero_ripple_db at every
+   dB, taken for a CMFB start-up.                       stage-2 sampling edge, whose kick moved    corner.
+                                                        the interpolated reading.
+19 The loop benches' CMFB node sat 10.8 to     medium   Servo paths through 1e12 H inductors and   Rows s1_loop_state, s2_loop_state and
+   21.8 mV from its settled value.                      a servo on the load stage's CMFB node.     s3_loop_state (10 mV). The stage-2 gap
+                                                                                                   at ss, -40 C is open in signoff/pending.
+20 The stages' gain errors add in phase, so    high     84, 78 and 72 dB over +/-0.55 V at         As case 16.
+   76, 70 and 66 dB leave the summed third              every corner and temperature end.
+   harmonic at -77.6 dBc.
+21 Removing the event-driven doubling alone    medium   As case 17, with the maximum step kept     As case 17.
+   leaves the converter over its budget.                at 1 ns after a missed code at 5 ns.
+23 mdac_net lived in the stage-1 file, so a    medium   mdac_net is a cell of its own, and the     ``signoff run signoff/s1_core.toml``
+   flat extracted s1_core would take it from            CMFB fault is aimed at stage 2, which      (DRC, LVS, residue row); the CMFB fault
+   stages 2 to 8, and a fault planted in a              stays a schematic.                         of signoff/sibpipe.toml.
+   stage-1 leaf would no longer reach it.
 == ========================================== ======== ========================================== ==========================================
