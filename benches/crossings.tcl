@@ -97,11 +97,16 @@ foreach crossing $crossings {
     foreach {bench deck} $benches {
         set args [at_arguments $deck $settings]
         set sim_log [file join $out $name.$bench.log]
-        set status [catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$args > $sim_log 2>@1}]
+        # signoff sim exits non-zero when a row is missed, which is a result
+        # here, so only a run with no folder counts as a failure.
+        catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$args > $sim_log 2>@1}
         set runs [glob -nocomplain -type d [file join build signoff sibpipe.sim.$bench spec $bench *]]
-        if {$status || [llength $runs] == 0} {
+        if {[llength $runs] == 0} {
             puts $summary "$name $bench FAILED signoff sim, see $sim_log"
             continue
+        }
+        foreach line [split [read_file $sim_log] "\n"] {
+            if {[string match "row *missed*" $line]} { puts $summary "$name $bench $line" }
         }
 
         foreach run [lsort $runs] {

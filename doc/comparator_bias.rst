@@ -95,7 +95,7 @@ The mismatch figures come from 10 fixed-seed samples at each corner
 statistics.
 
 ============  =====  =====  ===========  ===========  =========  ==========
-Corner        Mean   Sigma  Mean + 3 s   Mean - 3 s   Max |e|    Max delay
+Corner        Mean   Sigma  Mean + 3 s   Mean - 3 s   Max abs e  Max delay
 ============  =====  =====  ===========  ===========  =========  ==========
 tt_1v80_27c   -3.8   7.3    +18.1        -25.6        15.2       0.80 ns
 ss_1v70_m40c  -3.3   7.8    +20.1        -26.7        16.2       1.31 ns

@@ -22,9 +22,9 @@ that concerns a part not built yet is open, and its part is named.
 
 The findings of the first review are listed in the table below.
 
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================
 #  Failing case                                Severity Fix                                        Covered by
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================
 1  Standard-Vt transmission gates stop         high     Every switch that carries the signal,      ``make ron`` (bench ron at ss_1v70_m40c,
    conducting near 0.9 V at ss, 1.7 V,                  vref or vcm uses lvt devices. Summing      recorded in the Ron table), s1_loop and
    -40 C.                                               nodes sit at vcmi (about 0.5 V) behind     the converter bench at ss_1v70_m40c.
@@ -55,32 +55,32 @@ The findings of the first review are listed in the table below.
    budget.                                              runs inside it, measured minutes.          converter bench; a whole CI run.
 11 Thermal noise is over budget at ff.         low      Budget of 200 uV at ff, 85 C.              Open. .noise on s1_core and stage 2 at
                                                                                                    ff, which comes with the model.
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================
 
 The cases of the second reading are listed in the table below.
 
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================
 #  Failing case                                Severity Fix                                        Covered by
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================
 12 No bench measures comparator offset under   high     A fixed-seed mismatch run of the           Row comp_threshold: comp_offset, 10
    mismatch, so a comparator beyond the                 comparator at +vref/4 on the ladder, at    samples at each corner, mean -/+ 3 sigma
    redundancy could ship.                               every corner.                              within +/-60 mV.
 13 Supply rejection read at one ripple phase   high     Residue differences of five consecutive    s1_psrr at every corner and in the
    can fall near a zero of the coupling and             conversions, with the 1 MHz amplitude      mismatch run.
    read high.                                           fitted to them.
-14 A long full-scale DC input lets the         medium   A stage's update freezes while |Rc|        Open. A logic test with a long
+14 A long full-scale DC input lets the         medium   A stage's update freezes while abs(Rc)     Open. A logic test with a long
    mismatch estimates drift, since the                  exceeds 3/4 of full scale, and the         full-scale DC input followed by a sine,
    restoring term vanishes.                             accumulator saturates. Written in the      which needs the LMS.
                                                         logic's source.
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================
 
 The cases found in the runs of the first cut are listed in the table
 below, with the findings of the third reading that concern the stages,
 the benches and the layout.
 
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================
 #  Failing case                                Severity Fix                                        Covered by
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================
 15 The -0.6 V hold of s1_settle ended          high     The cascode lines are held by gain         Row s1_settling, s1_settle with one run
    0.71 mV from its final value at tt,                  boosters and replica references, and a     per polarity from a periodic start, at
    -40 C. The cascode bias lines were                   16/0.5 um CMFB device moves the            every corner and both temperature ends.
@@ -110,4 +110,4 @@ the benches and the layout.
    flat extracted s1_core would take it from            CMFB fault is aimed at stage 2, which      (DRC, LVS, residue row); the CMFB fault
    stages 2 to 8, and a fault planted in a              stays a schematic.                         of signoff/sibpipe.toml.
    stage-1 leaf would no longer reach it.
-== ========================================== ======== ========================================== ==========================================
+== =========================================== ======== ========================================== ==========================================

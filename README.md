@@ -10,10 +10,12 @@ Capacitor-Mismatch Errors in Pipelined ADCs", Sections II.A and II.B). The
 analog macro delivers raw decisions, and the calibration logic assembles the
 12-bit output word.
 
-This is a first cut: every block is at transistor level and the converter
-converts at the typical corner, but nothing is drawn yet, and the
-calibration update, the real-number model and the logic's flow are not
-built. What is not met or not built is listed in `signoff/pending`.
+Every block is at transistor level, and the stage OTAs use gain-boosted
+cascodes. Stage 1 (s1_core) is drawn in Magic from a Tcl script and passes
+DRC, LVS and its own residue row, but the converter's rows still simulate
+its schematic until the layout is put back. The calibration update, the
+real-number model and the logic's flow are not built. What is not met or
+not built is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -68,8 +70,8 @@ coefficients at zero.
 
 ## Set-up
 
-The machine needs ngspice 45, xschem, Verilator, Tcl, Python 3 with numpy
-and pytest, and the SKY130A PDK under `$PDK_ROOT`. Sign-off uses `signoff`,
+The machine needs ngspice 45, xschem, Verilator, Magic, Tcl, Python 3
+with numpy and pytest, and the SKY130A PDK under `$PDK_ROOT`. Sign-off uses `signoff`,
 the project's sign-off tool, which must be on the PATH. Only a run that ends
 in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failure on the pending list, `signoff/pending`, which CI prints.
@@ -84,16 +86,26 @@ Pass the tests (build from source, the ENOB measurement's pytest cases, and
     make check
 
 Other targets: `make netlists` (xschem netlists into `build/xschem`),
-`make cosim` (the logic as a d_cosim library), `make test` (pytest only),
-`make ron` (the switch Ron sweep at ss, 1.7 V, -40 C), and
-`make converter CORNER=ss_1v70_m40c` for another corner.
+`make cosim` (the logic as a d_cosim library), `make layout` (the stage-1
+layout and its LVS netlist into `build/layout`), `make layout-plot` (the
+layout picture in `doc/plots`, which needs KLayout), `make test` (pytest
+only), `make ron` (the switch Ron sweep at ss, 1.7 V, -40 C), `make
+crossings` (block benches at crossed corners, outside CI, see
+`doc/crossings.rst`), and `make converter CORNER=ss_1v70_m40c` for another
+corner.
+
+`make check` runs `signoff run` on both configurations, `signoff/sibpipe.toml`
+(kind models, every row of the specification) and `signoff/s1_core.toml`
+(kind analog, the drawn stage-1 core). CI prints the CPU minutes of each
+bench and of the whole run at its end.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: ota_fc_s1/s2/s3, cmfb_sc, tgate, strongarm, bias_beta, clkgen, mdac_ctrl |
-| spice/ | upper levels: s1_core, mdac_core, mdac_stage, flash2, refladder, sibpipe |
+| xschem/ | leaf cells: ota_fc_s1/s2/s3, booster_n, booster_p, cmfb_sc, tgate, strongarm, bias_beta, clkgen, mdac_ctrl |
+| spice/ | upper levels: mdac_net, s1_core, mdac_core, mdac_stage, flash2, refladder, sibpipe |
+| layout/ | Magic script of the stage-1 core and its plot script |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and the converter's command bench |
 | python/ | ENOB measurement and its pytest cases |
