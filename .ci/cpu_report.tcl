@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------
 # cpu_report.tcl   CPU minutes of each bench of a sign-off run
 # ------------------------------------------------------------------------
-# Every deck prints "cpu_s = N" for its own ngspice process, and the
-# converter prints cpu_min for the whole command. Runs of planted faults
+# Every deck prints "cpu_s = N" for its own ngspice process into run.log,
+# and the converter prints cpu_min for the whole command into command.log. Runs of planted faults
 # are counted apart from the clean run. A run that printed nothing is
 # listed, because its CPU is then missing from the table.
 
@@ -21,7 +21,7 @@ foreach folder $folders {
         puts "no run folder $folder"
         continue
     }
-    foreach log [split [exec find $folder -name run.log] "\n"] {
+    foreach log [split [exec find $folder -name run.log -o -name command.log] "\n"] {
         if {$log eq ""} { continue }
         set f [open $log]
         set text [read $f]

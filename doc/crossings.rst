@@ -45,7 +45,7 @@ Crossing         bias current  Ron s1 in comparator decision   s1_settle     s1_
 slow_hot         1.000         53.5      -1.4       1.03       0.0072        A0 87.9 dB, PM 84.5 deg
 fast_hot_low     1.000         33.0      -2.0       0.71       0.0048        A0 77.4 dB, PM 83.8 deg
 fast_cold_low    1.000         32.9      -2.2       0.92       0.0036        A0 91.8 dB, PM 82.3 deg
-slow_low_rc      1.000         87.0      -2.4       1.19       0.0040        SLOWLOWRC
+slow_low_rc      1.000         87.0      -2.4       1.19       0.0040        A0 95.2 dB, PM 83.2 deg
 slow_hot_low_rc  1.000         53.5      -2.2       0.99       0.0052        SLOWHOTLOWRC
 fast_high_rc     1.000         26.1      -1.4       0.60       0.0249        FASTHIGHRC
 ================ ============= ========= ========== ========== ============= ==========================

@@ -26,8 +26,11 @@ ADCs", Sections II.A and II.B). The macro delivers raw decisions, and the
 calibration logic, synthesised in the digital domain, forms the output
 word.
 
-This revision is a first cut at transistor level. The calibration update,
-the real-number model, the stage-1 layout and the logic's flow are not
+Every stage OTA boosts its cascodes with four auxiliary amplifiers
+(booster_n and booster_p), which holds its gain above 84 dB (stage 1), 78
+dB (stage 2) and 72 dB (stages 3 to 8) over the residue range. Stage 1 is
+drawn (section 8), but the figures below still simulate its schematic.
+The calibration update, the real-number model and the logic's flow are not
 built yet.
 
 2. Pins
@@ -156,3 +159,28 @@ two calibrated stages               At 10 bits the error of stage 3 is below a
 update step 2^-20                   Enough for 10-bit accuracy and four times
                                     faster to converge.
 =================================== ==========================================
+
+8. Stage-1 layout
+=================
+
+s1_core is drawn in Magic by layout/s1_core.tcl from the kit's device
+generators, with every wire an explicit segment. Each side's Cs and Cf are
+two 0.25 pF MIM units in a common-centroid 2 x 2 inside a ring of dummy
+units, and the two sides mirror about the core's axis. The OTA input pair
+is a common-centroid quad, and the other pairs are interdigitated between
+dummies, centred on the axis. Each net has one metal3 spine on the axis,
+with vss shields or quiet nets between analog spines. The layout is shown
+in doc/plots/s1_core_layout.png.
+
+The figures of the drawn core are listed below
+(``signoff run signoff/s1_core.toml``, extracted with capacitance only).
+
+============================== ==================================
+Figure                         Value
+============================== ==================================
+size                           193.94 um x 357.84 um
+area                           69,400 um2
+DRC, KLayout and Magic rules   no error
+LVS                            136 devices and 32 ports match
+settled residue, D = +1        0.59889 to 0.59916 V
+============================== ==================================
