@@ -37,31 +37,36 @@ not built is listed in `signoff/pending`.
 
 ## Results
 
-The table below lists the figures of this revision. Every one is a
-schematic simulation at transistor level (estimated wire loads, no layout
-yet), made by `signoff sim signoff/sibpipe.toml BENCH --corner CORNER` on
-the bench and corner named, or by the whole `signoff run` of CI where it
-says so.
+The table below lists the figures of this revision, read from the whole
+`signoff run signoff/sibpipe.toml` of a clean clone (CI's command) where
+it says CI, or from `signoff sim signoff/sibpipe.toml BENCH --corner
+CORNER`. Every figure is a schematic simulation at transistor level with
+estimated wire loads, except the stage-1 layout figures, which come from
+`signoff run signoff/s1_core.toml` on the extracted core.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
-| ENOB, 64-sample record, -0.5 dBFS at 13/64 fs | >= 9.0 bit | 9.87 bit | converter, tt_1v80_27c |
-| SNDR / SFDR, same record | | 61.2 dB / 69.1 dB | converter, tt_1v80_27c |
-| ENOB at the slow and fast corners | >= 8.5 bit | 9.75 bit (ss), 9.48 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, whole CI run |
-| power, vdda and vddd | <= 5 mW | 1.92 mW | converter, tt_1v80_27c |
-| CPU time of the converter bench | | 39.1 s per conversion alone, 32.0 s in the whole CI run, 82 conversions | converter, tt_1v80_27c |
-| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 82.1 / 81.1 deg worst | s1_loop, three corners at -40 and 85 C |
-| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.084 to 0.713 mV, missed at tt, -40 C | s1_settle, three corners at -40 and 85 C |
-| stage-1 supply rejection, 1 MHz | >= 50 dB | 53.4 dB worst corner, 53.0 dB worst of 10 mismatch samples | s1_psrr, three corners and tt with mismatch |
-| stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 83.7 / 84.3 deg worst | s2_loop, s3_loop, three corners |
-| bias current after a supply ramp of 1 us and 1 ms | 0.95 to 1.05 | 1.000 | bias_start, three corners |
-| comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -26.7 to +20.1 mV | comp_offset, three corners |
+| ENOB, 64-sample record, -0.5 dBFS at 13/64 fs | >= 9.0 bit | 9.80 bit | converter, tt_1v80_27c, CI |
+| SNDR / SFDR, same record | | 60.8 dB / 67.7 dB | converter, tt_1v80_27c, CI |
+| ENOB at the fast corner | >= 8.5 bit | 9.88 bit | converter, ff_1v90_85c, CI |
+| power, vdda and vddd | <= 5 mW | 3.24 mW | converter, tt_1v80_27c, CI |
+| CPU of the converter bench | 25 min planned | 52.1 to 52.7 CPU-min a corner on a loaded machine | converter, CI |
+| stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 84.2 dB worst (ff, 85 C) | s1_loop, three corners at -40 and 85 C, CI |
+| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 82.5 / 80.8 deg worst | s1_loop, CI |
+| stage-1 booster loop margin | | 56.7 deg worst | s1_loop, CI |
+| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.0005 to 0.0171 mV | s1_settle, three corners at -40 and 85 C, CI |
+| stage-1 supply rejection, 1 MHz | >= 50 dB | 50.6 dB worst corner (ss); 48.4 dB in mismatch sample 8, missed | s1_psrr, three corners and 10 samples at tt, CI |
+| stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 82.5 / 83.3 deg worst at the corners | s2_loop, s3_loop, CI |
+| CMFB node against its settled value, stages 2 and 3 to 8 | <= 10 mV (own rows) | up to 22.7 mV, missed | s2_loop, s3_loop, CI |
+| comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -26.7 to +20.1 mV | comp_offset, three corners (first cut) |
 | stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`) |
+| stage-1 core, drawn | DRC, LVS | clean, 136 devices match, 69,400 um2 | `signoff run signoff/s1_core.toml` |
 
-The spectrum of the typical record is shown in
+The converter at ss_1v70_m40c had not finished when this table was
+written. The spectrum of the first cut's typical record is shown in
 `doc/plots/converter_spectrum_tt.png`, written by `make plots`
-(`python/plot_spectrum.py`, which needs matplotlib) from the record of the
-converter bench at tt_1v80_27c.
+(`python/plot_spectrum.py`, which needs matplotlib), and the stage-1
+layout in `doc/plots/s1_core_layout.png` (`make layout-plot`).
 
 The converter transient is noise-free: ngspice's devices make no noise in a
 transient, and the seeded noise sequence sized from `.noise` arrives with the
