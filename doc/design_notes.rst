@@ -403,3 +403,14 @@ twice the top-source width, and the core now measures 193.94 um by
 357.84 um, 69,400 um2, after three attempts at a tighter floorplan
 (78,428, 71,912 and 69,400 um2). The area row was dropped, and the area is
 reported as a figure of ``signoff run signoff/s1_core.toml``.
+
+8. Supply rejection under mismatch
+==================================
+
+With the boosted OTAs, the ten-sample mismatch run of s1_psrr at tt gave
+51.9 to 57.0 dB in nine samples and 48.4 dB in sample 8, whose residue also
+sat 4.7 mV off its nominal 0.39997 V (whole sign-off run of a clean
+clone). The first cut's worst sample was 53.0 dB, read on the sampling
+edge. The coupling path that mismatch opens in the boosted OTA has not
+been found yet, so s1_supply_rejection_mismatch is missed in this
+revision.
