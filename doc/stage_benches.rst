@@ -36,10 +36,11 @@ s3_loop     from its cells. The states have the residue at 0, -0.6, +0.6,
             A0 is taken in every state, and the loop margins in the first
             three. s1_loop also runs s1_core itself beside the copy and
             prints the difference of their settled residues.
-s1_psrr     21 conversions at a 0.4 V residue, once with 10 mV at 1 MHz
-            on vdda and once without, same mismatch draw. A 1 MHz sine is
-            fitted by least squares to the difference of the last five
-            residues (one ripple period).
+s1_psrr     12 conversions at a 0.4 V residue from a settled start, once
+            with 10 mV at 1 MHz on vdda and once without, same mismatch
+            draw. The residue is read 1 ns before the stage-2 sampling
+            edge, and a 1 MHz sine is fitted by least squares to the
+            difference of the last five residues (one ripple period).
 ==========  ===============================================================
 
 The warm-up count of s1_settle was checked against a third warm-up
@@ -177,7 +178,10 @@ run, and their crossover sits between 17 and 43 MHz.
 s2_loop at ss, -40 C misses the 10 mV limit on cmfb_gap_mv with 17.3 mV,
 so the stage-2 common mode is still moving at the end of its warm-up
 there. s2_loop and s3_loop were run only where the table shows, and s1_loop not
-at ff, -40 C. s1_psrr was not run with these cells. The OTAs draw 382,
+at ff, -40 C. In the whole sign-off run of a clean clone, s1_psrr gave
+rejection_db 54.9, 50.6 and 59.3 dB at tt, ss and ff, and 48.4 to 57.0 dB
+over the ten mismatch samples at tt, so sample 8 misses the 50 dB limit
+(design notes, section 8). The OTAs draw 382,
 270 and 159 uA at tt (operating point with bias_beta), against about 220,
 140 and 105 uA in the first cut.
 
