@@ -411,6 +411,8 @@ With the boosted OTAs, the ten-sample mismatch run of s1_psrr at tt gave
 51.9 to 57.0 dB in nine samples and 48.4 dB in sample 8, whose residue also
 sat 4.7 mV off its nominal 0.39997 V (whole sign-off run of a clean
 clone). The first cut's worst sample was 53.0 dB, read on the sampling
-edge. The coupling path that mismatch opens in the boosted OTA has not
-been found yet, so s1_supply_rejection_mismatch is missed in this
-revision.
+edge. Two diagnostic reruns of the sample-8 deck of that run, edited by hand,
+gave 46.6 dB with the stage-1 boosters on a ripple-free supply and 49.5 dB
+with the bias block on one, so neither is the main path. The coupling
+path has not been found yet, and s1_supply_rejection_mismatch is missed
+in this revision.
