@@ -99,8 +99,9 @@ the benches and the layout.
    dB, taken for a CMFB start-up.                       stage-2 sampling edge, whose kick moved    corner.
                                                         the interpolated reading.
 19 The loop benches' CMFB node sat 10.8 to     medium   Servo paths through 1e12 H inductors and   Rows s1_loop_state, s2_loop_state and
-   21.8 mV from its settled value.                      a servo on the load stage's CMFB node.     s3_loop_state (10 mV). The stage-2 gap
-                                                                                                   at ss, -40 C is open in signoff/pending.
+   21.8 mV from its settled value.                      a servo on the load stage's CMFB node.     s3_loop_state (10 mV). Stage 1 meets it.
+                                                                                                   Stages 2 and 3 to 8 are open in
+                                                                                                   signoff/pending.
 20 The stages' gain errors add in phase, so    high     84, 78 and 72 dB over +/-0.55 V at         As case 16.
    76, 70 and 66 dB leave the summed third              every corner and temperature end.
    harmonic at -77.6 dBc.
