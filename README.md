@@ -62,8 +62,9 @@ estimated wire loads, except the stage-1 layout figures, which come from
 | stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`) |
 | stage-1 core, drawn | DRC, LVS | clean, 136 devices match, 69,400 um2 | `signoff run signoff/s1_core.toml` |
 
-The converter at ss_1v70_m40c had not finished after 83 minutes (74
-CPU-minutes) when this table was written. The spectrum of the first cut's typical record is shown in
+The converter at ss_1v70_m40c was stopped by the bench's run limit of 90
+minutes (74 CPU-minutes at 83 minutes) in that run, so its ENOB with the
+boosted OTAs is not known yet. The limit is now 120 minutes. The spectrum of the first cut's typical record is shown in
 `doc/plots/converter_spectrum_tt.png`, written by `make plots`
 (`python/plot_spectrum.py`, which needs matplotlib), and the stage-1
 layout in `doc/plots/s1_core_layout.png` (`make layout-plot`).
