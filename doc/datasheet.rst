@@ -75,31 +75,33 @@ ff_1v90_85c      ff      1.9 V  85 C    low resistance, low capacitance
 ==============
 
 The figures below are schematic simulations at transistor level, with
-estimated wire loads and no layout, each from the bench and corner named
-(``signoff sim signoff/sibpipe.toml BENCH --corner CORNER``). The converter
-transient is noise-free, since ngspice's devices are silent in a transient.
+estimated wire loads, from the whole ``signoff run signoff/sibpipe.toml``
+of a clean clone unless the row says otherwise. The converter transient is
+noise-free, since ngspice's devices are silent in a transient. No figure
+here comes from the model, which is not built yet.
 
-======================================== ============== ================= ======================
-Parameter                                Limit          Value             Bench, corner
-======================================== ============== ================= ======================
-resolution                                              10 bit, 12-bit
-                                                        word
+======================================== ============== ==================== ======================
+Parameter                                Limit          Value                Bench, corner
+======================================== ============== ==================== ======================
+resolution                                              10 bit, 12-bit word
 conversion rate                                         5 MS/s
-ENOB, -0.5 dBFS at 13/64 fs, 64 samples  >= 9.0 bit     9.87 bit          converter, tt
-ENOB, same record                        >= 8.5 bit     9.75 / 9.48 bit   converter, ss / ff
-SNDR                                                    61.2 dB           converter, tt
-SFDR                                                    69.1 dB           converter, tt
-power, vdda and vddd                     <= 5 mW        1.92 mW           converter, tt
+ENOB, -0.5 dBFS at 13/64 fs, 64 samples  >= 9.0 bit     9.80 bit             converter, tt
+ENOB, same record                        >= 8.5 bit     9.88 bit; ss stopped converter, ff / ss
+                                                        at the run limit
+SNDR / SFDR                                             60.8 / 67.7 dB       converter, tt
+power, vdda and vddd                     <= 5 mW        3.24 mW              converter, tt
 full scale, differential                                1.2 Vpp
-stage-1 loop phase margin                >= 60 deg      82.1 deg worst    s1_loop, all
-stage-1 settling error                   <= 0.6 mV      0.713 mV worst    s1_settle, all
-stage-1 supply rejection, 1 MHz          >= 50 dB       53.0 dB worst     s1_psrr, all
-comparator threshold, mean -/+ 3 sigma   +/-60 mV       -26.7/+20.1 mV    comp_offset, all
-======================================== ============== ================= ======================
+stage-1 OTA gain, +/-0.55 V residue      >= 84 dB       84.2 dB worst        s1_loop, all, -40/85 C
+stage-1 loop phase margin                >= 60 deg      82.5 deg worst       s1_loop, all, -40/85 C
+stage-1 settling error                   <= 0.6 mV      0.0171 mV worst      s1_settle, all, -40/85 C
+stage-1 supply rejection, 1 MHz          >= 50 dB       50.6 dB worst corner s1_psrr, all
+same, 10 mismatch samples at tt          >= 50 dB       48.4 dB, missed      s1_psrr, tt
+comparator threshold, mean -/+ 3 sigma   +/-60 mV       -26.7/+20.1 mV       comp_offset, all
+======================================== ============== ==================== ======================
 
 Transistor ENOB is taken with the swap running and the calibration
-coefficients at zero. The settling error misses its limit at tt, -40 C
-only, and stays on the pending list.
+coefficients at zero. The supply rejection of mismatch sample 8 and the
+converter at ss are open, as the pending list states.
 
 5. Timing
 =========
