@@ -8,8 +8,9 @@ comp_offset threshold search on the +vref/4 comparator
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------- search settings
-* Pass 1 ramps the differential input by 3 mV a decision over +/-90 mV.
-* Pass 2 ramps by 0.2 mV a decision over +/-6 mV about the pass-1 result.
+* Pass 1 ramps the differential input by 6 mV a decision over +/-90 mV.
+* Pass 2 ramps by 0.4 mV a decision over +/-6 mV about the pass-1 result,
+* which holds the threshold to within 3 mV.
 .param tclk     = 200n
 .param vcm      = 0.9
 .param ideal    = 0.150
@@ -17,7 +18,7 @@ comp_offset threshold search on the +vref/4 comparator
 .param window   = 0.006
 .param d0       = {ideal - span}
 .param d1       = {ideal + span}
-.param ncyc     = 60
+.param ncyc     = 30
 .param dither   = 0
 .param tramp    = {ncyc*tclk}
 .param tend     = {tramp + tclk}

@@ -13,12 +13,13 @@ s1_settle stage-1 residue settling after a full-scale step
 * 2 uV (tt, -40 C), and the run took less than half the time.
 
 * ---------------------------------------------------------------- timing
-* Each polarity has its own run. Two warm-up conversions with the same
-* input and decision leave the stage in its periodic state, and the third
-* conversion is measured. The clock then stops low for tlong, so that hold
+* Each polarity has its own run. One warm-up conversion with the same
+* input and decision leaves the stage in its periodic state, and the second
+* conversion is measured. A second warm-up conversion moved the error by
+* under 4 uV at ss, -40 C. The clock then stops low for tlong, so that hold
 * runs on and shows its final value, 250 ns after the step.
 .param tlong  = 150n
-.param tmeas  = 400n
+.param tmeas  = 200n
 .param tstop  = {tmeas + 200n + tlong}
 .param vlogic = {vddd}
 .param pol    = 1
@@ -47,7 +48,6 @@ xlad refp refn t150p t75p tmid t75n t150n vss refladder
 
 * ---------------------------------------------------------------- clock
 vclk clk_src 0 pwl(0 0 1n {vlogic} 100n {vlogic} 101n 0
-+ 200n 0 201n {vlogic} 300n {vlogic} 301n 0
 + {tmeas} 0 {tmeas+1n} {vlogic} {tmeas+100n} {vlogic} {tmeas+101n} 0)
 rclk clk_src clk 50
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
@@ -91,7 +91,7 @@ cwon outn vss 10f
 
 * ---------------------------------------------------------------- CMFB start
 * The CMFB capacitors start charged to vcm less vbn, the charge that the
-* refresh capacitors settle them to, so the warm-up conversions leave a
+* refresh capacitors settle them to, so the warm-up conversion leaves a
 * common-mode error of a few millivolts. The control block reads vbn from
 * an operating point first.
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmfbic}

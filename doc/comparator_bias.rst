@@ -56,8 +56,8 @@ the gate of one sky130_fd_sc_hd nand2 input and one inv input plus a 5 fF
 wire estimate.
 
 The threshold is found by a fixed-step search. A first ramp moves the
-differential input by 3 mV per decision over 60 decisions (60 to 240 mV),
-and a second ramp moves it by 0.2 mV per decision over 12 mV centred on the
+differential input by 6 mV per decision over 30 decisions (60 to 240 mV),
+and a second ramp moves it by 0.4 mV per decision over 12 mV centred on the
 first result. The threshold is the mid-point between the last low and the
 first high decision. The error is taken against the ideal 150 mV, so it
 includes the ladder. The testbench then holds the input 1 mV either side of

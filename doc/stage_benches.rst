@@ -20,9 +20,9 @@ The testbenches are listed below.
 ==========  ===============================================================
 Testbench   Method
 ==========  ===============================================================
-s1_settle   One run for each polarity. Two warm-up conversions with a
-            full-scale input and the matching decision leave the stage in
-            its periodic state, and the third conversion is measured, +0.6 V
+s1_settle   One run for each polarity. One warm-up conversion with a
+            full-scale input and the matching decision leaves the stage in
+            its periodic state, and the second conversion is measured, +0.6 V
             of residue in one run and -0.6 V in the other. The clock stops
             low for 150 ns after the measured hold starts, so the same
             conversion shows its final value. The error is read at the
@@ -43,10 +43,13 @@ s1_psrr     12 conversions at a 0.4 V residue from a settled start, once
             difference of the last five residues (one ripple period).
 ==========  ===============================================================
 
-The warm-up count of s1_settle was checked against a third warm-up
-conversion, which moved the error by 2 uV (tt, -40 C). With one warm-up
-it moved by 10 uV, because the stage-2 load and the common mode are not
-yet periodic. The stages of this revision need picosecond steps for a few
+The warm-up count of s1_settle was checked against a second warm-up
+conversion, which moved the error by under 4 uV at ss_1v70_m40c, -40 C
+(-13.5 and +13.7 uV for the two polarities against -17.1 and +15.3 uV,
+runs of the bench's own deck with the gain-boosted OTAs). The first-cut
+stage moved by 10 uV with one warm-up against two, because its stage-2
+load and common mode were not yet periodic. One warm-up takes a third
+less CPU time. The stages of this revision need picosecond steps for a few
 nanoseconds after every clock edge, set by the delay cells of the clock
 generator at reltol 1e-5. Most of the run time goes there, so the bench
 keeps the number of edges down and runs at trtol 50, which moved the
