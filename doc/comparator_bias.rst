@@ -80,12 +80,14 @@ tap_kick_mv                  peak-to-peak kickback on the t75p tap
 1.3 Results
 -----------
 
-The nominal figures (no mismatch) are listed below.
+The nominal figures (no mismatch) are listed below. They and the mismatch
+figures come from ``signoff sim signoff/sibpipe.toml comp_offset --corner C``
+at each corner, with the 30-decision search passes.
 
 ============  ================  ==============  ===========  ==========
 Corner        Error (mV)        Delay (ns)      Energy (pJ)  Kick (mV)
 ============  ================  ==============  ===========  ==========
-tt_1v80_27c   -1.8              0.77            0.24         3.6
+tt_1v80_27c   -2.0              0.79            0.24         3.6
 ss_1v70_m40c  -1.6              1.23            0.20         2.9
 ff_1v90_85c   -2.0              0.57            0.35         4.3
 ============  ================  ==============  ===========  ==========
@@ -97,13 +99,13 @@ statistics.
 ============  =====  =====  ===========  ===========  =========  ==========
 Corner        Mean   Sigma  Mean + 3 s   Mean - 3 s   Max abs e  Max delay
 ============  =====  =====  ===========  ===========  =========  ==========
-tt_1v80_27c   -3.8   7.3    +18.1        -25.6        15.2       0.80 ns
-ss_1v70_m40c  -3.3   7.8    +20.1        -26.7        16.2       1.31 ns
-ff_1v90_85c   -3.6   7.5    +18.9        -26.2        14.4       0.59 ns
+tt_1v80_27c   -3.8   7.3    +18.0        -25.7        15.2       0.80 ns
+ss_1v70_m40c  -3.4   7.9    +20.2        -27.0        16.4       1.35 ns
+ff_1v90_85c   -3.7   7.5    +18.7        -26.1        14.4       0.59 ns
 ============  =====  =====  ===========  ===========  =========  ==========
 
 All error figures are in mV. The worst case of threshold error plus three
-sigma is 26.7 mV at ss_1v70_m40c, against a budget of 60 mV. With 19
+sigma is 27.0 mV at ss_1v70_m40c, against a budget of 60 mV. With 19
 comparators at 5 MS/s the largest energy (0.36 pJ at ff_1v90_85c) gives
 34 uW, against 0.4 mW planned. The clock load (the tail and four reset
 gates) is driven from vddd and is not included.

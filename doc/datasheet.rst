@@ -96,7 +96,7 @@ stage-1 loop phase margin                >= 60 deg      82.5 deg worst       s1_
 stage-1 settling error                   <= 0.6 mV      0.0171 mV worst      s1_settle, all, -40/85 C
 stage-1 supply rejection, 1 MHz          >= 50 dB       50.6 dB worst corner s1_psrr, all
 same, 10 mismatch samples at tt          >= 50 dB       48.4 dB, missed      s1_psrr, tt
-comparator threshold, mean -/+ 3 sigma   +/-60 mV       -26.7/+20.1 mV       comp_offset, all
+comparator threshold, mean -/+ 3 sigma   +/-60 mV       -27.0/+20.2 mV       comp_offset, all
 ======================================== ============== ==================== ======================
 
 Transistor ENOB is taken with the swap running and the calibration

@@ -58,7 +58,7 @@ estimated wire loads, except the stage-1 layout figures, which come from
 | stage-1 supply rejection, 1 MHz | >= 50 dB | 50.6 dB worst corner (ss); 48.4 dB in mismatch sample 8, missed | s1_psrr, three corners and 10 samples at tt, CI |
 | stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 82.5 / 83.3 deg worst at the corners | s2_loop, s3_loop, CI |
 | CMFB node against its settled value, stages 2 and 3 to 8 | <= 10 mV (own rows) | 16.7 to 21.0 mV (stage 2), 12.3 mV at ss, -40 C (stages 3 to 8), missed | s2_loop, s3_loop, CI |
-| comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -26.7 to +20.1 mV | comp_offset, three corners, CI |
+| comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -27.0 to +20.2 mV | comp_offset, three corners, CI |
 | stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`) |
 | stage-1 core, drawn | DRC, LVS | clean, 136 devices match, 69,400 um2 | `signoff run signoff/s1_core.toml` |
 
