@@ -46,15 +46,17 @@ slow_hot         1.000         53.5      -1.4       1.03       0.0072        A0 
 fast_hot_low     1.000         33.0      -2.0       0.71       0.0048        A0 77.4 dB, PM 83.8 deg
 fast_cold_low    1.000         32.9      -2.2       0.92       0.0036        A0 91.8 dB, PM 82.3 deg
 slow_low_rc      1.000         87.0      -2.4       1.19       0.0040        A0 95.2 dB, PM 83.2 deg
-slow_hot_low_rc  1.000         53.5      -2.2       0.99       0.0052        SLOWHOTLOWRC
-fast_high_rc     1.000         26.1      -1.4       0.60       0.0249        FASTHIGHRC
+slow_hot_low_rc  1.000         53.5      -2.2       0.99       0.0052        A0 79.5 dB, PM 84.2 deg
+fast_high_rc     1.000         26.1      -1.4       0.60       0.0249        A0 87.7 dB, PM 84.6 deg
 ================ ============= ========= ========== ========== ============= ==========================
 
-Every block works at every crossing run. One row is missed: at ff, 1.7 V,
-85 C the stage-1 OTA keeps 77.4 dB over the +/-0.55 V residue against the
-84 dB of s1_ota_gain. The lowest supply leaves the boosted cascodes less
-headroom where the bias current is highest. It is listed in
-signoff/pending, and it is not yet mended.
+Every block works at every crossing run. One row is missed at two
+crossings: the stage-1 OTA keeps 77.4 dB over the +/-0.55 V residue at ff,
+1.7 V, 85 C and 79.5 dB at ss, 1.7 V, 85 C with low resistance and
+capacitance, against the 84 dB of s1_ota_gain. The lowest supply leaves
+the boosted cascodes less headroom where the bias current is highest, and
+low poly resistance raises the beta multiplier's current. Both are listed
+in signoff/pending, and neither is mended yet.
 
 The bias current itself moves with the passives, from 9.1 uA (ff, high
 resistance) to 14.7 uA (ss, 85 C, low resistance), because the beta
