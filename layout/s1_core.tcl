@@ -28,7 +28,7 @@ set ota_devices {
     NRC  nfet      vbn    vgc    vrn    vss      24    1      2
     NR   nfet      vrn    vbn    vss    vss      24    3      2
     PGS  pfet_lvt  vgc    ibias  vdda   vdda     24    3      2
-    NGD  nfet      vgc    vgc    vss    vss       2    3      1
+    NGD  nfet      vgc    vgc    vss    vss     1.2    3      1
     P0   pfet_lvt  tail   ibias  vdda   vdda    288    3     24
     P1   pfet_lvt  foldn  sumn   tail   tail     80    0.5    8
     P2   pfet_lvt  foldp  sump   tail   tail     80    0.5    8

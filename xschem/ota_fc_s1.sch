@@ -175,14 +175,14 @@ C {lab_pin.sym} 3020 200 0 0 {name=l32 sig_type=std_logic lab=vdda}
 T {10 uA into MNGD} 3040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MNGD
 L=3
-W=2
+W=1.2
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.348
+as=0.348
+pd=2.98
+ps=2.98
+nrd=0.2417
+nrs=0.2417
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -192,7 +192,7 @@ C {lab_pin.sym} 220 470 0 0 {name=l33 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 180 500 0 0 {name=l34 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 220 530 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {narrow diode, so that vrn tracks the folding-source saturation voltage plus about 0.1 V} 240 540 0 0 0.2 0.2 {}
+T {narrow diode, so that vrn tracks the folding-source saturation voltage plus about 0.2 V, which a booster offset cannot use up} 240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 500 0 0 {name=CRN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l37 sig_type=std_logic lab=vrn}
 C {lab_pin.sym} 600 530 0 0 {name=l38 sig_type=std_logic lab=vss}
