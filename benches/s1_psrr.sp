@@ -8,11 +8,7 @@ s1_psrr stage-1 residue rejection of 1 MHz ripple on vdda
 * reltol 1e-4 leaves the ripple-free residues repeating within 3 uV, and
 * 1e-5 gave a rejection_db within 0.6 dB of it at nearly three times the
 * CPU time.
-* chgtol 1e-13 stops the femtocoulomb charges of the clock generator's
-* delay cells from holding the step near 20 ps for 5 ns after each clock
-* edge. It moved rejection_db by 0.13 dB at less than half the CPU time,
-* while 1e-12, or a 10 ns maximum step, moved it by several dB.
-.options reltol=1e-4 klu chgtol=1e-13
+.options reltol=1e-4 klu
 
 * ---------------------------------------------------------------- timing
 * Three warm-up conversions, five before the record and a record of 5, one
