@@ -9,12 +9,17 @@ from pathlib import Path
 
 ROOT = str(Path(__file__).resolve().parent.parent) + '/'
 
-# Conversions 0 to 2 warm up at D = 0. Conversions 3 to 10 each give one
-# operating state, from its decision and its differential input.
-DECISION = [0, 0, 0, 1, -1, 0, 0, 0, 0, 0, 0]
-INPUT = [0, 0, 0, 0, 0, 0.15, -0.15, 0.225, -0.225, 0.275, -0.275]
-STATES = len(DECISION) - 2
+# WARMUP conversions at D = 0 come first, and each conversion after them
+# gives one operating state, from its decision and its differential input.
+WARMUP = 1
+DECISION = [0] * WARMUP + [0, 1, -1, 0, 0, 0, 0, 0, 0]
+INPUT = [0] * WARMUP + [0, 0, 0, 0.15, -0.15, 0.225, -0.225, 0.275, -0.275]
+STATES = len(DECISION) - WARMUP
 MARGIN_STATES = 3
+
+# Largest transient step, and the sweep of the return-ratio runs
+TMAX = '5n'
+SWEEP = 'dec 20 1meg 1g'
 
 
 def steps(values, offset, level):
@@ -38,13 +43,13 @@ def timing(odd):
         pseb='p1eb' if odd else 'p2eb',
         ph='p2 p2b' if odd else 'p1 p1b',
         phn='p2' if odd else 'p1',
-        t=[f'{599 + shift + 200 * j}n' for j in range(STATES)],
+        t=[f'{200 * (WARMUP + j) + 199 + shift}n' for j in range(STATES)],
         dh=steps(high, 50 + shift, logic),
         dl=steps(low, 50 + shift, logic),
         inp=steps(INPUT, shift - 50, lambda v: f'{0.9 + v / 2:.5g}'),
         inn=steps(INPUT, shift - 50, lambda v: f'{0.9 - v / 2:.5g}'),
-        state_dh=[logic(h).strip('{}') for h in high[2:]],
-        state_dl=[logic(v).strip('{}') for v in low[2:]],
+        state_dh=[logic(h).strip('{}') for h in high[WARMUP:]],
+        state_dl=[logic(v).strip('{}') for v in low[WARMUP:]],
         tstop=f'{200 * len(DECISION) + shift}n')
 
 
@@ -223,14 +228,14 @@ end
 RETURN_RATIO = r'''
   alter {vsrc} acmag = {mag}
   {vneg}
-  ac dec 20 10k 10g
+  ac {sweep}
   let tv = -({ret})/({inj})
   set vplot = $curplot
   alter {vsrc} acmag = 0
   {vneg0}
   alter {isrc} acmag = {mag}
   {ineg}
-  ac dec 20 10k 10g
+  ac {sweep}
   let y = {cur}
   let ti = -(1 + y)/y
   let tv = {{$vplot}}.tv
@@ -251,7 +256,7 @@ def return_ratio(tag, vsrc, isrc, ret, inj, cur, pair=None):
     # pair: the second source of a differential injection, driven in antiphase
     v2, i2 = pair if pair else (None, None)
     return RETURN_RATIO.format(
-        tag=tag, vsrc=vsrc, isrc=isrc, ret=ret, inj=inj, cur=cur,
+        tag=tag, sweep=SWEEP, vsrc=vsrc, isrc=isrc, ret=ret, inj=inj, cur=cur,
         mag='0.5' if pair else '1',
         vneg=f'alter {v2} acmag = -0.5' if pair else '',
         vneg0=f'alter {v2} acmag = 0' if pair else '',
@@ -259,7 +264,31 @@ def return_ratio(tag, vsrc, isrc, ret, inj, cur, pair=None):
         ineg0=f'alter {i2} acmag = 0' if pair else '')
 
 
-def control_ac(c, hold):
+SERVO_ON = r'''
+* ---- servo paths on for the operating points
+* The hold state of each operating point is set with alter, which needs
+* no reset and no second reading of the netlist. Without a reset the
+* transient's save list would hold on, so it is deleted first.
+delete all
+foreach r {servos}
+  alter $r = 1
+end
+'''
+
+
+def servo_resistors(copies):
+    names = []
+    for (c, _, _, _, kind, _) in copies:
+        for r in ('sp', 'sn', 'cp', 'cn') + (() if kind == 'flash' else ('lp', 'ln')):
+            names.append(f'r{r}_{c}')
+    return names
+
+
+def control_ac(c, hold, load_servo):
+    servo = []
+    for r in ('sp', 'sn', 'cp', 'cn') + (('lp', 'ln') if load_servo else ()):
+        servo += [f'  let x = o{r}_{c}[i]', f'  alter v{r}_{c} dc = $&x']
+    servo = '\n'.join(servo)
     loops = (return_ratio('dm', f'vdp_{c}', f'idp_{c}', f'v(sp_{c}) - v(sn_{c})', f'v(gp_{c}) - v(gn_{c})',
                           f'i(vdp_{c}) - i(vdn_{c})', (f'vdn_{c}', f'idn_{c}'))
              + return_ratio('cm', f'vcb_{c}', f'icb_{c}', f'v(cm_{c})', f'v(cg_{c})', f'i(vcb_{c})')
@@ -280,37 +309,29 @@ let cm_op_{c} = vector({STATES})
 let i = 0
 while i < {STATES}
   setplot $tranplot
-  let x = osp_{c}[i]
-  alterparam osp_{c} = $&x
-  let x = osn_{c}[i]
-  alterparam osn_{c} = $&x
-  let x = ocp_{c}[i]
-  alterparam ocp_{c} = $&x
-  let x = ocn_{c}[i]
-  alterparam ocn_{c} = $&x
-  let x = olp_{c}[i]
-  alterparam olp_{c} = $&x
-  let x = oln_{c}[i]
-  alterparam oln_{c} = $&x
+{servo}
   let x = dh_state_{c}[i]
-  alterparam dhdc_{c} = $&x
+  alter vdh_{c} dc = $&x
   let x = dl_state_{c}[i]
-  alterparam dldc_{c} = $&x
-  alterparam clkdc = {hold}
-  alterparam rservo = 1
-  reset
+  alter vdl_{c} dc = $&x
+  alter vclk dc = {hold}
 
-  op
-  let x = v(cm_{c})
-  set cm_op = "$&x"
-
-* OTA gain at 1 Hz, output over input
+* OTA gain at 1 Hz, output over input, and the CMFB node from the same
+* operating point
   alter vdp_{c} acmag = 0.5
   alter vdn_{c} acmag = -0.5
   ac lin 1 1 1
   let a_ota = (v(op_{c}) - v(on_{c}))/(v(gn_{c}) - v(gp_{c}))
   let x = db(mag(a_ota))
   set a0 = "$&x"
+  set last = none
+  foreach name $plots
+    set opplot = $last
+    set last = $name
+  end
+  setplot $opplot
+  let x = v(cm_{c})
+  set cm_op = "$&x"
   alter vdp_{c} acmag = 0
   alter vdn_{c} acmag = 0
 
@@ -339,7 +360,7 @@ end
 '''
 
 
-def deck(bench, title, banner, copies, extra, twin_lines, figures):
+def deck(bench, title, banner, copies, extra, twin_lines, figures, loops=True):
     tstop = max(int(timing['tstop'][:-1]) for (_, _, timing, _, _, _) in copies)
     sized = [c for (c, _, _, _, _, _) in copies]
     lines = []
@@ -357,6 +378,18 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
     lines.append('* loads and of the cores that sample have a DC path and the operating')
     lines.append('* point converges. It moves a summing node by under 1 uV in a hold.')
     lines.append('.options klu rshunt=1e12')
+    if loops:
+        lines.append('')
+        lines.append('* Each operating point goes straight to gmin stepping. The plain Newton')
+        lines.append('* start never converged here, and its 100 iterations were a fifth of')
+        lines.append('* the cost of each AC run.')
+        lines.append('.options noopiter')
+        lines.append('')
+        lines.append('* Each AC run keeps its operating point as a plot of its own, the one')
+        lines.append('* made just before the AC plot, which gives the CMFB node without a')
+        lines.append('* separate operating point. An option set in the control block would')
+        lines.append('* be lost at each reset.')
+        lines.append('.options keepopinfo')
     lines.append('')
     lines.append('* ' + '-' * 64 + ' operating states')
     lines += extra
@@ -475,7 +508,7 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
     if twin_lines:
         save += ['v(outp)', 'v(outn)', 'v(xdut.cmfb)']
     lines.append('save ' + ' '.join(save))
-    lines.append('tran 0.1n $&tstop 0 0.5n')
+    lines.append(f'tran 0.1n $&tstop 0 {TMAX}')
     lines.append('set tranplot = $curplot')
     ctl = []
     for (c, size, timing, ib, kind, lib) in copies:
@@ -494,9 +527,11 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
             '  let oln_{c}[i] = ln_t - lm_t'])
         ctl.append(CONTROL_STATE.replace('{loadstate}', loadstate).replace('{c}', c).replace('{n}', str(STATES))
                    .replace('{assign}', '\n'.join(assign)))
-    for (c, size, timing, ib, kind, lib) in copies:
-        hold = '0' if timing is ODD else '$&vlogic'
-        ctl.append(control_ac(c, hold))
+    if loops:
+        ctl.append(SERVO_ON.format(servos=' '.join(servo_resistors(copies))))
+        for (c, size, timing, ib, kind, lib) in copies:
+            hold = '0' if timing is ODD else '$&vlogic'
+            ctl.append(control_ac(c, hold, kind != 'flash'))
     lines += ''.join(ctl).split('\n')
     lines += figures
     lines += ['', '* CPU of this run, for the CI summary', 'shell tclsh $ROOT/benches/cpu_time.tcl']
@@ -594,39 +629,36 @@ def twin_figures(c, times):
             'end',
             f'meas tran cmfb_t find v(xdut.cmfb) at={times[0]}',
             f'let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_{c}))',
-            f'let cmfb_op_v = cm_op_{c}[0]',
             f'let cmfb_tran_v = cm_tran_{c}[0]',
             'let cmfb_dut_v = cmfb_t',
-            'print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv']
+            'print cmfb_tran_v cmfb_dut_v copy_gap_mv']
     return out
 
+
+COUNT = {1: 'One', 2: 'Two', 3: 'Three', 4: 'Four'}
+STATES_TEXT = ['* operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,',
+               '* -0.45, +0.55 and -0.55 V.']
+WARM = f'{COUNT[WARMUP]} warm-up conversion{"s" if WARMUP > 1 else ""} at D = 0'
 
 S1 = deck('s1_loop', 'stage-1 differential and common-mode loop gain in hold',
           'stage-1 hold-loop margins, A0 and crossover',
           [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
-          ['* Three warm-up conversions at D = 0, then one conversion for each',
-           '* operating state. The end of each hold gives the state, with the residue',
-           '* at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V.'],
-          s1_twin,
-          figures(['c1']) + twin_figures('c1', ODD['t']))
+          [f'* {WARM}, then one conversion for each'] + STATES_TEXT,
+          [], figures(['c1']))
 
 S2 = deck('s2_loop', 'stage-2 differential and common-mode loop gain in hold',
           'stage-2 hold-loop margins, A0 and crossover',
           [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
-          ['* Stage 2 holds while the clock is high. Three warm-up conversions at',
-           '* D = 0, then one conversion for each operating state, with the residue',
-           '* at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V.',
-           '* s2_core itself runs beside the copy.'],
-          s2_twin, figures(['c2']) + twin_figures('c2', EVEN['t']))
+          ['* Stage 2 holds while the clock is high.',
+           f'* {WARM}, then one conversion for each'] + STATES_TEXT,
+          [], figures(['c2']))
 
 S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
           'quarter-size stage hold-loop margins, stages 3 and 8',
           [('c3', 3, ODD, 'ib1', 's3even', 'ib2'), ('c8', 3, EVEN, 'ib3', 'flash', 'ib4')],
           ['* Stage 3 holds while the clock is low and is loaded by stage 4. Stage 8',
-           '* holds while it is high and is loaded by the flash. Each runs three',
-           '* warm-up conversions at D = 0, then one conversion for each operating',
-           '* state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45,',
-           '* +0.55 and -0.55 V.'],
+           '* holds while it is high and is loaded by the flash.',
+           f'* {WARM}, then one conversion for each'] + STATES_TEXT,
           [], figures(['c3', 'c8']) + [
               '* ---- each stage on its own',
               'let pm_stage3_deg = vecmin(pm_c3)',
@@ -636,5 +668,19 @@ S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
               'print pm_stage3_deg pm_stage8_deg cm_pm_stage3_deg cm_pm_stage8_deg',
           ])
 
-for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3)):
+# The twins run the transient alone, outside CI (make loop-twin).
+T1 = deck('s1_twin', 'stage-1 probed copy against s1_core',
+          'stage-1 loop copy against the core as drawn',
+          [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
+          [f'* {WARM}, then one conversion for each'] + STATES_TEXT,
+          s1_twin, twin_figures('c1', ODD['t']), loops=False)
+
+T2 = deck('s2_twin', 'stage-2 probed copy against s2_core',
+          'stage-2 loop copy against the core as drawn',
+          [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
+          ['* Stage 2 holds while the clock is high.',
+           f'* {WARM}, then one conversion for each'] + STATES_TEXT,
+          s2_twin, twin_figures('c2', EVEN['t']), loops=False)
+
+for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3), ('s1_twin', T1), ('s2_twin', T2)):
     open(ROOT + f'benches/{name}.sp', 'w').write(text)

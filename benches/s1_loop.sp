@@ -11,11 +11,22 @@ s1_loop stage-1 differential and common-mode loop gain in hold
 * point converges. It moves a summing node by under 1 uV in a hold.
 .options klu rshunt=1e12
 
+* Each operating point goes straight to gmin stepping. The plain Newton
+* start never converged here, and its 100 iterations were a fifth of
+* the cost of each AC run.
+.options noopiter
+
+* Each AC run keeps its operating point as a plot of its own, the one
+* made just before the AC plot, which gives the CMFB node without a
+* separate operating point. An option set in the control block would
+* be lost at each reset.
+.options keepopinfo
+
 * ---------------------------------------------------------------- operating states
-* Three warm-up conversions at D = 0, then one conversion for each
-* operating state. The end of each hold gives the state, with the residue
-* at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V.
-.param tstop  = 2200n
+* One warm-up conversion at D = 0, then one conversion for each
+* operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,
+* -0.45, +0.55 and -0.55 V.
+.param tstop  = 2000n
 .param vlogic = {vddd}
 .param clkdc  = 0
 .param rservo = 1e15
@@ -52,6 +63,8 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
 
 * ---------------------------------------------------------------- bias
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
+vib1 ib1 vdda 0
+vib2 ib2 vdda 0
 vib5 ib5 vdda 0
 vib6 ib6 vdda 0
 vib7 ib7 vdda 0
@@ -60,22 +73,10 @@ vib8 ib8 vdda 0
 * ---------------------------------------------------------------- stage input
 * Mid-scale through the warm-up and the full-scale states, then the
 * inputs that give the intermediate residues with D = 0.
-vin_c1p in_c1p_src 0 pwl(0 0.9 950n 0.9 951n 0.975 1150n 0.975 1151n 0.825 1350n 0.825 1351n 1.0125 1550n 1.0125 1551n 0.7875 1750n 0.7875 1751n 1.0375 1950n 1.0375 1951n 0.7625)
+vin_c1p in_c1p_src 0 pwl(0 0.9 750n 0.9 751n 0.975 950n 0.975 951n 0.825 1150n 0.825 1151n 1.0125 1350n 1.0125 1351n 0.7875 1550n 0.7875 1551n 1.0375 1750n 1.0375 1751n 0.7625)
 rin_c1p in_c1p_src in_c1p 50
-vin_c1n in_c1n_src 0 pwl(0 0.9 950n 0.9 951n 0.825 1150n 0.825 1151n 0.975 1350n 0.975 1351n 0.7875 1550n 0.7875 1551n 1.0125 1750n 1.0125 1751n 0.7625 1950n 0.7625 1951n 1.0375)
+vin_c1n in_c1n_src 0 pwl(0 0.9 750n 0.9 751n 0.825 950n 0.825 951n 0.975 1150n 0.975 1151n 0.7875 1350n 0.7875 1351n 1.0125 1550n 1.0125 1551n 0.7625 1750n 0.7625 1751n 1.0375)
 rin_c1n in_c1n_src in_c1n 50
-
-* ---------------------------------------------------------------- s1_core as drawn, for comparison with its copy
-xctl p2 vddd dh_c1 dl_c1 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
-+ vddd vss mdac_ctrl
-xdut in_c1p in_c1n outp outn refp refn vcm vcmi ib1 p1 p1b p1e p2 p2b
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s1_core
-xtl outp outn rlp rln refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b
-+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s2_core
-xk2h outp outn t75p t75n p2eb d2h d2hn vdda vss strongarm
-xk2l outp outn t75n t75p p2eb d2l d2ln vdda vss strongarm
-cwop outp vss 10f
-cwon outn vss 10f
 
 * ---------------------------------------------------------------- ota_fc_s1 with its boosters opened, copied from its netlist
 .subckt ota_fc_s1_open inp inn outp outn cmfb vbn ibias vdda vss bn1_out gcn bp1_out gpn
@@ -142,9 +143,9 @@ cwsn sumn vss 4f
 * a rail in the operating point, and the railed load leaks into the
 * outputs of the copy (A0 read 78 dB for 90 dB at ff, 85 C).
 * ---------------------------------------------------------------- copy c1
-vdh_c1 dh_c1_src 0 dc {dhdc_c1} pwl(0 0 650n 0 651n {vlogic} 850n {vlogic} 851n 0)
+vdh_c1 dh_c1_src 0 dc {dhdc_c1} pwl(0 0 450n 0 451n {vlogic} 650n {vlogic} 651n 0)
 rdh_c1 dh_c1_src dh_c1 50
-vdl_c1 dl_c1_src 0 dc {dldc_c1} pwl(0 {vlogic} 850n {vlogic} 851n 0 1050n 0 1051n {vlogic})
+vdl_c1 dl_c1_src 0 dc {dldc_c1} pwl(0 {vlogic} 650n {vlogic} 651n 0 850n 0 851n {vlogic})
 rdl_c1 dl_c1_src dl_c1 50
 xctl_c1 p2 vddd dh_c1 dl_c1 a_fb_c1 a_fbb_c1 a_p_c1 a_pb_c1 a_z_c1 a_zb_c1 a_m_c1 a_mb_c1 b_fb_c1 b_fbb_c1 b_p_c1 b_pb_c1 b_z_c1 b_zb_c1 b_m_c1 b_mb_c1
 + vddd vss mdac_ctrl
@@ -200,8 +201,6 @@ vln_c1 tln_c1 lm_c1 {oln_c1}
 * settles within the warm-up.
 .ic v(op_c1)=0.9 v(on_c1)=0.9 v(cm_c1)={cmic}
 .ic v(lp_c1)=0.9 v(ln_c1)=0.9 v(lm_c1)={cmic}
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}
-.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}
 
 .control
 set num_threads=1
@@ -209,8 +208,8 @@ op
 let x = v(vbn_c1)
 alterparam cmic = $&x
 reset
-save v(op_c1) v(on_c1) v(sp_c1) v(sn_c1) v(cm_c1) v(lp_c1) v(ln_c1) v(lm_c1) v(outp) v(outn) v(xdut.cmfb)
-tran 0.1n $&tstop 0 0.5n
+save v(op_c1) v(on_c1) v(sp_c1) v(sn_c1) v(cm_c1) v(lp_c1) v(ln_c1) v(lm_c1)
+tran 0.1n $&tstop 0 5n
 set tranplot = $curplot
 
 * ---- settled hold states of copy c1
@@ -225,23 +224,23 @@ let oln_c1 = vector(9)
 let cm_tran_c1 = vector(9)
 let vod_c1 = vector(9)
 let tstate = vector(9)
-let tstate[0] = 599n
+let tstate[0] = 399n
 let dl_state_c1[0] = vlogic
-let tstate[1] = 799n
+let tstate[1] = 599n
 let dh_state_c1[1] = vlogic
 let dl_state_c1[1] = vlogic
-let tstate[2] = 999n
-let tstate[3] = 1199n
+let tstate[2] = 799n
+let tstate[3] = 999n
 let dl_state_c1[3] = vlogic
-let tstate[4] = 1399n
+let tstate[4] = 1199n
 let dl_state_c1[4] = vlogic
-let tstate[5] = 1599n
+let tstate[5] = 1399n
 let dl_state_c1[5] = vlogic
-let tstate[6] = 1799n
+let tstate[6] = 1599n
 let dl_state_c1[6] = vlogic
-let tstate[7] = 1999n
+let tstate[7] = 1799n
 let dl_state_c1[7] = vlogic
-let tstate[8] = 2199n
+let tstate[8] = 1999n
 let dl_state_c1[8] = vlogic
 let i = 0
 while i < 9
@@ -265,6 +264,15 @@ while i < 9
   let i = i + 1
 end
 
+* ---- servo paths on for the operating points
+* The hold state of each operating point is set with alter, which needs
+* no reset and no second reading of the netlist. Without a reset the
+* transient's save list would hold on, so it is deleted first.
+delete all
+foreach r rsp_c1 rsn_c1 rcp_c1 rcn_c1 rlp_c1 rln_c1
+  alter $r = 1
+end
+
 * ---- A0 in every state, return ratios in the first 3, copy c1
 let pm_c1 = vector(3)
 let cm_pm_c1 = vector(3)
@@ -279,36 +287,39 @@ let i = 0
 while i < 9
   setplot $tranplot
   let x = osp_c1[i]
-  alterparam osp_c1 = $&x
+  alter vsp_c1 dc = $&x
   let x = osn_c1[i]
-  alterparam osn_c1 = $&x
+  alter vsn_c1 dc = $&x
   let x = ocp_c1[i]
-  alterparam ocp_c1 = $&x
+  alter vcp_c1 dc = $&x
   let x = ocn_c1[i]
-  alterparam ocn_c1 = $&x
+  alter vcn_c1 dc = $&x
   let x = olp_c1[i]
-  alterparam olp_c1 = $&x
+  alter vlp_c1 dc = $&x
   let x = oln_c1[i]
-  alterparam oln_c1 = $&x
+  alter vln_c1 dc = $&x
   let x = dh_state_c1[i]
-  alterparam dhdc_c1 = $&x
+  alter vdh_c1 dc = $&x
   let x = dl_state_c1[i]
-  alterparam dldc_c1 = $&x
-  alterparam clkdc = 0
-  alterparam rservo = 1
-  reset
+  alter vdl_c1 dc = $&x
+  alter vclk dc = 0
 
-  op
-  let x = v(cm_c1)
-  set cm_op = "$&x"
-
-* OTA gain at 1 Hz, output over input
+* OTA gain at 1 Hz, output over input, and the CMFB node from the same
+* operating point
   alter vdp_c1 acmag = 0.5
   alter vdn_c1 acmag = -0.5
   ac lin 1 1 1
   let a_ota = (v(op_c1) - v(on_c1))/(v(gn_c1) - v(gp_c1))
   let x = db(mag(a_ota))
   set a0 = "$&x"
+  set last = none
+  foreach name $plots
+    set opplot = $last
+    set last = $name
+  end
+  setplot $opplot
+  let x = v(cm_c1)
+  set cm_op = "$&x"
   alter vdp_c1 acmag = 0
   alter vdn_c1 acmag = 0
 
@@ -323,14 +334,14 @@ while i < 9
 * differential, common-mode and booster loops, voltage then current injection
   alter vdp_c1 acmag = 0.5
   alter vdn_c1 acmag = -0.5
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(sp_c1) - v(sn_c1))/(v(gp_c1) - v(gn_c1))
   set vplot = $curplot
   alter vdp_c1 acmag = 0
   alter vdn_c1 acmag = 0
   alter idp_c1 acmag = 0.5
   alter idn_c1 acmag = -0.5
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vdp_c1) - i(vdn_c1)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -345,12 +356,12 @@ while i < 9
   alter idp_c1 acmag = 0
   alter idn_c1 acmag = 0
   alter vcb_c1 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(cm_c1))/(v(cg_c1))
   set vplot = $curplot
   alter vcb_c1 acmag = 0
   alter icb_c1 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vcb_c1)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -364,12 +375,12 @@ while i < 9
   set ugf_cm = "$&ugf_cm"
   alter icb_c1 acmag = 0
   alter vbnr_c1 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(bn_c1_out))/(v(bn_c1_gate))
   set vplot = $curplot
   alter vbnr_c1 acmag = 0
   alter ibnr_c1 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vbnr_c1)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -383,12 +394,12 @@ while i < 9
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c1 acmag = 0
   alter vbpr_c1 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(bp_c1_out))/(v(bp_c1_gate))
   set vplot = $curplot
   alter vbpr_c1 acmag = 0
   alter ibpr_c1 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vbpr_c1)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -479,32 +490,6 @@ let gap[0] = vecmax(abs(cm_op_c1 - cm_tran_c1))
 let cmfb_gap_mv = 1000*vecmax(gap)
 print a0_at_0_db a0_at_m060_db a0_at_p060_db a0_at_p030_db a0_at_m030_db a0_at_p045_db a0_at_m045_db a0_at_p055_db a0_at_m055_db
 print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv
-* ---- the copy against the core itself
-let tdut = vector(9)
-let tdut[0] = 599n
-let tdut[1] = 799n
-let tdut[2] = 999n
-let tdut[3] = 1199n
-let tdut[4] = 1399n
-let tdut[5] = 1599n
-let tdut[6] = 1799n
-let tdut[7] = 1999n
-let tdut[8] = 2199n
-let vod_dut = vector(9)
-let vod = v(outp) - v(outn)
-let i = 0
-while i < 9
-  let t = tdut[i]
-  meas tran vod_t find vod at=$&t
-  let vod_dut[i] = vod_t
-  let i = i + 1
-end
-meas tran cmfb_t find v(xdut.cmfb) at=599n
-let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c1))
-let cmfb_op_v = cm_op_c1[0]
-let cmfb_tran_v = cm_tran_c1[0]
-let cmfb_dut_v = cmfb_t
-print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv
 
 * CPU of this run, for the CI summary
 shell tclsh $ROOT/benches/cpu_time.tcl

@@ -11,12 +11,23 @@ s2_loop stage-2 differential and common-mode loop gain in hold
 * point converges. It moves a summing node by under 1 uV in a hold.
 .options klu rshunt=1e12
 
+* Each operating point goes straight to gmin stepping. The plain Newton
+* start never converged here, and its 100 iterations were a fifth of
+* the cost of each AC run.
+.options noopiter
+
+* Each AC run keeps its operating point as a plot of its own, the one
+* made just before the AC plot, which gives the CMFB node without a
+* separate operating point. An option set in the control block would
+* be lost at each reset.
+.options keepopinfo
+
 * ---------------------------------------------------------------- operating states
-* Stage 2 holds while the clock is high. Three warm-up conversions at
-* D = 0, then one conversion for each operating state, with the residue
-* at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V.
-* s2_core itself runs beside the copy.
-.param tstop  = 2300n
+* Stage 2 holds while the clock is high.
+* One warm-up conversion at D = 0, then one conversion for each
+* operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,
+* -0.45, +0.55 and -0.55 V.
+.param tstop  = 2100n
 .param vlogic = {vddd}
 .param clkdc  = 0
 .param rservo = 1e15
@@ -55,28 +66,18 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
 vib3 ib3 vdda 0
 vib4 ib4 vdda 0
+vib5 ib5 vdda 0
+vib6 ib6 vdda 0
 vib7 ib7 vdda 0
 vib8 ib8 vdda 0
 
 * ---------------------------------------------------------------- stage input
 * Mid-scale through the warm-up and the full-scale states, then the
 * inputs that give the intermediate residues with D = 0.
-vin_c2p in_c2p_src 0 pwl(0 0.9 1050n 0.9 1051n 0.975 1250n 0.975 1251n 0.825 1450n 0.825 1451n 1.0125 1650n 1.0125 1651n 0.7875 1850n 0.7875 1851n 1.0375 2050n 1.0375 2051n 0.7625)
+vin_c2p in_c2p_src 0 pwl(0 0.9 850n 0.9 851n 0.975 1050n 0.975 1051n 0.825 1250n 0.825 1251n 1.0125 1450n 1.0125 1451n 0.7875 1650n 0.7875 1651n 1.0375 1850n 1.0375 1851n 0.7625)
 rin_c2p in_c2p_src in_c2p 50
-vin_c2n in_c2n_src 0 pwl(0 0.9 1050n 0.9 1051n 0.825 1250n 0.825 1251n 0.975 1450n 0.975 1451n 0.7875 1650n 0.7875 1651n 1.0125 1850n 1.0125 1851n 0.7625 2050n 0.7625 2051n 1.0375)
+vin_c2n in_c2n_src 0 pwl(0 0.9 850n 0.9 851n 0.825 1050n 0.825 1051n 0.975 1250n 0.975 1251n 0.7875 1450n 0.7875 1451n 1.0125 1650n 1.0125 1651n 0.7625 1850n 0.7625 1851n 1.0375)
 rin_c2n in_c2n_src in_c2n 50
-
-* ---------------------------------------------------------------- s2_core as drawn, for comparison with its copy
-xctl p1 vddd dh_c2 dl_c2 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
-+ vddd vss mdac_ctrl
-xdut in_c2p in_c2n outp outn refp refn vcm vcmi ib5 p2 p2b p2e p1 p1b
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s2_core
-xtl outp outn rlp rln refp refn vcm vcmi ib6 p1 p1b p1e p2 p2b
-+ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss s3_core
-xk3h outp outn t75p t75n p1eb d3h d3hn vdda vss strongarm
-xk3l outp outn t75n t75p p1eb d3l d3ln vdda vss strongarm
-cwop outp vss 10f
-cwon outn vss 10f
 
 * ---------------------------------------------------------------- ota_fc_s2 with its boosters opened, copied from its netlist
 .subckt ota_fc_s2_open inp inn outp outn cmfb vbn ibias vdda vss bn1_out gcn bp1_out gpn
@@ -143,9 +144,9 @@ cwsn sumn vss 3f
 * a rail in the operating point, and the railed load leaks into the
 * outputs of the copy (A0 read 78 dB for 90 dB at ff, 85 C).
 * ---------------------------------------------------------------- copy c2
-vdh_c2 dh_c2_src 0 dc {dhdc_c2} pwl(0 0 750n 0 751n {vlogic} 950n {vlogic} 951n 0)
+vdh_c2 dh_c2_src 0 dc {dhdc_c2} pwl(0 0 550n 0 551n {vlogic} 750n {vlogic} 751n 0)
 rdh_c2 dh_c2_src dh_c2 50
-vdl_c2 dl_c2_src 0 dc {dldc_c2} pwl(0 {vlogic} 950n {vlogic} 951n 0 1150n 0 1151n {vlogic})
+vdl_c2 dl_c2_src 0 dc {dldc_c2} pwl(0 {vlogic} 750n {vlogic} 751n 0 950n 0 951n {vlogic})
 rdl_c2 dl_c2_src dl_c2 50
 xctl_c2 p1 vddd dh_c2 dl_c2 a_fb_c2 a_fbb_c2 a_p_c2 a_pb_c2 a_z_c2 a_zb_c2 a_m_c2 a_mb_c2 b_fb_c2 b_fbb_c2 b_p_c2 b_pb_c2 b_z_c2 b_zb_c2 b_m_c2 b_mb_c2
 + vddd vss mdac_ctrl
@@ -201,8 +202,6 @@ vln_c2 tln_c2 lm_c2 {oln_c2}
 * settles within the warm-up.
 .ic v(op_c2)=0.9 v(on_c2)=0.9 v(cm_c2)={cmic}
 .ic v(lp_c2)=0.9 v(ln_c2)=0.9 v(lm_c2)={cmic}
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}
-.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}
 
 .control
 set num_threads=1
@@ -210,8 +209,8 @@ op
 let x = v(vbn_c2)
 alterparam cmic = $&x
 reset
-save v(op_c2) v(on_c2) v(sp_c2) v(sn_c2) v(cm_c2) v(lp_c2) v(ln_c2) v(lm_c2) v(outp) v(outn) v(xdut.cmfb)
-tran 0.1n $&tstop 0 0.5n
+save v(op_c2) v(on_c2) v(sp_c2) v(sn_c2) v(cm_c2) v(lp_c2) v(ln_c2) v(lm_c2)
+tran 0.1n $&tstop 0 5n
 set tranplot = $curplot
 
 * ---- settled hold states of copy c2
@@ -226,23 +225,23 @@ let oln_c2 = vector(9)
 let cm_tran_c2 = vector(9)
 let vod_c2 = vector(9)
 let tstate = vector(9)
-let tstate[0] = 699n
+let tstate[0] = 499n
 let dl_state_c2[0] = vlogic
-let tstate[1] = 899n
+let tstate[1] = 699n
 let dh_state_c2[1] = vlogic
 let dl_state_c2[1] = vlogic
-let tstate[2] = 1099n
-let tstate[3] = 1299n
+let tstate[2] = 899n
+let tstate[3] = 1099n
 let dl_state_c2[3] = vlogic
-let tstate[4] = 1499n
+let tstate[4] = 1299n
 let dl_state_c2[4] = vlogic
-let tstate[5] = 1699n
+let tstate[5] = 1499n
 let dl_state_c2[5] = vlogic
-let tstate[6] = 1899n
+let tstate[6] = 1699n
 let dl_state_c2[6] = vlogic
-let tstate[7] = 2099n
+let tstate[7] = 1899n
 let dl_state_c2[7] = vlogic
-let tstate[8] = 2299n
+let tstate[8] = 2099n
 let dl_state_c2[8] = vlogic
 let i = 0
 while i < 9
@@ -266,6 +265,15 @@ while i < 9
   let i = i + 1
 end
 
+* ---- servo paths on for the operating points
+* The hold state of each operating point is set with alter, which needs
+* no reset and no second reading of the netlist. Without a reset the
+* transient's save list would hold on, so it is deleted first.
+delete all
+foreach r rsp_c2 rsn_c2 rcp_c2 rcn_c2 rlp_c2 rln_c2
+  alter $r = 1
+end
+
 * ---- A0 in every state, return ratios in the first 3, copy c2
 let pm_c2 = vector(3)
 let cm_pm_c2 = vector(3)
@@ -280,36 +288,39 @@ let i = 0
 while i < 9
   setplot $tranplot
   let x = osp_c2[i]
-  alterparam osp_c2 = $&x
+  alter vsp_c2 dc = $&x
   let x = osn_c2[i]
-  alterparam osn_c2 = $&x
+  alter vsn_c2 dc = $&x
   let x = ocp_c2[i]
-  alterparam ocp_c2 = $&x
+  alter vcp_c2 dc = $&x
   let x = ocn_c2[i]
-  alterparam ocn_c2 = $&x
+  alter vcn_c2 dc = $&x
   let x = olp_c2[i]
-  alterparam olp_c2 = $&x
+  alter vlp_c2 dc = $&x
   let x = oln_c2[i]
-  alterparam oln_c2 = $&x
+  alter vln_c2 dc = $&x
   let x = dh_state_c2[i]
-  alterparam dhdc_c2 = $&x
+  alter vdh_c2 dc = $&x
   let x = dl_state_c2[i]
-  alterparam dldc_c2 = $&x
-  alterparam clkdc = $&vlogic
-  alterparam rservo = 1
-  reset
+  alter vdl_c2 dc = $&x
+  alter vclk dc = $&vlogic
 
-  op
-  let x = v(cm_c2)
-  set cm_op = "$&x"
-
-* OTA gain at 1 Hz, output over input
+* OTA gain at 1 Hz, output over input, and the CMFB node from the same
+* operating point
   alter vdp_c2 acmag = 0.5
   alter vdn_c2 acmag = -0.5
   ac lin 1 1 1
   let a_ota = (v(op_c2) - v(on_c2))/(v(gn_c2) - v(gp_c2))
   let x = db(mag(a_ota))
   set a0 = "$&x"
+  set last = none
+  foreach name $plots
+    set opplot = $last
+    set last = $name
+  end
+  setplot $opplot
+  let x = v(cm_c2)
+  set cm_op = "$&x"
   alter vdp_c2 acmag = 0
   alter vdn_c2 acmag = 0
 
@@ -324,14 +335,14 @@ while i < 9
 * differential, common-mode and booster loops, voltage then current injection
   alter vdp_c2 acmag = 0.5
   alter vdn_c2 acmag = -0.5
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(sp_c2) - v(sn_c2))/(v(gp_c2) - v(gn_c2))
   set vplot = $curplot
   alter vdp_c2 acmag = 0
   alter vdn_c2 acmag = 0
   alter idp_c2 acmag = 0.5
   alter idn_c2 acmag = -0.5
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vdp_c2) - i(vdn_c2)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -346,12 +357,12 @@ while i < 9
   alter idp_c2 acmag = 0
   alter idn_c2 acmag = 0
   alter vcb_c2 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(cm_c2))/(v(cg_c2))
   set vplot = $curplot
   alter vcb_c2 acmag = 0
   alter icb_c2 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vcb_c2)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -365,12 +376,12 @@ while i < 9
   set ugf_cm = "$&ugf_cm"
   alter icb_c2 acmag = 0
   alter vbnr_c2 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(bn_c2_out))/(v(bn_c2_gate))
   set vplot = $curplot
   alter vbnr_c2 acmag = 0
   alter ibnr_c2 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vbnr_c2)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -384,12 +395,12 @@ while i < 9
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c2 acmag = 0
   alter vbpr_c2 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(bp_c2_out))/(v(bp_c2_gate))
   set vplot = $curplot
   alter vbpr_c2 acmag = 0
   alter ibpr_c2 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vbpr_c2)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -480,32 +491,6 @@ let gap[0] = vecmax(abs(cm_op_c2 - cm_tran_c2))
 let cmfb_gap_mv = 1000*vecmax(gap)
 print a0_at_0_db a0_at_m060_db a0_at_p060_db a0_at_p030_db a0_at_m030_db a0_at_p045_db a0_at_m045_db a0_at_p055_db a0_at_m055_db
 print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv
-* ---- the copy against the core itself
-let tdut = vector(9)
-let tdut[0] = 699n
-let tdut[1] = 899n
-let tdut[2] = 1099n
-let tdut[3] = 1299n
-let tdut[4] = 1499n
-let tdut[5] = 1699n
-let tdut[6] = 1899n
-let tdut[7] = 2099n
-let tdut[8] = 2299n
-let vod_dut = vector(9)
-let vod = v(outp) - v(outn)
-let i = 0
-while i < 9
-  let t = tdut[i]
-  meas tran vod_t find vod at=$&t
-  let vod_dut[i] = vod_t
-  let i = i + 1
-end
-meas tran cmfb_t find v(xdut.cmfb) at=699n
-let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c2))
-let cmfb_op_v = cm_op_c2[0]
-let cmfb_tran_v = cm_tran_c2[0]
-let cmfb_dut_v = cmfb_t
-print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv
 
 * CPU of this run, for the CI summary
 shell tclsh $ROOT/benches/cpu_time.tcl

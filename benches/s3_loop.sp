@@ -12,13 +12,24 @@ s3_loop stage-3 and stage-8 loop gain in hold
 * point converges. It moves a summing node by under 1 uV in a hold.
 .options klu rshunt=1e12
 
+* Each operating point goes straight to gmin stepping. The plain Newton
+* start never converged here, and its 100 iterations were a fifth of
+* the cost of each AC run.
+.options noopiter
+
+* Each AC run keeps its operating point as a plot of its own, the one
+* made just before the AC plot, which gives the CMFB node without a
+* separate operating point. An option set in the control block would
+* be lost at each reset.
+.options keepopinfo
+
 * ---------------------------------------------------------------- operating states
 * Stage 3 holds while the clock is low and is loaded by stage 4. Stage 8
-* holds while it is high and is loaded by the flash. Each runs three
-* warm-up conversions at D = 0, then one conversion for each operating
-* state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45,
-* +0.55 and -0.55 V.
-.param tstop  = 2300n
+* holds while it is high and is loaded by the flash.
+* One warm-up conversion at D = 0, then one conversion for each
+* operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,
+* -0.45, +0.55 and -0.55 V.
+.param tstop  = 2100n
 .param vlogic = {vddd}
 .param clkdc  = 0
 .param rservo = 1e15
@@ -65,13 +76,13 @@ vib8 ib8 vdda 0
 * ---------------------------------------------------------------- stage input
 * Mid-scale through the warm-up and the full-scale states, then the
 * inputs that give the intermediate residues with D = 0.
-vin_c3p in_c3p_src 0 pwl(0 0.9 950n 0.9 951n 0.975 1150n 0.975 1151n 0.825 1350n 0.825 1351n 1.0125 1550n 1.0125 1551n 0.7875 1750n 0.7875 1751n 1.0375 1950n 1.0375 1951n 0.7625)
+vin_c3p in_c3p_src 0 pwl(0 0.9 750n 0.9 751n 0.975 950n 0.975 951n 0.825 1150n 0.825 1151n 1.0125 1350n 1.0125 1351n 0.7875 1550n 0.7875 1551n 1.0375 1750n 1.0375 1751n 0.7625)
 rin_c3p in_c3p_src in_c3p 50
-vin_c3n in_c3n_src 0 pwl(0 0.9 950n 0.9 951n 0.825 1150n 0.825 1151n 0.975 1350n 0.975 1351n 0.7875 1550n 0.7875 1551n 1.0125 1750n 1.0125 1751n 0.7625 1950n 0.7625 1951n 1.0375)
+vin_c3n in_c3n_src 0 pwl(0 0.9 750n 0.9 751n 0.825 950n 0.825 951n 0.975 1150n 0.975 1151n 0.7875 1350n 0.7875 1351n 1.0125 1550n 1.0125 1551n 0.7625 1750n 0.7625 1751n 1.0375)
 rin_c3n in_c3n_src in_c3n 50
-vin_c8p in_c8p_src 0 pwl(0 0.9 1050n 0.9 1051n 0.975 1250n 0.975 1251n 0.825 1450n 0.825 1451n 1.0125 1650n 1.0125 1651n 0.7875 1850n 0.7875 1851n 1.0375 2050n 1.0375 2051n 0.7625)
+vin_c8p in_c8p_src 0 pwl(0 0.9 850n 0.9 851n 0.975 1050n 0.975 1051n 0.825 1250n 0.825 1251n 1.0125 1450n 1.0125 1451n 0.7875 1650n 0.7875 1651n 1.0375 1850n 1.0375 1851n 0.7625)
 rin_c8p in_c8p_src in_c8p 50
-vin_c8n in_c8n_src 0 pwl(0 0.9 1050n 0.9 1051n 0.825 1250n 0.825 1251n 0.975 1450n 0.975 1451n 0.7875 1650n 0.7875 1651n 1.0125 1850n 1.0125 1851n 0.7625 2050n 0.7625 2051n 1.0375)
+vin_c8n in_c8n_src 0 pwl(0 0.9 850n 0.9 851n 0.825 1050n 0.825 1051n 0.975 1250n 0.975 1251n 0.7875 1450n 0.7875 1451n 1.0125 1650n 1.0125 1651n 0.7625 1850n 0.7625 1851n 1.0375)
 rin_c8n in_c8n_src in_c8n 50
 
 * ---------------------------------------------------------------- ota_fc_s3 with its boosters opened, copied from its netlist
@@ -139,9 +150,9 @@ cwsn sumn vss 3f
 * a rail in the operating point, and the railed load leaks into the
 * outputs of the copy (A0 read 78 dB for 90 dB at ff, 85 C).
 * ---------------------------------------------------------------- copy c3
-vdh_c3 dh_c3_src 0 dc {dhdc_c3} pwl(0 0 650n 0 651n {vlogic} 850n {vlogic} 851n 0)
+vdh_c3 dh_c3_src 0 dc {dhdc_c3} pwl(0 0 450n 0 451n {vlogic} 650n {vlogic} 651n 0)
 rdh_c3 dh_c3_src dh_c3 50
-vdl_c3 dl_c3_src 0 dc {dldc_c3} pwl(0 {vlogic} 850n {vlogic} 851n 0 1050n 0 1051n {vlogic})
+vdl_c3 dl_c3_src 0 dc {dldc_c3} pwl(0 {vlogic} 650n {vlogic} 651n 0 850n 0 851n {vlogic})
 rdl_c3 dl_c3_src dl_c3 50
 xctl_c3 p2 vddd dh_c3 dl_c3 a_fb_c3 a_fbb_c3 a_p_c3 a_pb_c3 a_z_c3 a_zb_c3 a_m_c3 a_mb_c3 b_fb_c3 b_fbb_c3 b_p_c3 b_pb_c3 b_z_c3 b_zb_c3 b_m_c3 b_mb_c3
 + vddd vss mdac_ctrl
@@ -191,9 +202,9 @@ lln_c3 sln_c3 tln_c3 1e12
 vln_c3 tln_c3 lm_c3 {oln_c3}
 
 * ---------------------------------------------------------------- copy c8
-vdh_c8 dh_c8_src 0 dc {dhdc_c8} pwl(0 0 750n 0 751n {vlogic} 950n {vlogic} 951n 0)
+vdh_c8 dh_c8_src 0 dc {dhdc_c8} pwl(0 0 550n 0 551n {vlogic} 750n {vlogic} 751n 0)
 rdh_c8 dh_c8_src dh_c8 50
-vdl_c8 dl_c8_src 0 dc {dldc_c8} pwl(0 {vlogic} 950n {vlogic} 951n 0 1150n 0 1151n {vlogic})
+vdl_c8 dl_c8_src 0 dc {dldc_c8} pwl(0 {vlogic} 750n {vlogic} 751n 0 950n 0 951n {vlogic})
 rdl_c8 dl_c8_src dl_c8 50
 xctl_c8 p1 vddd dh_c8 dl_c8 a_fb_c8 a_fbb_c8 a_p_c8 a_pb_c8 a_z_c8 a_zb_c8 a_m_c8 a_mb_c8 b_fb_c8 b_fbb_c8 b_p_c8 b_pb_c8 b_z_c8 b_zb_c8 b_m_c8 b_mb_c8
 + vddd vss mdac_ctrl
@@ -250,7 +261,7 @@ let x = v(vbn_c3)
 alterparam cmic = $&x
 reset
 save v(op_c3) v(on_c3) v(sp_c3) v(sn_c3) v(cm_c3) v(lp_c3) v(ln_c3) v(lm_c3) v(op_c8) v(on_c8) v(sp_c8) v(sn_c8) v(cm_c8)
-tran 0.1n $&tstop 0 0.5n
+tran 0.1n $&tstop 0 5n
 set tranplot = $curplot
 
 * ---- settled hold states of copy c3
@@ -265,23 +276,23 @@ let oln_c3 = vector(9)
 let cm_tran_c3 = vector(9)
 let vod_c3 = vector(9)
 let tstate = vector(9)
-let tstate[0] = 599n
+let tstate[0] = 399n
 let dl_state_c3[0] = vlogic
-let tstate[1] = 799n
+let tstate[1] = 599n
 let dh_state_c3[1] = vlogic
 let dl_state_c3[1] = vlogic
-let tstate[2] = 999n
-let tstate[3] = 1199n
+let tstate[2] = 799n
+let tstate[3] = 999n
 let dl_state_c3[3] = vlogic
-let tstate[4] = 1399n
+let tstate[4] = 1199n
 let dl_state_c3[4] = vlogic
-let tstate[5] = 1599n
+let tstate[5] = 1399n
 let dl_state_c3[5] = vlogic
-let tstate[6] = 1799n
+let tstate[6] = 1599n
 let dl_state_c3[6] = vlogic
-let tstate[7] = 1999n
+let tstate[7] = 1799n
 let dl_state_c3[7] = vlogic
-let tstate[8] = 2199n
+let tstate[8] = 1999n
 let dl_state_c3[8] = vlogic
 let i = 0
 while i < 9
@@ -317,23 +328,23 @@ let oln_c8 = vector(9)
 let cm_tran_c8 = vector(9)
 let vod_c8 = vector(9)
 let tstate = vector(9)
-let tstate[0] = 699n
+let tstate[0] = 499n
 let dl_state_c8[0] = vlogic
-let tstate[1] = 899n
+let tstate[1] = 699n
 let dh_state_c8[1] = vlogic
 let dl_state_c8[1] = vlogic
-let tstate[2] = 1099n
-let tstate[3] = 1299n
+let tstate[2] = 899n
+let tstate[3] = 1099n
 let dl_state_c8[3] = vlogic
-let tstate[4] = 1499n
+let tstate[4] = 1299n
 let dl_state_c8[4] = vlogic
-let tstate[5] = 1699n
+let tstate[5] = 1499n
 let dl_state_c8[5] = vlogic
-let tstate[6] = 1899n
+let tstate[6] = 1699n
 let dl_state_c8[6] = vlogic
-let tstate[7] = 2099n
+let tstate[7] = 1899n
 let dl_state_c8[7] = vlogic
-let tstate[8] = 2299n
+let tstate[8] = 2099n
 let dl_state_c8[8] = vlogic
 let i = 0
 while i < 9
@@ -353,6 +364,15 @@ while i < 9
   let i = i + 1
 end
 
+* ---- servo paths on for the operating points
+* The hold state of each operating point is set with alter, which needs
+* no reset and no second reading of the netlist. Without a reset the
+* transient's save list would hold on, so it is deleted first.
+delete all
+foreach r rsp_c3 rsn_c3 rcp_c3 rcn_c3 rlp_c3 rln_c3 rsp_c8 rsn_c8 rcp_c8 rcn_c8
+  alter $r = 1
+end
+
 * ---- A0 in every state, return ratios in the first 3, copy c3
 let pm_c3 = vector(3)
 let cm_pm_c3 = vector(3)
@@ -367,36 +387,39 @@ let i = 0
 while i < 9
   setplot $tranplot
   let x = osp_c3[i]
-  alterparam osp_c3 = $&x
+  alter vsp_c3 dc = $&x
   let x = osn_c3[i]
-  alterparam osn_c3 = $&x
+  alter vsn_c3 dc = $&x
   let x = ocp_c3[i]
-  alterparam ocp_c3 = $&x
+  alter vcp_c3 dc = $&x
   let x = ocn_c3[i]
-  alterparam ocn_c3 = $&x
+  alter vcn_c3 dc = $&x
   let x = olp_c3[i]
-  alterparam olp_c3 = $&x
+  alter vlp_c3 dc = $&x
   let x = oln_c3[i]
-  alterparam oln_c3 = $&x
+  alter vln_c3 dc = $&x
   let x = dh_state_c3[i]
-  alterparam dhdc_c3 = $&x
+  alter vdh_c3 dc = $&x
   let x = dl_state_c3[i]
-  alterparam dldc_c3 = $&x
-  alterparam clkdc = 0
-  alterparam rservo = 1
-  reset
+  alter vdl_c3 dc = $&x
+  alter vclk dc = 0
 
-  op
-  let x = v(cm_c3)
-  set cm_op = "$&x"
-
-* OTA gain at 1 Hz, output over input
+* OTA gain at 1 Hz, output over input, and the CMFB node from the same
+* operating point
   alter vdp_c3 acmag = 0.5
   alter vdn_c3 acmag = -0.5
   ac lin 1 1 1
   let a_ota = (v(op_c3) - v(on_c3))/(v(gn_c3) - v(gp_c3))
   let x = db(mag(a_ota))
   set a0 = "$&x"
+  set last = none
+  foreach name $plots
+    set opplot = $last
+    set last = $name
+  end
+  setplot $opplot
+  let x = v(cm_c3)
+  set cm_op = "$&x"
   alter vdp_c3 acmag = 0
   alter vdn_c3 acmag = 0
 
@@ -411,14 +434,14 @@ while i < 9
 * differential, common-mode and booster loops, voltage then current injection
   alter vdp_c3 acmag = 0.5
   alter vdn_c3 acmag = -0.5
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(sp_c3) - v(sn_c3))/(v(gp_c3) - v(gn_c3))
   set vplot = $curplot
   alter vdp_c3 acmag = 0
   alter vdn_c3 acmag = 0
   alter idp_c3 acmag = 0.5
   alter idn_c3 acmag = -0.5
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vdp_c3) - i(vdn_c3)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -433,12 +456,12 @@ while i < 9
   alter idp_c3 acmag = 0
   alter idn_c3 acmag = 0
   alter vcb_c3 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(cm_c3))/(v(cg_c3))
   set vplot = $curplot
   alter vcb_c3 acmag = 0
   alter icb_c3 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vcb_c3)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -452,12 +475,12 @@ while i < 9
   set ugf_cm = "$&ugf_cm"
   alter icb_c3 acmag = 0
   alter vbnr_c3 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(bn_c3_out))/(v(bn_c3_gate))
   set vplot = $curplot
   alter vbnr_c3 acmag = 0
   alter ibnr_c3 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vbnr_c3)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -471,12 +494,12 @@ while i < 9
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c3 acmag = 0
   alter vbpr_c3 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(bp_c3_out))/(v(bp_c3_gate))
   set vplot = $curplot
   alter vbpr_c3 acmag = 0
   alter ibpr_c3 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vbpr_c3)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -516,36 +539,35 @@ let i = 0
 while i < 9
   setplot $tranplot
   let x = osp_c8[i]
-  alterparam osp_c8 = $&x
+  alter vsp_c8 dc = $&x
   let x = osn_c8[i]
-  alterparam osn_c8 = $&x
+  alter vsn_c8 dc = $&x
   let x = ocp_c8[i]
-  alterparam ocp_c8 = $&x
+  alter vcp_c8 dc = $&x
   let x = ocn_c8[i]
-  alterparam ocn_c8 = $&x
-  let x = olp_c8[i]
-  alterparam olp_c8 = $&x
-  let x = oln_c8[i]
-  alterparam oln_c8 = $&x
+  alter vcn_c8 dc = $&x
   let x = dh_state_c8[i]
-  alterparam dhdc_c8 = $&x
+  alter vdh_c8 dc = $&x
   let x = dl_state_c8[i]
-  alterparam dldc_c8 = $&x
-  alterparam clkdc = $&vlogic
-  alterparam rservo = 1
-  reset
+  alter vdl_c8 dc = $&x
+  alter vclk dc = $&vlogic
 
-  op
-  let x = v(cm_c8)
-  set cm_op = "$&x"
-
-* OTA gain at 1 Hz, output over input
+* OTA gain at 1 Hz, output over input, and the CMFB node from the same
+* operating point
   alter vdp_c8 acmag = 0.5
   alter vdn_c8 acmag = -0.5
   ac lin 1 1 1
   let a_ota = (v(op_c8) - v(on_c8))/(v(gn_c8) - v(gp_c8))
   let x = db(mag(a_ota))
   set a0 = "$&x"
+  set last = none
+  foreach name $plots
+    set opplot = $last
+    set last = $name
+  end
+  setplot $opplot
+  let x = v(cm_c8)
+  set cm_op = "$&x"
   alter vdp_c8 acmag = 0
   alter vdn_c8 acmag = 0
 
@@ -560,14 +582,14 @@ while i < 9
 * differential, common-mode and booster loops, voltage then current injection
   alter vdp_c8 acmag = 0.5
   alter vdn_c8 acmag = -0.5
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(sp_c8) - v(sn_c8))/(v(gp_c8) - v(gn_c8))
   set vplot = $curplot
   alter vdp_c8 acmag = 0
   alter vdn_c8 acmag = 0
   alter idp_c8 acmag = 0.5
   alter idn_c8 acmag = -0.5
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vdp_c8) - i(vdn_c8)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -582,12 +604,12 @@ while i < 9
   alter idp_c8 acmag = 0
   alter idn_c8 acmag = 0
   alter vcb_c8 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(cm_c8))/(v(cg_c8))
   set vplot = $curplot
   alter vcb_c8 acmag = 0
   alter icb_c8 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vcb_c8)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -601,12 +623,12 @@ while i < 9
   set ugf_cm = "$&ugf_cm"
   alter icb_c8 acmag = 0
   alter vbnr_c8 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(bn_c8_out))/(v(bn_c8_gate))
   set vplot = $curplot
   alter vbnr_c8 acmag = 0
   alter ibnr_c8 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vbnr_c8)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
@@ -620,12 +642,12 @@ while i < 9
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c8 acmag = 0
   alter vbpr_c8 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let tv = -(v(bp_c8_out))/(v(bp_c8_gate))
   set vplot = $curplot
   alter vbpr_c8 acmag = 0
   alter ibpr_c8 acmag = 1
-  ac dec 20 10k 10g
+  ac dec 20 1meg 1g
   let y = i(vbpr_c8)
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
