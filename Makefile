@@ -9,7 +9,7 @@ CONFIG    := signoff/sibpipe.toml
 CORNER    ?= tt_1v80_27c
 PYTHON    ?= python3
 
-.PHONY: all netlists cosim test converter ron crossings loop-twin plots layout layout-plot signoff check clean
+.PHONY: all netlists cosim test converter ron crossings plots layout layout-plot signoff check clean
 
 all: netlists cosim
 
@@ -79,11 +79,6 @@ ron: netlists
 # Block benches at crossed corners, outside CI; figures in build/crossings.
 crossings: netlists
 	tclsh benches/crossings.tcl
-
-# The loop benches' stage copies against s1_core and s2_core as drawn,
-# outside CI; figures in build/twin.
-loop-twin: netlists
-	tclsh benches/loop_twin.tcl $(CORNER)
 
 # The spectrum plot needs matplotlib and a converter run at tt first.
 plots:

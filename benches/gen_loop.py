@@ -360,7 +360,7 @@ end
 '''
 
 
-def deck(bench, title, banner, copies, extra, twin_lines, figures, loops=True):
+def deck(bench, title, banner, copies, extra, twin_lines, figures):
     tstop = max(int(timing['tstop'][:-1]) for (_, _, timing, _, _, _) in copies)
     sized = [c for (c, _, _, _, _, _) in copies]
     lines = []
@@ -378,18 +378,17 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures, loops=True):
     lines.append('* loads and of the cores that sample have a DC path and the operating')
     lines.append('* point converges. It moves a summing node by under 1 uV in a hold.')
     lines.append('.options klu rshunt=1e12')
-    if loops:
-        lines.append('')
-        lines.append('* Each operating point goes straight to gmin stepping. The plain Newton')
-        lines.append('* start never converged here, and its 100 iterations were a fifth of')
-        lines.append('* the cost of each AC run.')
-        lines.append('.options noopiter')
-        lines.append('')
-        lines.append('* Each AC run keeps its operating point as a plot of its own, the one')
-        lines.append('* made just before the AC plot, which gives the CMFB node without a')
-        lines.append('* separate operating point. An option set in the control block would')
-        lines.append('* be lost at each reset.')
-        lines.append('.options keepopinfo')
+    lines.append('')
+    lines.append('* Each operating point goes straight to gmin stepping. The plain Newton')
+    lines.append('* start never converged here, and its 100 iterations were a fifth of')
+    lines.append('* the cost of each AC run.')
+    lines.append('.options noopiter')
+    lines.append('')
+    lines.append('* Each AC run keeps its operating point as a plot of its own, the one')
+    lines.append('* made just before the AC plot, which gives the CMFB node without a')
+    lines.append('* separate operating point. An option set in the control block would')
+    lines.append('* be lost at each reset.')
+    lines.append('.options keepopinfo')
     lines.append('')
     lines.append('* ' + '-' * 64 + ' operating states')
     lines += extra
@@ -527,11 +526,10 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures, loops=True):
             '  let oln_{c}[i] = ln_t - lm_t'])
         ctl.append(CONTROL_STATE.replace('{loadstate}', loadstate).replace('{c}', c).replace('{n}', str(STATES))
                    .replace('{assign}', '\n'.join(assign)))
-    if loops:
-        ctl.append(SERVO_ON.format(servos=' '.join(servo_resistors(copies))))
-        for (c, size, timing, ib, kind, lib) in copies:
-            hold = '0' if timing is ODD else '$&vlogic'
-            ctl.append(control_ac(c, hold, kind != 'flash'))
+    ctl.append(SERVO_ON.format(servos=' '.join(servo_resistors(copies))))
+    for (c, size, timing, ib, kind, lib) in copies:
+        hold = '0' if timing is ODD else '$&vlogic'
+        ctl.append(control_ac(c, hold, kind != 'flash'))
     lines += ''.join(ctl).split('\n')
     lines += figures
     lines += ['', '* CPU of this run, for the CI summary', 'shell tclsh $ROOT/benches/cpu_time.tcl']
@@ -629,9 +627,10 @@ def twin_figures(c, times):
             'end',
             f'meas tran cmfb_t find v(xdut.cmfb) at={times[0]}',
             f'let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_{c}))',
+            f'let cmfb_op_v = cm_op_{c}[0]',
             f'let cmfb_tran_v = cm_tran_{c}[0]',
             'let cmfb_dut_v = cmfb_t',
-            'print cmfb_tran_v cmfb_dut_v copy_gap_mv']
+            'print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv']
     return out
 
 
@@ -643,15 +642,17 @@ WARM = f'{COUNT[WARMUP]} warm-up conversion{"s" if WARMUP > 1 else ""} at D = 0'
 S1 = deck('s1_loop', 'stage-1 differential and common-mode loop gain in hold',
           'stage-1 hold-loop margins, A0 and crossover',
           [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
-          [f'* {WARM}, then one conversion for each'] + STATES_TEXT,
-          [], figures(['c1']))
+          [f'* {WARM}, then one conversion for each'] + STATES_TEXT +
+          ['* s1_core itself runs beside the copy.'],
+          s1_twin, figures(['c1']) + twin_figures('c1', ODD['t']))
 
 S2 = deck('s2_loop', 'stage-2 differential and common-mode loop gain in hold',
           'stage-2 hold-loop margins, A0 and crossover',
           [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
           ['* Stage 2 holds while the clock is high.',
-           f'* {WARM}, then one conversion for each'] + STATES_TEXT,
-          [], figures(['c2']))
+           f'* {WARM}, then one conversion for each'] + STATES_TEXT +
+          ['* s2_core itself runs beside the copy.'],
+          s2_twin, figures(['c2']) + twin_figures('c2', EVEN['t']))
 
 S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
           'quarter-size stage hold-loop margins, stages 3 and 8',
@@ -668,19 +669,5 @@ S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
               'print pm_stage3_deg pm_stage8_deg cm_pm_stage3_deg cm_pm_stage8_deg',
           ])
 
-# The twins run the transient alone, outside CI (make loop-twin).
-T1 = deck('s1_twin', 'stage-1 probed copy against s1_core',
-          'stage-1 loop copy against the core as drawn',
-          [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
-          [f'* {WARM}, then one conversion for each'] + STATES_TEXT,
-          s1_twin, twin_figures('c1', ODD['t']), loops=False)
-
-T2 = deck('s2_twin', 'stage-2 probed copy against s2_core',
-          'stage-2 loop copy against the core as drawn',
-          [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
-          ['* Stage 2 holds while the clock is high.',
-           f'* {WARM}, then one conversion for each'] + STATES_TEXT,
-          s2_twin, twin_figures('c2', EVEN['t']), loops=False)
-
-for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3), ('s1_twin', T1), ('s2_twin', T2)):
+for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3)):
     open(ROOT + f'benches/{name}.sp', 'w').write(text)

@@ -26,6 +26,7 @@ s1_loop stage-1 differential and common-mode loop gain in hold
 * One warm-up conversion at D = 0, then one conversion for each
 * operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,
 * -0.45, +0.55 and -0.55 V.
+* s1_core itself runs beside the copy.
 .param tstop  = 2000n
 .param vlogic = {vddd}
 .param clkdc  = 0
@@ -63,8 +64,6 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
 
 * ---------------------------------------------------------------- bias
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
-vib1 ib1 vdda 0
-vib2 ib2 vdda 0
 vib5 ib5 vdda 0
 vib6 ib6 vdda 0
 vib7 ib7 vdda 0
@@ -77,6 +76,18 @@ vin_c1p in_c1p_src 0 pwl(0 0.9 750n 0.9 751n 0.975 950n 0.975 951n 0.825 1150n 0
 rin_c1p in_c1p_src in_c1p 50
 vin_c1n in_c1n_src 0 pwl(0 0.9 750n 0.9 751n 0.825 950n 0.825 951n 0.975 1150n 0.975 1151n 0.7875 1350n 0.7875 1351n 1.0125 1550n 1.0125 1551n 0.7625 1750n 0.7625 1751n 1.0375)
 rin_c1n in_c1n_src in_c1n 50
+
+* ---------------------------------------------------------------- s1_core as drawn, for comparison with its copy
+xctl p2 vddd dh_c1 dl_c1 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
++ vddd vss mdac_ctrl
+xdut in_c1p in_c1n outp outn refp refn vcm vcmi ib1 p1 p1b p1e p2 p2b
++ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s1_core
+xtl outp outn rlp rln refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b
++ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s2_core
+xk2h outp outn t75p t75n p2eb d2h d2hn vdda vss strongarm
+xk2l outp outn t75n t75p p2eb d2l d2ln vdda vss strongarm
+cwop outp vss 10f
+cwon outn vss 10f
 
 * ---------------------------------------------------------------- ota_fc_s1 with its boosters opened, copied from its netlist
 .subckt ota_fc_s1_open inp inn outp outn cmfb vbn ibias vdda vss bn1_out gcn bp1_out gpn
@@ -201,6 +212,8 @@ vln_c1 tln_c1 lm_c1 {oln_c1}
 * settles within the warm-up.
 .ic v(op_c1)=0.9 v(on_c1)=0.9 v(cm_c1)={cmic}
 .ic v(lp_c1)=0.9 v(ln_c1)=0.9 v(lm_c1)={cmic}
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}
+.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}
 
 .control
 set num_threads=1
@@ -208,7 +221,7 @@ op
 let x = v(vbn_c1)
 alterparam cmic = $&x
 reset
-save v(op_c1) v(on_c1) v(sp_c1) v(sn_c1) v(cm_c1) v(lp_c1) v(ln_c1) v(lm_c1)
+save v(op_c1) v(on_c1) v(sp_c1) v(sn_c1) v(cm_c1) v(lp_c1) v(ln_c1) v(lm_c1) v(outp) v(outn) v(xdut.cmfb)
 tran 0.1n $&tstop 0 5n
 set tranplot = $curplot
 
@@ -490,6 +503,32 @@ let gap[0] = vecmax(abs(cm_op_c1 - cm_tran_c1))
 let cmfb_gap_mv = 1000*vecmax(gap)
 print a0_at_0_db a0_at_m060_db a0_at_p060_db a0_at_p030_db a0_at_m030_db a0_at_p045_db a0_at_m045_db a0_at_p055_db a0_at_m055_db
 print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv
+* ---- the copy against the core itself
+let tdut = vector(9)
+let tdut[0] = 399n
+let tdut[1] = 599n
+let tdut[2] = 799n
+let tdut[3] = 999n
+let tdut[4] = 1199n
+let tdut[5] = 1399n
+let tdut[6] = 1599n
+let tdut[7] = 1799n
+let tdut[8] = 1999n
+let vod_dut = vector(9)
+let vod = v(outp) - v(outn)
+let i = 0
+while i < 9
+  let t = tdut[i]
+  meas tran vod_t find vod at=$&t
+  let vod_dut[i] = vod_t
+  let i = i + 1
+end
+meas tran cmfb_t find v(xdut.cmfb) at=399n
+let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c1))
+let cmfb_op_v = cm_op_c1[0]
+let cmfb_tran_v = cm_tran_c1[0]
+let cmfb_dut_v = cmfb_t
+print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv
 
 * CPU of this run, for the CI summary
 shell tclsh $ROOT/benches/cpu_time.tcl

@@ -27,6 +27,7 @@ s2_loop stage-2 differential and common-mode loop gain in hold
 * One warm-up conversion at D = 0, then one conversion for each
 * operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,
 * -0.45, +0.55 and -0.55 V.
+* s2_core itself runs beside the copy.
 .param tstop  = 2100n
 .param vlogic = {vddd}
 .param clkdc  = 0
@@ -66,8 +67,6 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
 vib3 ib3 vdda 0
 vib4 ib4 vdda 0
-vib5 ib5 vdda 0
-vib6 ib6 vdda 0
 vib7 ib7 vdda 0
 vib8 ib8 vdda 0
 
@@ -78,6 +77,18 @@ vin_c2p in_c2p_src 0 pwl(0 0.9 850n 0.9 851n 0.975 1050n 0.975 1051n 0.825 1250n
 rin_c2p in_c2p_src in_c2p 50
 vin_c2n in_c2n_src 0 pwl(0 0.9 850n 0.9 851n 0.825 1050n 0.825 1051n 0.975 1250n 0.975 1251n 0.7875 1450n 0.7875 1451n 1.0125 1650n 1.0125 1651n 0.7625 1850n 0.7625 1851n 1.0375)
 rin_c2n in_c2n_src in_c2n 50
+
+* ---------------------------------------------------------------- s2_core as drawn, for comparison with its copy
+xctl p1 vddd dh_c2 dl_c2 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
++ vddd vss mdac_ctrl
+xdut in_c2p in_c2n outp outn refp refn vcm vcmi ib5 p2 p2b p2e p1 p1b
++ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s2_core
+xtl outp outn rlp rln refp refn vcm vcmi ib6 p1 p1b p1e p2 p2b
++ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss s3_core
+xk3h outp outn t75p t75n p1eb d3h d3hn vdda vss strongarm
+xk3l outp outn t75n t75p p1eb d3l d3ln vdda vss strongarm
+cwop outp vss 10f
+cwon outn vss 10f
 
 * ---------------------------------------------------------------- ota_fc_s2 with its boosters opened, copied from its netlist
 .subckt ota_fc_s2_open inp inn outp outn cmfb vbn ibias vdda vss bn1_out gcn bp1_out gpn
@@ -202,6 +213,8 @@ vln_c2 tln_c2 lm_c2 {oln_c2}
 * settles within the warm-up.
 .ic v(op_c2)=0.9 v(on_c2)=0.9 v(cm_c2)={cmic}
 .ic v(lp_c2)=0.9 v(ln_c2)=0.9 v(lm_c2)={cmic}
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}
+.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}
 
 .control
 set num_threads=1
@@ -209,7 +222,7 @@ op
 let x = v(vbn_c2)
 alterparam cmic = $&x
 reset
-save v(op_c2) v(on_c2) v(sp_c2) v(sn_c2) v(cm_c2) v(lp_c2) v(ln_c2) v(lm_c2)
+save v(op_c2) v(on_c2) v(sp_c2) v(sn_c2) v(cm_c2) v(lp_c2) v(ln_c2) v(lm_c2) v(outp) v(outn) v(xdut.cmfb)
 tran 0.1n $&tstop 0 5n
 set tranplot = $curplot
 
@@ -491,6 +504,32 @@ let gap[0] = vecmax(abs(cm_op_c2 - cm_tran_c2))
 let cmfb_gap_mv = 1000*vecmax(gap)
 print a0_at_0_db a0_at_m060_db a0_at_p060_db a0_at_p030_db a0_at_m030_db a0_at_p045_db a0_at_m045_db a0_at_p055_db a0_at_m055_db
 print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv
+* ---- the copy against the core itself
+let tdut = vector(9)
+let tdut[0] = 499n
+let tdut[1] = 699n
+let tdut[2] = 899n
+let tdut[3] = 1099n
+let tdut[4] = 1299n
+let tdut[5] = 1499n
+let tdut[6] = 1699n
+let tdut[7] = 1899n
+let tdut[8] = 2099n
+let vod_dut = vector(9)
+let vod = v(outp) - v(outn)
+let i = 0
+while i < 9
+  let t = tdut[i]
+  meas tran vod_t find vod at=$&t
+  let vod_dut[i] = vod_t
+  let i = i + 1
+end
+meas tran cmfb_t find v(xdut.cmfb) at=499n
+let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c2))
+let cmfb_op_v = cm_op_c2[0]
+let cmfb_tran_v = cm_tran_c2[0]
+let cmfb_dut_v = cmfb_t
+print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv
 
 * CPU of this run, for the CI summary
 shell tclsh $ROOT/benches/cpu_time.tcl

@@ -1,297 +1,0 @@
-s1_twin stage-1 probed copy against s1_core
-* ------------------------------------------------------------------------
-* s1_twin.sp   stage-1 loop copy against the core as drawn
-* ------------------------------------------------------------------------
-* Written by benches/gen_loop.py. Edit the script, not this deck.
-.include spice/mdac_core.spice
-.include spice/refladder.spice
-
-* Every node gets 1 Tohm to ground, so that the floating nodes of the
-* loads and of the cores that sample have a DC path and the operating
-* point converges. It moves a summing node by under 1 uV in a hold.
-.options klu rshunt=1e12
-
-* ---------------------------------------------------------------- operating states
-* One warm-up conversion at D = 0, then one conversion for each
-* operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,
-* -0.45, +0.55 and -0.55 V.
-.param tstop  = 2000n
-.param vlogic = {vddd}
-.param clkdc  = 0
-.param rservo = 1e15
-.param cmic   = 0.65
-.param dhdc_c1 = 0 dldc_c1 = {vddd}
-.param osp_c1 = 0 osn_c1 = 0 ocp_c1 = 0 ocn_c1 = 0 olp_c1 = 0 oln_c1 = 0
-.csparam tstop  = {tstop}
-.csparam vlogic = {vlogic}
-
-* ---------------------------------------------------------------- supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vss  vss  0 0
-
-* ---------------------------------------------------------------- references
-* 50 pF of MIM on each reference and on vcm
-vrefp  refp_src  0     1.2
-rrefp  refp_src  refp  50
-xdrefp refp vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
-vrefn  refn_src  0     0.6
-rrefn  refn_src  refn  50
-xdrefn refn vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
-vvcm   vcm_src   0     0.9
-rvcm   vcm_src   vcm   50
-xdvcm  vcm  vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
-xlad refp refn t150p t75p tmid t75n t150n vss refladder
-
-* ---------------------------------------------------------------- clock
-* The DC level of every driven logic input sets the hold state for the
-* AC operating point, and the transient uses the waveforms.
-vclk clk_src 0 dc {clkdc} pulse(0 {vlogic} 0 1n 1n 99n 200n)
-rclk clk_src clk 50
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
-
-* ---------------------------------------------------------------- bias
-xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
-vib5 ib5 vdda 0
-vib6 ib6 vdda 0
-vib7 ib7 vdda 0
-vib8 ib8 vdda 0
-
-* ---------------------------------------------------------------- stage input
-* Mid-scale through the warm-up and the full-scale states, then the
-* inputs that give the intermediate residues with D = 0.
-vin_c1p in_c1p_src 0 pwl(0 0.9 750n 0.9 751n 0.975 950n 0.975 951n 0.825 1150n 0.825 1151n 1.0125 1350n 1.0125 1351n 0.7875 1550n 0.7875 1551n 1.0375 1750n 1.0375 1751n 0.7625)
-rin_c1p in_c1p_src in_c1p 50
-vin_c1n in_c1n_src 0 pwl(0 0.9 750n 0.9 751n 0.825 950n 0.825 951n 0.975 1150n 0.975 1151n 0.7875 1350n 0.7875 1351n 1.0125 1550n 1.0125 1551n 0.7625 1750n 0.7625 1751n 1.0375)
-rin_c1n in_c1n_src in_c1n 50
-
-* ---------------------------------------------------------------- s1_core as drawn, for comparison with its copy
-xctl p2 vddd dh_c1 dl_c1 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
-+ vddd vss mdac_ctrl
-xdut in_c1p in_c1n outp outn refp refn vcm vcmi ib1 p1 p1b p1e p2 p2b
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s1_core
-xtl outp outn rlp rln refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b
-+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s2_core
-xk2h outp outn t75p t75n p2eb d2h d2hn vdda vss strongarm
-xk2l outp outn t75n t75p p2eb d2l d2ln vdda vss strongarm
-cwop outp vss 10f
-cwon outn vss 10f
-
-* ---------------------------------------------------------------- ota_fc_s1 with its boosters opened, copied from its netlist
-.subckt ota_fc_s1_open inp inn outp outn cmfb vbn ibias vdda vss bn1_out gcn bp1_out gpn
-XMPB vrp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMPBC ibias vgp vrp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMPGD vgp vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0  sb=0 sd=0 mult=1 m=1
-XMNGS vgp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
-XMPL1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=48 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 nrd=0.006042 nrs=0.006042  sa=0 sb=0 sd=0 mult=1 m=1
-XMNRC vbn vgc vrn vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
-XMNR vrn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
-XMPGS vgc ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMNGD vgc vgc vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0  mult=1 m=1
-XCRN vrn vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCRP vrp vdda sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XMP0 tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=288 nf=12 ad=41.76 as=48.72 pd=291.48 ps=340.06 nrd=0.001007  nrs=0.001007 sa=0 sb=0 sd=0 mult=1 m=1
-XMP1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625  sa=0 sb=0 sd=0 mult=1 m=1
-XMP2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625  sa=0 sb=0 sd=0 mult=1 m=1
-XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=104 nf=4 ad=15.08 as=22.62 pd=105.16 ps=157.74 nrd=0.002788 nrs=0.002788 sa=0  sb=0 sd=0 mult=1 m=1
-XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=104 nf=4 ad=15.08 as=22.62 pd=105.16 ps=157.74 nrd=0.002788 nrs=0.002788 sa=0  sb=0 sd=0 mult=1 m=1
-XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0  sb=0 sd=0 mult=1 m=1
-XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0  sb=0 sd=0 mult=1 m=1
-XMN5 outn gcn foldn vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.009062 nrs=0.009062 sa=0  sb=0 sd=0 mult=1 m=1
-XMN6 outp gcp foldp vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.009062 nrs=0.009062 sa=0  sb=0 sd=0 mult=1 m=1
-XMP3 srcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=144 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32 nrd=0.002014  nrs=0.002014 sa=0 sb=0 sd=0 mult=1 m=1
-XMP4 srcp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=144 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32 nrd=0.002014  nrs=0.002014 sa=0 sb=0 sd=0 mult=1 m=1
-XMP5 outn gpn srcn vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd=0.004531 nrs=0.004531  sa=0 sb=0 sd=0 mult=1 m=1
-XMP6 outp gpp srcp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd=0.004531 nrs=0.004531  sa=0 sb=0 sd=0 mult=1 m=1
-XBN1 vrn foldn bn1_out ibias vdda vss booster_n units=2
-XBN2 vrn foldp gcp ibias vdda vss booster_n units=2
-XBP1 vrp srcn bp1_out vbn vdda vss booster_p units=2
-XBP2 vrp srcp gpp vbn vdda vss booster_p units=2
-.ends
-
-* ---------------------------------------------------------------- s2_core with its CMFB node as a pin, copied from mdac_core.spice
-.subckt s2_core_open inp inn outp outn refp refn vcm vcmi ibias ps psb pse ph phb
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss cmfb
-xnet inp inn outp outn sump sumn refp refn vcm vcmi ps psb pse ph phb
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss
-+ mdac_net cw=11.03 nin=3 nfb=2 nref=1 nsh=1 wtop=2 wtoph=1
-xota sumn sump outp outn cmfb vbn ibias vdda vss ota_fc_s2
-xcmfb outp outn vcm vbn cmfb ps psb ph phb vdda vss cmfb_sc
-cwop outp vss 15f
-cwon outn vss 15f
-cwsp sump vss 4f
-cwsn sumn vss 4f
-.ends s2_core_open
-
-* ---------------------------------------------------------------- probed copies
-* Each copy is built from the cells of its core, with the loops opened
-* in the testbench. vdp and vdn sit between the summing nodes and the
-* OTA inputs, vcb between the CMFB capacitors and the CMFB gate, vbn and
-* vbp between a booster output and its cascode gate, and the current
-* sources inject on the driving side. A voltage run and a current run
-* give Middlebrook's return ratio, which holds whatever the impedances
-* at the break.
-*
-* The summing nodes and the CMFB node hold charge in hold, so they have
-* no DC level of their own. Each gets a path from its output through
-* rservo, 1e12 H and a source at the settled difference, which restores
-* that charge exactly in the operating point. The inductor keeps the
-* path off the OTA output down to 1 Hz, where A0 is read. rservo is 1 ohm
-* for the operating point and 1e15 ohm during the transient. The CMFB
-* node of the load stage gets the same path. Left floating, it drifts to
-* a rail in the operating point, and the railed load leaks into the
-* outputs of the copy (A0 read 78 dB for 90 dB at ff, 85 C).
-* ---------------------------------------------------------------- copy c1
-vdh_c1 dh_c1_src 0 dc {dhdc_c1} pwl(0 0 450n 0 451n {vlogic} 650n {vlogic} 651n 0)
-rdh_c1 dh_c1_src dh_c1 50
-vdl_c1 dl_c1_src 0 dc {dldc_c1} pwl(0 {vlogic} 650n {vlogic} 651n 0 850n 0 851n {vlogic})
-rdl_c1 dl_c1_src dl_c1 50
-xctl_c1 p2 vddd dh_c1 dl_c1 a_fb_c1 a_fbb_c1 a_p_c1 a_pb_c1 a_z_c1 a_zb_c1 a_m_c1 a_mb_c1 b_fb_c1 b_fbb_c1 b_p_c1 b_pb_c1 b_z_c1 b_zb_c1 b_m_c1 b_mb_c1
-+ vddd vss mdac_ctrl
-xnet_c1 in_c1p in_c1n op_c1 on_c1 sp_c1 sn_c1 refp refn vcm vcmi p1 p1b p1e p2 p2b
-+ a_fb_c1 a_fbb_c1 a_p_c1 a_pb_c1 a_z_c1 a_zb_c1 a_m_c1 a_mb_c1 b_fb_c1 b_fbb_c1 b_p_c1 b_pb_c1 b_z_c1 b_zb_c1 b_m_c1 b_mb_c1 vdda vss
-+ mdac_net cw=15.66 nin=10 nfb=3 nref=2 nsh=2 wtop=4 wtoph=2
-xota_c1 gn_c1 gp_c1 op_c1 on_c1 cg_c1 vbn_c1 ib3 vdda vss
-+ bn_c1_out bn_c1_gate bp_c1_out bp_c1_gate ota_fc_s1_open
-xcmfb_c1 op_c1 on_c1 vcm vbn_c1 cm_c1 p1 p1b p2 p2b vdda vss cmfb_sc
-cwop_c1 op_c1 vss 20f
-cwon_c1 on_c1 vss 20f
-cwsp_c1 sp_c1 vss 5f
-cwsn_c1 sn_c1 vss 5f
-vdp_c1 gp_c1 sp_c1 dc 0 ac 0
-vdn_c1 gn_c1 sn_c1 dc 0 ac 0
-idp_c1 0 sp_c1 dc 0 ac 0
-idn_c1 0 sn_c1 dc 0 ac 0
-vcb_c1 cg_c1 cm_c1 dc 0 ac 0
-icb_c1 0 cm_c1 dc 0 ac 0
-vbnr_c1 bn_c1_gate bn_c1_out dc 0 ac 0
-ibnr_c1 0 bn_c1_out dc 0 ac 0
-vbpr_c1 bp_c1_gate bp_c1_out dc 0 ac 0
-ibpr_c1 0 bp_c1_out dc 0 ac 0
-rsp_c1 op_c1 ssp_c1 {rservo}
-lsp_c1 ssp_c1 tsp_c1 1e12
-vsp_c1 tsp_c1 sp_c1 {osp_c1}
-rsn_c1 on_c1 ssn_c1 {rservo}
-lsn_c1 ssn_c1 tsn_c1 1e12
-vsn_c1 tsn_c1 sn_c1 {osn_c1}
-rcp_c1 op_c1 scp_c1 {rservo}
-lcp_c1 scp_c1 tcp_c1 1e12
-vcp_c1 tcp_c1 cm_c1 {ocp_c1}
-rcn_c1 on_c1 scn_c1 {rservo}
-lcn_c1 scn_c1 tcn_c1 1e12
-vcn_c1 tcn_c1 cm_c1 {ocn_c1}
-xload_c1 op_c1 on_c1 lp_c1 ln_c1 refp refn vcm vcmi ib4 p2 p2b p2e p1 p1b
-+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss lm_c1 s2_core_open
-xkh_c1 op_c1 on_c1 t75p t75n p2eb kh_c1 khn_c1 vdda vss strongarm
-xkl_c1 op_c1 on_c1 t75n t75p p2eb kl_c1 kln_c1 vdda vss strongarm
-cwlp_c1 op_c1 vss 10f
-cwln_c1 on_c1 vss 10f
-rlp_c1 lp_c1 slp_c1 {rservo}
-llp_c1 slp_c1 tlp_c1 1e12
-vlp_c1 tlp_c1 lm_c1 {olp_c1}
-rln_c1 ln_c1 sln_c1 {rservo}
-lln_c1 sln_c1 tln_c1 1e12
-vln_c1 tln_c1 lm_c1 {oln_c1}
-
-* ---------------------------------------------------------------- CMFB start
-* The CMFB capacitors of every stage start charged to vcm less vbn, the
-* charge that the refresh capacitors settle them to, and the control
-* block reads vbn from an operating point first. The common mode then
-* settles within the warm-up.
-.ic v(op_c1)=0.9 v(on_c1)=0.9 v(cm_c1)={cmic}
-.ic v(lp_c1)=0.9 v(ln_c1)=0.9 v(lm_c1)={cmic}
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}
-.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}
-
-.control
-set num_threads=1
-op
-let x = v(vbn_c1)
-alterparam cmic = $&x
-reset
-save v(op_c1) v(on_c1) v(sp_c1) v(sn_c1) v(cm_c1) v(lp_c1) v(ln_c1) v(lm_c1) v(outp) v(outn) v(xdut.cmfb)
-tran 0.1n $&tstop 0 5n
-set tranplot = $curplot
-
-* ---- settled hold states of copy c1
-let dh_state_c1 = vector(9)
-let dl_state_c1 = vector(9)
-let osp_c1 = vector(9)
-let osn_c1 = vector(9)
-let ocp_c1 = vector(9)
-let ocn_c1 = vector(9)
-let olp_c1 = vector(9)
-let oln_c1 = vector(9)
-let cm_tran_c1 = vector(9)
-let vod_c1 = vector(9)
-let tstate = vector(9)
-let tstate[0] = 399n
-let dl_state_c1[0] = vlogic
-let tstate[1] = 599n
-let dh_state_c1[1] = vlogic
-let dl_state_c1[1] = vlogic
-let tstate[2] = 799n
-let tstate[3] = 999n
-let dl_state_c1[3] = vlogic
-let tstate[4] = 1199n
-let dl_state_c1[4] = vlogic
-let tstate[5] = 1399n
-let dl_state_c1[5] = vlogic
-let tstate[6] = 1599n
-let dl_state_c1[6] = vlogic
-let tstate[7] = 1799n
-let dl_state_c1[7] = vlogic
-let tstate[8] = 1999n
-let dl_state_c1[8] = vlogic
-let i = 0
-while i < 9
-  let t = tstate[i]
-  meas tran op_t find v(op_c1) at=$&t
-  meas tran on_t find v(on_c1) at=$&t
-  meas tran sp_t find v(sp_c1) at=$&t
-  meas tran sn_t find v(sn_c1) at=$&t
-  meas tran cm_t find v(cm_c1) at=$&t
-  let osp_c1[i] = op_t - sp_t
-  let osn_c1[i] = on_t - sn_t
-  let ocp_c1[i] = op_t - cm_t
-  let ocn_c1[i] = on_t - cm_t
-  meas tran lp_t find v(lp_c1) at=$&t
-  meas tran ln_t find v(ln_c1) at=$&t
-  meas tran lm_t find v(lm_c1) at=$&t
-  let olp_c1[i] = lp_t - lm_t
-  let oln_c1[i] = ln_t - lm_t
-  let cm_tran_c1[i] = cm_t
-  let vod_c1[i] = op_t - on_t
-  let i = i + 1
-end
-
-* ---- the copy against the core itself
-let tdut = vector(9)
-let tdut[0] = 399n
-let tdut[1] = 599n
-let tdut[2] = 799n
-let tdut[3] = 999n
-let tdut[4] = 1199n
-let tdut[5] = 1399n
-let tdut[6] = 1599n
-let tdut[7] = 1799n
-let tdut[8] = 1999n
-let vod_dut = vector(9)
-let vod = v(outp) - v(outn)
-let i = 0
-while i < 9
-  let t = tdut[i]
-  meas tran vod_t find vod at=$&t
-  let vod_dut[i] = vod_t
-  let i = i + 1
-end
-meas tran cmfb_t find v(xdut.cmfb) at=399n
-let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c1))
-let cmfb_tran_v = cm_tran_c1[0]
-let cmfb_dut_v = cmfb_t
-print cmfb_tran_v cmfb_dut_v copy_gap_mv
-
-* CPU of this run, for the CI summary
-shell tclsh $ROOT/benches/cpu_time.tcl
-.endc
-.end

@@ -1,298 +1,0 @@
-s2_twin stage-2 probed copy against s2_core
-* ------------------------------------------------------------------------
-* s2_twin.sp   stage-2 loop copy against the core as drawn
-* ------------------------------------------------------------------------
-* Written by benches/gen_loop.py. Edit the script, not this deck.
-.include spice/mdac_core.spice
-.include spice/refladder.spice
-
-* Every node gets 1 Tohm to ground, so that the floating nodes of the
-* loads and of the cores that sample have a DC path and the operating
-* point converges. It moves a summing node by under 1 uV in a hold.
-.options klu rshunt=1e12
-
-* ---------------------------------------------------------------- operating states
-* Stage 2 holds while the clock is high.
-* One warm-up conversion at D = 0, then one conversion for each
-* operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,
-* -0.45, +0.55 and -0.55 V.
-.param tstop  = 2100n
-.param vlogic = {vddd}
-.param clkdc  = 0
-.param rservo = 1e15
-.param cmic   = 0.65
-.param dhdc_c2 = 0 dldc_c2 = {vddd}
-.param osp_c2 = 0 osn_c2 = 0 ocp_c2 = 0 ocn_c2 = 0 olp_c2 = 0 oln_c2 = 0
-.csparam tstop  = {tstop}
-.csparam vlogic = {vlogic}
-
-* ---------------------------------------------------------------- supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vss  vss  0 0
-
-* ---------------------------------------------------------------- references
-* 50 pF of MIM on each reference and on vcm
-vrefp  refp_src  0     1.2
-rrefp  refp_src  refp  50
-xdrefp refp vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
-vrefn  refn_src  0     0.6
-rrefn  refn_src  refn  50
-xdrefn refn vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
-vvcm   vcm_src   0     0.9
-rvcm   vcm_src   vcm   50
-xdvcm  vcm  vss sky130_fd_pr__cap_mim_m3_1 W=158 L=158 MF=1 m=1
-xlad refp refn t150p t75p tmid t75n t150n vss refladder
-
-* ---------------------------------------------------------------- clock
-* The DC level of every driven logic input sets the hold state for the
-* AC operating point, and the transient uses the waveforms.
-vclk clk_src 0 dc {clkdc} pulse(0 {vlogic} 0 1n 1n 99n 200n)
-rclk clk_src clk 50
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
-
-* ---------------------------------------------------------------- bias
-xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
-vib3 ib3 vdda 0
-vib4 ib4 vdda 0
-vib7 ib7 vdda 0
-vib8 ib8 vdda 0
-
-* ---------------------------------------------------------------- stage input
-* Mid-scale through the warm-up and the full-scale states, then the
-* inputs that give the intermediate residues with D = 0.
-vin_c2p in_c2p_src 0 pwl(0 0.9 850n 0.9 851n 0.975 1050n 0.975 1051n 0.825 1250n 0.825 1251n 1.0125 1450n 1.0125 1451n 0.7875 1650n 0.7875 1651n 1.0375 1850n 1.0375 1851n 0.7625)
-rin_c2p in_c2p_src in_c2p 50
-vin_c2n in_c2n_src 0 pwl(0 0.9 850n 0.9 851n 0.825 1050n 0.825 1051n 0.975 1250n 0.975 1251n 0.7875 1450n 0.7875 1451n 1.0125 1650n 1.0125 1651n 0.7625 1850n 0.7625 1851n 1.0375)
-rin_c2n in_c2n_src in_c2n 50
-
-* ---------------------------------------------------------------- s2_core as drawn, for comparison with its copy
-xctl p1 vddd dh_c2 dl_c2 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
-+ vddd vss mdac_ctrl
-xdut in_c2p in_c2n outp outn refp refn vcm vcmi ib5 p2 p2b p2e p1 p1b
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s2_core
-xtl outp outn rlp rln refp refn vcm vcmi ib6 p1 p1b p1e p2 p2b
-+ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss s3_core
-xk3h outp outn t75p t75n p1eb d3h d3hn vdda vss strongarm
-xk3l outp outn t75n t75p p1eb d3l d3ln vdda vss strongarm
-cwop outp vss 10f
-cwon outn vss 10f
-
-* ---------------------------------------------------------------- ota_fc_s2 with its boosters opened, copied from its netlist
-.subckt ota_fc_s2_open inp inn outp outn cmfb vbn ibias vdda vss bn1_out gcn bp1_out gpn
-XMPB vrp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMPBC ibias vgp vrp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMPGD vgp vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0  sb=0 sd=0 mult=1 m=1
-XMNGS vgp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
-XMPL1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMNRC vbn vgc vrn vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
-XMNR vrn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
-XMPGS vgc ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMNGD vgc vgc vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0  mult=1 m=1
-XCRN vrn vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCRP vrp vdda sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XMP0 tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=192 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 nrd=0.00151 nrs=0.00151  sa=0 sb=0 sd=0 mult=1 m=1
-XMP1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0  sb=0 sd=0 mult=1 m=1
-XMP2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0  sb=0 sd=0 mult=1 m=1
-XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0.003867 nrs=0.003867 sa=0  sb=0 sd=0 mult=1 m=1
-XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0.003867 nrs=0.003867 sa=0  sb=0 sd=0 mult=1 m=1
-XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0  mult=1 m=1
-XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0  mult=1 m=1
-XMN5 outn gcn foldn vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
-XMN6 outp gcp foldp vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
-XMP3 srcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=72 nf=3 ad=13.92 as=13.92 pd=97.16 ps=97.16 nrd=0.004028 nrs=0.004028  sa=0 sb=0 sd=0 mult=1 m=1
-XMP4 srcp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=72 nf=3 ad=13.92 as=13.92 pd=97.16 ps=97.16 nrd=0.004028 nrs=0.004028  sa=0 sb=0 sd=0 mult=1 m=1
-XMP5 outn gpn srcn vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042  sa=0 sb=0 sd=0 mult=1 m=1
-XMP6 outp gpp srcp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 nrd=0.006042 nrs=0.006042  sa=0 sb=0 sd=0 mult=1 m=1
-XBN1 vrn foldn bn1_out ibias vdda vss booster_n units=2
-XBN2 vrn foldp gcp ibias vdda vss booster_n units=2
-XBP1 vrp srcn bp1_out vbn vdda vss booster_p units=2
-XBP2 vrp srcp gpp vbn vdda vss booster_p units=2
-.ends
-
-* ---------------------------------------------------------------- s3_core with its CMFB node as a pin, copied from mdac_core.spice
-.subckt s3_core_open inp inn outp outn refp refn vcm vcmi ibias ps psb pse ph phb
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss cmfb
-xnet inp inn outp outn sump sumn refp refn vcm vcmi ps psb pse ph phb
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss
-+ mdac_net cw=7.76 nin=2 nfb=1 nref=1 nsh=1 wtop=1 wtoph=0.5
-xota sumn sump outp outn cmfb vbn ibias vdda vss ota_fc_s3
-xcmfb outp outn vcm vbn cmfb ps psb ph phb vdda vss cmfb_sc
-cwop outp vss 10f
-cwon outn vss 10f
-cwsp sump vss 3f
-cwsn sumn vss 3f
-.ends s3_core_open
-
-* ---------------------------------------------------------------- probed copies
-* Each copy is built from the cells of its core, with the loops opened
-* in the testbench. vdp and vdn sit between the summing nodes and the
-* OTA inputs, vcb between the CMFB capacitors and the CMFB gate, vbn and
-* vbp between a booster output and its cascode gate, and the current
-* sources inject on the driving side. A voltage run and a current run
-* give Middlebrook's return ratio, which holds whatever the impedances
-* at the break.
-*
-* The summing nodes and the CMFB node hold charge in hold, so they have
-* no DC level of their own. Each gets a path from its output through
-* rservo, 1e12 H and a source at the settled difference, which restores
-* that charge exactly in the operating point. The inductor keeps the
-* path off the OTA output down to 1 Hz, where A0 is read. rservo is 1 ohm
-* for the operating point and 1e15 ohm during the transient. The CMFB
-* node of the load stage gets the same path. Left floating, it drifts to
-* a rail in the operating point, and the railed load leaks into the
-* outputs of the copy (A0 read 78 dB for 90 dB at ff, 85 C).
-* ---------------------------------------------------------------- copy c2
-vdh_c2 dh_c2_src 0 dc {dhdc_c2} pwl(0 0 550n 0 551n {vlogic} 750n {vlogic} 751n 0)
-rdh_c2 dh_c2_src dh_c2 50
-vdl_c2 dl_c2_src 0 dc {dldc_c2} pwl(0 {vlogic} 750n {vlogic} 751n 0 950n 0 951n {vlogic})
-rdl_c2 dl_c2_src dl_c2 50
-xctl_c2 p1 vddd dh_c2 dl_c2 a_fb_c2 a_fbb_c2 a_p_c2 a_pb_c2 a_z_c2 a_zb_c2 a_m_c2 a_mb_c2 b_fb_c2 b_fbb_c2 b_p_c2 b_pb_c2 b_z_c2 b_zb_c2 b_m_c2 b_mb_c2
-+ vddd vss mdac_ctrl
-xnet_c2 in_c2p in_c2n op_c2 on_c2 sp_c2 sn_c2 refp refn vcm vcmi p2 p2b p2e p1 p1b
-+ a_fb_c2 a_fbb_c2 a_p_c2 a_pb_c2 a_z_c2 a_zb_c2 a_m_c2 a_mb_c2 b_fb_c2 b_fbb_c2 b_p_c2 b_pb_c2 b_z_c2 b_zb_c2 b_m_c2 b_mb_c2 vdda vss
-+ mdac_net cw=11.03 nin=3 nfb=2 nref=1 nsh=1 wtop=2 wtoph=1
-xota_c2 gn_c2 gp_c2 op_c2 on_c2 cg_c2 vbn_c2 ib1 vdda vss
-+ bn_c2_out bn_c2_gate bp_c2_out bp_c2_gate ota_fc_s2_open
-xcmfb_c2 op_c2 on_c2 vcm vbn_c2 cm_c2 p2 p2b p1 p1b vdda vss cmfb_sc
-cwop_c2 op_c2 vss 15f
-cwon_c2 on_c2 vss 15f
-cwsp_c2 sp_c2 vss 4f
-cwsn_c2 sn_c2 vss 4f
-vdp_c2 gp_c2 sp_c2 dc 0 ac 0
-vdn_c2 gn_c2 sn_c2 dc 0 ac 0
-idp_c2 0 sp_c2 dc 0 ac 0
-idn_c2 0 sn_c2 dc 0 ac 0
-vcb_c2 cg_c2 cm_c2 dc 0 ac 0
-icb_c2 0 cm_c2 dc 0 ac 0
-vbnr_c2 bn_c2_gate bn_c2_out dc 0 ac 0
-ibnr_c2 0 bn_c2_out dc 0 ac 0
-vbpr_c2 bp_c2_gate bp_c2_out dc 0 ac 0
-ibpr_c2 0 bp_c2_out dc 0 ac 0
-rsp_c2 op_c2 ssp_c2 {rservo}
-lsp_c2 ssp_c2 tsp_c2 1e12
-vsp_c2 tsp_c2 sp_c2 {osp_c2}
-rsn_c2 on_c2 ssn_c2 {rservo}
-lsn_c2 ssn_c2 tsn_c2 1e12
-vsn_c2 tsn_c2 sn_c2 {osn_c2}
-rcp_c2 op_c2 scp_c2 {rservo}
-lcp_c2 scp_c2 tcp_c2 1e12
-vcp_c2 tcp_c2 cm_c2 {ocp_c2}
-rcn_c2 on_c2 scn_c2 {rservo}
-lcn_c2 scn_c2 tcn_c2 1e12
-vcn_c2 tcn_c2 cm_c2 {ocn_c2}
-xload_c2 op_c2 on_c2 lp_c2 ln_c2 refp refn vcm vcmi ib2 p1 p1b p1e p2 p2b
-+ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss lm_c2 s3_core_open
-xkh_c2 op_c2 on_c2 t75p t75n p1eb kh_c2 khn_c2 vdda vss strongarm
-xkl_c2 op_c2 on_c2 t75n t75p p1eb kl_c2 kln_c2 vdda vss strongarm
-cwlp_c2 op_c2 vss 10f
-cwln_c2 on_c2 vss 10f
-rlp_c2 lp_c2 slp_c2 {rservo}
-llp_c2 slp_c2 tlp_c2 1e12
-vlp_c2 tlp_c2 lm_c2 {olp_c2}
-rln_c2 ln_c2 sln_c2 {rservo}
-lln_c2 sln_c2 tln_c2 1e12
-vln_c2 tln_c2 lm_c2 {oln_c2}
-
-* ---------------------------------------------------------------- CMFB start
-* The CMFB capacitors of every stage start charged to vcm less vbn, the
-* charge that the refresh capacitors settle them to, and the control
-* block reads vbn from an operating point first. The common mode then
-* settles within the warm-up.
-.ic v(op_c2)=0.9 v(on_c2)=0.9 v(cm_c2)={cmic}
-.ic v(lp_c2)=0.9 v(ln_c2)=0.9 v(lm_c2)={cmic}
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}
-.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}
-
-.control
-set num_threads=1
-op
-let x = v(vbn_c2)
-alterparam cmic = $&x
-reset
-save v(op_c2) v(on_c2) v(sp_c2) v(sn_c2) v(cm_c2) v(lp_c2) v(ln_c2) v(lm_c2) v(outp) v(outn) v(xdut.cmfb)
-tran 0.1n $&tstop 0 5n
-set tranplot = $curplot
-
-* ---- settled hold states of copy c2
-let dh_state_c2 = vector(9)
-let dl_state_c2 = vector(9)
-let osp_c2 = vector(9)
-let osn_c2 = vector(9)
-let ocp_c2 = vector(9)
-let ocn_c2 = vector(9)
-let olp_c2 = vector(9)
-let oln_c2 = vector(9)
-let cm_tran_c2 = vector(9)
-let vod_c2 = vector(9)
-let tstate = vector(9)
-let tstate[0] = 499n
-let dl_state_c2[0] = vlogic
-let tstate[1] = 699n
-let dh_state_c2[1] = vlogic
-let dl_state_c2[1] = vlogic
-let tstate[2] = 899n
-let tstate[3] = 1099n
-let dl_state_c2[3] = vlogic
-let tstate[4] = 1299n
-let dl_state_c2[4] = vlogic
-let tstate[5] = 1499n
-let dl_state_c2[5] = vlogic
-let tstate[6] = 1699n
-let dl_state_c2[6] = vlogic
-let tstate[7] = 1899n
-let dl_state_c2[7] = vlogic
-let tstate[8] = 2099n
-let dl_state_c2[8] = vlogic
-let i = 0
-while i < 9
-  let t = tstate[i]
-  meas tran op_t find v(op_c2) at=$&t
-  meas tran on_t find v(on_c2) at=$&t
-  meas tran sp_t find v(sp_c2) at=$&t
-  meas tran sn_t find v(sn_c2) at=$&t
-  meas tran cm_t find v(cm_c2) at=$&t
-  let osp_c2[i] = op_t - sp_t
-  let osn_c2[i] = on_t - sn_t
-  let ocp_c2[i] = op_t - cm_t
-  let ocn_c2[i] = on_t - cm_t
-  meas tran lp_t find v(lp_c2) at=$&t
-  meas tran ln_t find v(ln_c2) at=$&t
-  meas tran lm_t find v(lm_c2) at=$&t
-  let olp_c2[i] = lp_t - lm_t
-  let oln_c2[i] = ln_t - lm_t
-  let cm_tran_c2[i] = cm_t
-  let vod_c2[i] = op_t - on_t
-  let i = i + 1
-end
-
-* ---- the copy against the core itself
-let tdut = vector(9)
-let tdut[0] = 499n
-let tdut[1] = 699n
-let tdut[2] = 899n
-let tdut[3] = 1099n
-let tdut[4] = 1299n
-let tdut[5] = 1499n
-let tdut[6] = 1699n
-let tdut[7] = 1899n
-let tdut[8] = 2099n
-let vod_dut = vector(9)
-let vod = v(outp) - v(outn)
-let i = 0
-while i < 9
-  let t = tdut[i]
-  meas tran vod_t find vod at=$&t
-  let vod_dut[i] = vod_t
-  let i = i + 1
-end
-meas tran cmfb_t find v(xdut.cmfb) at=499n
-let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c2))
-let cmfb_tran_v = cm_tran_c2[0]
-let cmfb_dut_v = cmfb_t
-print cmfb_tran_v cmfb_dut_v copy_gap_mv
-
-* CPU of this run, for the CI summary
-shell tclsh $ROOT/benches/cpu_time.tcl
-.endc
-.end
