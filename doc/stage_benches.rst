@@ -28,14 +28,15 @@ s1_settle   One run for each polarity. Two warm-up conversions with a
             conversion shows its final value. The error is read at the
             stage-2 sampling instant, one period after the p2e fall of the
             running clock. reltol is 1e-5 and trtol 50.
-s1_loop     Three warm-up conversions at D = 0, then one conversion for
+s1_loop     One warm-up conversion at D = 0, then one conversion for
 s2_loop     each of nine operating states, in a copy of the core built
 s3_loop     from its cells. The states have the residue at 0, -0.6, +0.6,
             +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V (D = +1 and -1 for
             the full-scale pair, D = 0 and a stage input for the others).
             A0 is taken in every state, and the loop margins in the first
-            three. s1_loop also runs s1_core itself beside the copy and
-            prints the difference of their settled residues.
+            three. s1_loop and s2_loop also run s1_core and s2_core
+            themselves beside the copy and print the difference of their
+            settled residues.
 s1_psrr     12 conversions at a 0.4 V residue from a settled start, once
             with 10 mV at 1 MHz on vdda and once without, same mismatch
             draw. The residue is read 1 ns before the stage-2 sampling
@@ -96,6 +97,47 @@ s1_settle, so the common mode has settled before the first state. The
 first gaps, up to 21.8 mV in s3_loop at ss, came from a common mode still
 moving after three conversions from an uncharged start.
 
+The operating point is the hold state settled for good, and the gaps of
+stage 2 come from a common mode that has not got there by the end of a
+100 ns hold. In s2_loop at ss, -40 C the copy's outputs leave mid-scale
+for a full-scale state with a common-mode excursion of 150 mV, the CMFB
+node is still moving by 0.4 mV/ns at the end of the hold, and the
+common-mode loop crosses over at 5.9 MHz (20 MHz in stage 1). Every node
+of the copy then sits 17 mV below the operating point, and vbn of its
+OTA 1.8 mV above it, at the end of the +0.6 V hold, while the OTA's bias
+current line agrees within 0.2 mV. s2_core itself, run beside the copy,
+showed the same waveform. With the clock slowed to a 200 ns hold, the
+CMFB node read 0.6836 V 100 ns into the hold, as at the end of the
+normal hold, and 0.6983 V at its end, against 0.7007 V in the operating
+point. The gap of stage 2 grows with the residue, from 0.1 mV at 0 V to
+17 mV at +0.6 V, and is the stage's own settling, not the bench's.
+
+The loop benches run at every corner and temperature end in CI, so each
+run does only what its figures need. The transient takes one warm-up
+conversion and a largest step of 5 ns, since only the settled end of
+each hold is read. Each AC run keeps its own operating point as a plot
+(option keepopinfo), where the CMFB node is read, so a state needs no
+operating point of its own. The hold state of each operating point is
+set with alter, which reads the netlist once, and every operating point
+goes straight to gmin stepping (noopiter), since the plain Newton start
+never converged here. The return-ratio sweeps run from 1 MHz to 1 GHz at
+20 points a decade, on the grid points of the former 10 kHz to 10 GHz
+sweep, so the crossovers are read between the same points. In s1_loop at
+tt, 85 C, run through plain ngspice with the same header on a loaded
+machine and with the twin left out, the run took 281 CPU-s against 526,
+the kept operating points, the sweeps and a 2 ns step took it to 211
+CPU-s, and alter with noopiter to 205 CPU-s, while the margins moved by
+under 0.03 degree and A0 by under 0.03 dB. Each AC run still costs about
+2.5 CPU-s at tt, nearly all of it the operating point, and with 33 of
+them a copy they are most of a run.
+
+s1_core and s2_core stay in their loop benches. Without them sign-off
+reported s1_ota_gain, s1_phase_margin, s1_cm_phase_margin and
+s2_ota_gain as not measured, because those rows name s1_core and
+ota_fc_s2 and the copies are built from the cells. Left out, the twin
+also raised A0 of stage 1 at ff, 85 C by about 0.25 dB, through the
+references and vcmi that the two share in the transient.
+
 A0 is the OTA's own gain, output over input, at 1 Hz. With gain boosting
 the dominant pole of the OTA sits near 1 kHz, so the 10 kHz reading of the
 first cut would be 10 to 20 dB low. a0_min_db is the lowest A0 over the
@@ -115,25 +157,25 @@ was not run with these cells.
 Testbench  Corner         Temp (C)  Figures
 =========  =============  ========  ===================================
 s1_loop    tt_1v80_27c    -40       a0_min_db 95.6, a0_full_scale_db
-                                    95.4, pm_deg 83.0, cm_pm_deg 80.8,
-                                    ugf_mhz 25.5, booster_pm_deg 65.9,
-                                    cmfb_gap_mv 0.36
+                                    95.3, pm_deg 83.0, cm_pm_deg 80.9,
+                                    ugf_mhz 25.4, booster_pm_deg 65.9,
+                                    cmfb_gap_mv 0.37, copy_gap_mv
+                                    0.0003, cpu_s 530
 s1_loop    tt_1v80_27c    85        a0_min_db 88.0, a0_full_scale_db
                                     86.9, pm_deg 83.9, cm_pm_deg 83.1,
                                     ugf_mhz 22.4, booster_pm_deg 62.6,
-                                    cmfb_gap_mv 0.21
-s1_loop    ss_1v70_m40c   -40       a0_min_db 95.3, a0_full_scale_db
-                                    94.9, pm_deg 83.7, cm_pm_deg 81.1,
-                                    ugf_mhz 22.8, booster_pm_deg 68.2,
-                                    cmfb_gap_mv 0.59
-s1_loop    ss_1v70_m40c   85        a0_min_db 87.9, a0_full_scale_db
-                                    86.1, pm_deg 84.4, cm_pm_deg 83.0,
-                                    ugf_mhz 19.6, booster_pm_deg 67.6,
-                                    cmfb_gap_mv 0.80
+                                    cmfb_gap_mv 0.24, copy_gap_mv
+                                    0.0004, cpu_s 372
+s1_loop    ff_1v90_85c    -40       a0_min_db 94.4, a0_full_scale_db
+                                    94.2, pm_deg 82.5, cm_pm_deg 80.8,
+                                    ugf_mhz 30.0, booster_pm_deg 59.3,
+                                    cmfb_gap_mv 0.19, copy_gap_mv
+                                    0.0005, cpu_s 508
 s1_loop    ff_1v90_85c    85        a0_min_db 84.2, a0_full_scale_db
                                     82.5, pm_deg 83.8, cm_pm_deg 83.7,
                                     ugf_mhz 26.5, booster_pm_deg 56.7,
-                                    cmfb_gap_mv 0.01
+                                    cmfb_gap_mv 0.03, copy_gap_mv
+                                    0.0004, cpu_s 281
 s1_settle  tt_1v80_27c    -40       error_mv 0.0129 (+0.6 V 0.0042,
                                     -0.6 V 0.0129), output CM 0.913 V
 s1_settle  tt_1v80_27c    85        error_mv 0.0005 (+0.6 V 0.0003,
@@ -146,18 +188,28 @@ s1_settle  ff_1v90_85c    -40       error_mv 0.0038 (+0.6 V 0.0002,
                                     -0.6 V 0.0038), output CM 0.911 V
 s1_settle  ff_1v90_85c    85        error_mv 0.0062 (+0.6 V 0.0007,
                                     -0.6 V 0.0062), output CM 0.885 V
-s2_loop    ss_1v70_m40c   -40       a0_min_db 96.7, a0_full_scale_db
-                                    96.5, pm_deg 82.4, cm_pm_deg 88.4,
-                                    ugf_mhz 24.8, booster_pm_deg 67.9,
-                                    cmfb_gap_mv 17.33
-s2_loop    ff_1v90_85c    85        a0_min_db 87.7, a0_full_scale_db
-                                    86.6, pm_deg 83.8, cm_pm_deg 87.7,
-                                    ugf_mhz 26.1, booster_pm_deg 54.7,
-                                    cmfb_gap_mv 4.63
+s2_loop    tt_1v80_27c    -40       a0_min_db 96.8, a0_full_scale_db
+                                    96.6, pm_deg 81.7, cm_pm_deg 88.0,
+                                    ugf_mhz 26.4, booster_pm_deg 64.2,
+                                    cmfb_gap_mv 19.75, copy_gap_mv
+                                    0.0005, cpu_s 580
+s2_loop    tt_1v80_27c    85        a0_min_db 90.5, a0_full_scale_db
+                                    89.7, pm_deg 83.8, cm_pm_deg 87.6,
+                                    ugf_mhz 22.4, booster_pm_deg 60.8,
+                                    cmfb_gap_mv 18.52, copy_gap_mv
+                                    0.0005, cpu_s 411
+s3_loop    tt_1v80_27c    -40       a0_min_db 98.1, a0_full_scale_db
+                                    97.9, pm_deg 82.4, cm_pm_deg 89.9,
+                                    ugf_mhz 22.7, booster_pm_deg 66.2,
+                                    cmfb_gap_mv 21.24, cpu_s 979
+s3_loop    ss_1v70_m40c   -40       a0_min_db 98.0, a0_full_scale_db
+                                    97.8, pm_deg 83.3, cm_pm_deg 90.9,
+                                    ugf_mhz 21.2, booster_pm_deg 69.0,
+                                    cmfb_gap_mv 12.50, cpu_s 1008
 s3_loop    ff_1v90_85c    85        a0_min_db 88.5, a0_full_scale_db
                                     87.4, pm_deg 83.4, cm_pm_deg 88.6,
                                     ugf_mhz 22.0, booster_pm_deg 57.1,
-                                    cmfb_gap_mv 8.22
+                                    cmfb_gap_mv 8.95, cpu_s 787
 =========  =============  ========  ===================================
 
 Every stage-1 settling error is now under 0.021 mV, against the 0.6 mV
@@ -175,10 +227,13 @@ bias block delivers 1.5 times its nominal current. At +/-0.6 V it falls to
 82.5 dB there. The booster loops keep 54 degrees or more at every state
 run, and their crossover sits between 17 and 43 MHz.
 
-s2_loop at ss, -40 C misses the 10 mV limit on cmfb_gap_mv with 17.3 mV,
-so the stage-2 common mode is still moving at the end of its warm-up
-there. s2_loop and s3_loop were run only where the table shows, and s1_loop not
-at ff, -40 C. In the whole sign-off run of a clean clone, s1_psrr gave
+cmfb_gap_mv of s2_loop misses the 10 mV limit at tt (19.7 mV at -40 C,
+18.5 mV at 85 C), and that of s3_loop at tt, -40 C and ss, -40 C. The
+common mode of stages 2 and 3 is still moving at the end of a full-scale
+hold there (section 2), while stage 1 stays within 0.4 mV. s1_loop and
+s2_loop were run where the table shows, and s3_loop at one temperature a
+corner. cpu_s is from three runs side by side on a machine that other
+work loaded as well. In the whole sign-off run of a clean clone, s1_psrr gave
 rejection_db 54.9, 50.6 and 59.3 dB at tt, ss and ff, and 48.4 to 57.0 dB
 over the ten mismatch samples at tt, so sample 8 misses the 50 dB limit
 (design notes, section 8). The OTAs draw 382,
