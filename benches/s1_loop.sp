@@ -99,7 +99,7 @@ XMPL1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=48 nf=2 ad=6.96 as=1
 XMNRC vbn vgc vrn vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
 XMNR vrn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
 XMPGS vgc ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMNGD vgc vgc vss vss sky130_fd_pr__nfet_01v8 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0  mult=1 m=1
+XMNGD vgc vgc vss vss sky130_fd_pr__nfet_01v8 L=3 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0  sd=0 mult=1 m=1
 XCRN vrn vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 XCRP vrp vdda sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 XMP0 tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=288 nf=12 ad=41.76 as=48.72 pd=291.48 ps=340.06 nrd=0.001007  nrs=0.001007 sa=0 sb=0 sd=0 mult=1 m=1
