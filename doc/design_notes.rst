@@ -410,9 +410,28 @@ reported as a figure of ``signoff run signoff/s1_core.toml``.
 With the boosted OTAs, the ten-sample mismatch run of s1_psrr at tt gave
 51.9 to 57.0 dB in nine samples and 48.4 dB in sample 8, whose residue also
 sat 4.7 mV off its nominal 0.39997 V (whole sign-off run of a clean
-clone). The first cut's worst sample was 53.0 dB, read on the sampling
-edge. Two diagnostic reruns of the sample-8 deck of that run, edited by hand,
-gave 46.6 dB with the stage-1 boosters on a ripple-free supply and 49.5 dB
-with the bias block on one, so neither is the main path. The coupling
-path has not been found yet, and s1_supply_rejection_mismatch is missed
-in this revision.
+clone). The first cut's worst sample was 53.0 dB.
+
+Reruns of the sample-8 deck with the ripple on one block at a time, and
+every other block on a quiet vdda, gave 38 uV of residue ripple with the
+ripple on the OTA core and its NMOS boosters alone, against 35 uV with the
+ripple everywhere (bias block 10.6 uV, switch network 3.6 uV, PMOS
+boosters 2.1 uV, CMFB 0.6 uV). In that sample the
+booster of the foldp cascode held foldp 25 mV under vrn (0.189 V against
+0.214 V), and vrn sat only about 0.1 V above the saturation voltage of the
+folding sources. MN4 and the CMFB device MN4C were then at the edge of
+saturation, so the two halves answered the common-mode ripple on vbn, vrn
+and the folding nodes differently, and 23 uV of differential ripple
+appeared on the folding nodes. The same effect made most of the sample's
+residue offset.
+
+MNGD, which sets the folding-node reference, went from 2/3 um to
+1.2/3 um, which raises vgc and vrn by about 0.1 V (0.214 to 0.313 V in
+sample 8), so a booster offset can no longer use up the folding sources'
+headroom. Sample 8 then read 52.4 dB (residue 0.40193 V), the other nine
+samples 53.2 to 57.2 dB, nominal tt 55.4 dB, ss_1v70_m40c 50.6 dB and
+ff_1v90_85c 60.2 dB, with the bench of that revision (two transients).
+s1_loop at ss_1v70_m40c, s1_settle at tt and ``signoff run
+signoff/s1_core.toml`` (SIGNOFF PASS, area unchanged) were run again after
+the change. The slow corner keeps only 0.6 dB of margin, and its path,
+which has no mismatch, was not traced.
