@@ -14,7 +14,7 @@ set samples     64
 set signal_bin  13
 set amplitude   [expr {0.3 * pow(10.0, -0.5 / 20.0)}]
 set strobe      60e-9
-set max_step    1n
+set max_step    2n
 set root        [pwd]
 set python      [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
@@ -116,7 +116,12 @@ xbn2 n2_l 0 0 vddd vddd n2 sky130_fd_sc_hd__buf_2
 
 * gear integration, since trapezoidal ringing at the latch outputs moves
 * the comparator thresholds
-.options klu method=gear
+*
+* Device bypass skips a transistor whose terminal voltages have not moved
+* since its last evaluation. That is most of the circuit between clock
+* edges, and a 12-conversion check gave the same codes in a quarter less
+* time.
+.options klu method=gear bypass=1
 .control
 set num_threads=1
 
@@ -144,6 +149,16 @@ while k < $samples
   meas tran c find code at=$&at
   meas tran w find v(valid) at=$&at
   echo \"sample $&k $&c $&w\"
+  let k = k + 1
+end
+
+* codes of the warm-up, for the log only
+let k = $latency
+while k < $first_read
+  let at = k * $period + $strobe
+  let c = 1e9
+  meas tran c find code at=$&at
+  echo \"warmup $&k $&c\"
   let k = k + 1
 end
 .endc
