@@ -8,7 +8,7 @@
 
 # ---------------------------------------------------------------- settings
 set period      200e-9
-set warmup      10
+set warmup      2
 set latency     6
 set samples     64
 set signal_bin  13
@@ -41,6 +41,9 @@ set record_to   [expr {($warmup + $samples) * $period}]
 set fin         [expr {double($signal_bin) / $samples / $period}]
 
 # ---------------------------------------------------------------- settled start
+# From the settled start every 64-sample record from the second input on
+# was valid at all three corners (codes of the warm-up in the log), so two
+# warm-up conversions are kept.
 set settled_start {}
 set read_vbn      {}
 for {set stage 1} {$stage <= 8} {incr stage} {
