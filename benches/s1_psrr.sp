@@ -12,11 +12,11 @@ s1_psrr stage-1 residue rejection of 1 MHz ripple on vdda
 
 * ---------------------------------------------------------------- timing
 * Three warm-up conversions, five before the record and a record of 5, one
-* period of the ripple.
+* period of the ripple. The same run is made with and without the ripple.
 .param nconv   = 12
 .param tstop   = {nconv*200n + 5n}
 .param tmax    = 2n
-.param ripple  = 10m
+.param ripple  = 0
 .param vlogic  = {vddd}
 .param cmfbic1 = 0.65
 .param cmfbic2 = 0.65
@@ -101,32 +101,37 @@ alterparam cmfbic2 = $&x
 * Each residue is read 1 ns before the p2e fall. The stage-2 switches kick
 * the output by 5 mV within 50 ps of that edge, so a reading on the edge
 * itself moves by 100 uV with the time grid.
-save v(outp) v(outn) v(p2e)
-tran 0.1n $&tstop 0 $&tmax
-let vod = v(outp) - v(outn)
-let half = vlogic/2
-let residue = vector(10)
-let tsample = vector(10)
-let k = 0
-while k < 10
-  let edge = k + 4
-  meas tran tk when v(p2e)=$&half fall=$&edge
-  let tk = tk - 1n
-  meas tran rk find vod at=$&tk
-  let residue[k] = rk
-  let tsample[k] = tk
-  let k = k + 1
+foreach amplitude 0 10m
+  alterparam ripple = $amplitude
+  reset
+  save v(outp) v(outn) v(p2e)
+  tran 0.1n $&tstop 0 $&tmax
+  let vod = v(outp) - v(outn)
+  let half = vlogic/2
+  let residue = vector(10)
+  let tsample = vector(10)
+  let k = 0
+  while k < 10
+    let edge = k + 4
+    meas tran tk when v(p2e)=$&half fall=$&edge
+    let tk = tk - 1n
+    meas tran rk find vod at=$&tk
+    let residue[k] = rk
+    let tsample[k] = tk
+    let k = k + 1
+  end
+  set runplot_$amplitude = $curplot
 end
 
 * ripple response, least-squares sine at 1 MHz through one period
 let record = vector(5)
-let drift = vector(5)
+let previous = vector(5)
 let trecord = vector(5)
 let k = 0
 while k < 5
-  let record[k] = residue[k + 5]
-  let drift[k] = residue[k + 5] - residue[k]
-  let trecord[k] = tsample[k + 5]
+  let record[k] = {$runplot_10m}.residue[k + 5] - {$runplot_0}.residue[k + 5]
+  let previous[k] = {$runplot_0}.residue[k + 5] - {$runplot_0}.residue[k]
+  let trecord[k] = {$runplot_0}.tsample[k + 5]
   let k = k + 1
 end
 let s = sin(2*pi*1e6*trecord)
@@ -142,17 +147,15 @@ let b = (sss*mean(d*c) - ssc*mean(d*s))/det
 let ripple_uv = 1e6*sqrt(a*a + b*b)
 let rejection_db = 20*log10(10e-3/sqrt(a*a + b*b))
 
-* The ripple repeats every five conversions, so the record less the five
-* conversions before it holds no ripple. The same fit to that difference
-* shows whether the record still carries the CMFB start-up, which would
-* otherwise pass for ripple.
-let d = drift - mean(drift)
+* The same fit to the ripple-free record less the five conversions before
+* it shows whether the record still carries the CMFB start-up.
+let d = previous - mean(previous)
 let a = (scc*mean(d*s) - ssc*mean(d*c))/det
 let b = (sss*mean(d*c) - ssc*mean(d*s))/det
 * A 1 pV floor keeps the logarithm finite on an exactly repeated record.
 let zero_ripple_db = 20*log10(10e-3/(sqrt(a*a + b*b) + 1e-12))
 
-let residue_v = mean(record)
+let residue_v = {$runplot_0}.residue[9]
 print residue_v ripple_uv rejection_db zero_ripple_db
 
 * CPU of this run, for the CI summary
