@@ -341,6 +341,37 @@ a first operating point. ENOB over the record starting at conversions 1 to
 first-cut OTAs), so the settled start needs 10 warm-up conversions, two
 fewer than before.
 
+5.5 Operating point lost at the slow corner
+-------------------------------------------
+
+A scratch run of the converter deck at ss_1v70_m40c spent 101.8 CPU-minutes
+on 38 failed operating points in a row (gmin stepping, source stepping,
+then the transient operating point, and again) and never reached the
+transient, which is why that corner ran out of time in the whole sign-off
+run. With device bypass (``.options bypass=1``) true gmin stepping
+converged at the first try. Why the failure repeats was not found, so a
+converged operating point at ss rests on that option.
+
+5.6 Second round of run time
+----------------------------
+
+Device bypass skips a transistor whose terminal voltages have not moved
+since its last evaluation. A 12-conversion copy of the deck at tt gave the
+same codes in 364 CPU-s against 496 CPU-s, and a 2 ns largest step the
+same codes again. A looser trtol cut the points after each edge further,
+but it moved the clock generator's edges (p1e fell 87 ps early at trtol 15
+and the p1e-to-p1 lead collapsed to 370 ps at trtol 30, against a trtol 1
+reference), so the converter keeps trtol 7. From the settled start every
+64-sample record from the second input on was valid at all three corners,
+and the bench now runs two warm-up conversions. The three corners then
+took 36.1 to 36.8 CPU-minutes each with 10 warm-up conversions (ENOB 9.75
+at tt, 9.87 at ss, 9.82 at ff, ``signoff sim signoff/sibpipe.toml
+converter`` on a loaded machine), still over the 25 CPU-minutes a corner
+planned. Most of the time is spent in the
+5 ns after each clock edge, at about five Newton iterations a point. Replacing
+the clock generator with ideal phases, as a diagnostic only, saved about
+23 %.
+
 6. Supply-rejection bench
 =========================
 
@@ -435,3 +466,44 @@ s1_loop at ss_1v70_m40c, s1_settle at tt and ``signoff run
 signoff/s1_core.toml`` (SIGNOFF PASS, area unchanged) were run again after
 the change. The slow corner keeps only 0.6 dB of margin, and its path,
 which has no mismatch, was not traced.
+
+9. Cost of the sign-off run
+===========================
+
+The last whole sign-off run of a clean clone did not finish within CI's
+two hours. Its runs added up to over 600 CPU-minutes: the converter about
+53 a corner, s1_psrr 8.5 a run over 13 runs, the loop benches 8 to 19 a
+run over 24 runs and comp_offset 0.5 a run over 33 runs. The changes below
+were each checked on the same deck before and after.
+
+- comp_offset searches with 30 decisions a pass in place of 60, so the
+  threshold is held to 0.2 mV in place of 0.1 mV. Its 3-sigma figures moved
+  by under 0.3 mV, and a run takes about 15 CPU-s.
+- s1_settle runs one warm-up conversion in place of two, which moved the
+  error by under 4 uV at ss, -40 C and cut the iterations by a third. A
+  reltol of 1e-4 raised the error to 0.18 mV, device bypass doubled it,
+  and gear integration took more iterations, so none of those was kept.
+- The loop benches run one warm-up conversion with a 5 ns largest step,
+  keep each AC run's own operating point instead of a separate one, set
+  each hold state with ``alter`` instead of a reset and sweep from 1 MHz
+  to 1 GHz on the same grid points. s1_loop at tt, 85 C went from 526 to
+  205 CPU-s, with the margins within 0.03 deg and A0 within 0.03 dB. Each
+  AC run still costs a full operating point, about 775 gmin-stepping
+  iterations, and a copy needs 33 of them. The same operating point
+  started from nodesets of the settled state took 22 iterations, which is
+  the next step and is not in the benches yet. s1_core and s2_core stay
+  beside their copies, since the rows of those cells need a bench that
+  holds them.
+- The rows of stages 2 and 3 to 8 reach every temperature end in 7 runs
+  a bench in place of 9, by sharing the runs at each corner's own
+  temperature with the locked margin rows.
+- s1_psrr kept its two transients. A trtol of 50 moved the rejection of
+  mismatch sample 8 by 0.7 dB and made the ripple-free residues jump by
+  17.5 uV. A looser charge tolerance moved it by up to 7 dB. One transient
+  with the ripple, fitted alone and checked for drift against the five
+  conversions before it, moved the rejection by up to 1.1 dB and left
+  one sample's drift at 69.8 dB.
+
+The converter is covered in section 5.6. The whole run is still several
+times the 150 CPU-minutes planned, and it is listed in signoff/pending.
+
