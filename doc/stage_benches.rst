@@ -236,10 +236,11 @@ common mode of stages 2 and 3 is still moving at the end of a full-scale
 hold there (section 2), while stage 1 stays within 0.4 mV. s1_loop and
 s2_loop were run where the table shows, and s3_loop at one temperature a
 corner. cpu_s is from three runs side by side on a machine that other
-work loaded as well. In the whole sign-off run of a clean clone, s1_psrr gave
-rejection_db 54.9, 50.6 and 59.3 dB at tt, ss and ff, and 48.4 to 57.0 dB
-over the ten mismatch samples at tt, so sample 8 misses the 50 dB limit
-(design notes, section 8). The OTAs draw 382,
+work loaded as well. With the narrower folding reference device of the
+stage-1 OTA (design notes, section 8), s1_psrr gave rejection_db 55.4,
+50.6 and 60.2 dB at tt, ss and ff, and 52.4 to 57.2 dB over the ten
+mismatch samples at tt (runs of the bench's decks from ``signoff sim``,
+sample decks rerun by hand with their seeds). The OTAs draw 382,
 270 and 159 uA at tt (operating point with bias_beta), against about 220,
 140 and 105 uA in the first cut.
 
