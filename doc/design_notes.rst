@@ -467,6 +467,16 @@ signoff/s1_core.toml`` (SIGNOFF PASS, area unchanged) were run again after
 the change. The slow corner keeps only 0.6 dB of margin, and its path,
 which has no mismatch, was not traced.
 
+The same 0.1 V came out of the NMOS cascodes' headroom. s1_loop at
+ff_1v90_85c, 85 C, where the bias block delivers 1.5 times its nominal
+current, then read A0 70.2 dB over the +/-0.55 V residue and 65.0 dB at
++/-0.6 V, against 84.2 and 82.5 dB before, and 85.3 dB at tt, 85 C (a
+sign-off run of a clean clone, stopped once the loop runs were in). The
+supply rejection row is locked and the gain row is the project's own, so
+the change stays and s1_ota_gain is listed in signoff/pending. The check
+after the change had run s1_loop at ss only. A lower bias current at the
+fast corner, or cascodes with a lower saturation voltage, would give both.
+
 9. Cost of the sign-off run
 ===========================
 
