@@ -90,25 +90,33 @@ the benches and the layout.
    the output range, so the uncalibrated                OTA, with A0 printed at residues of 0,     s3_ota_gain on s1_loop, s2_loop and
    third harmonic hides the SFDR rise from              +/-0.3, +/-0.45, +/-0.55 and +/-0.6 V.     s3_loop at every corner and both
    calibration.                                                                                    temperature ends; booster_pm_deg.
-17 The converter bench took 47 to 57           medium   xtrtol=7 restores ngspice's default        cpu_min of the converter bench and the
-   minutes a corner and the whole CI 338                trtol, which XSPICE lowers to 1. A         CPU table that .ci/run prints. The
-   CPU-minutes.                                         settled start saves two warm-up            budgets are not met yet and are listed
-                                                        conversions. s1_psrr records 12            in signoff/pending.
-                                                        conversions.
+17 The converter bench took 47 to 57 minutes a medium   xtrtol=7 restores ngspice's default trtol, cpu_min of the converter bench and the CPU
+   corner and the whole CI 338 CPU-minutes.             which XSPICE lowers to 1. A settled start  table that .ci/run prints. The budgets are
+                                                        with two warm-up conversions, device       not met yet and are listed in
+                                                        bypass and a 2 ns largest step bring a     signoff/pending (design notes, sections 5
+                                                        corner to about 35 CPU-minutes. The loop   and 9).
+                                                        benches keep each AC run's operating point
+                                                        and run 7 temperatures a bench for stages
+                                                        2 to 8.
 18 zero_ripple_db of s1_psrr read 41 to 43     medium   The residue is read 1 ns before the        s1_psrr prints zero_ripple_db at every
    dB, taken for a CMFB start-up.                       stage-2 sampling edge, whose kick moved    corner.
                                                         the interpolated reading.
-19 The loop benches' CMFB node sat 10.8 to     medium   Servo paths through 1e12 H inductors and   Rows s1_loop_state, s2_loop_state and
-   21.8 mV from its settled value.                      a servo on the load stage's CMFB node.     s3_loop_state (10 mV). Stage 1 meets it.
-                                                                                                   Stages 2 and 3 to 8 are open in
-                                                                                                   signoff/pending.
+19 The loop benches' CMFB node sat 10.8 to     medium   Servo paths through 1e12 H inductors and a Rows s1_loop_state, s2_loop_state* and
+   21.8 mV from its settled value.                      servo on the load stage's CMFB node. With  s3_loop_state* (10 mV). Stage 1 meets it.
+                                                        those, stages 2 and 3 to 8 still end a     Stages 2 and 3 to 8 are open in
+                                                        full-scale hold 12 to 21 mV from the       signoff/pending.
+                                                        settled common mode, which a 200 ns hold
+                                                        removes, so their common-mode loop is too
+                                                        slow.
 20 The stages' gain errors add in phase, so    high     84, 78 and 72 dB over +/-0.55 V at         As case 16.
    76, 70 and 66 dB leave the summed third              every corner and temperature end.
    harmonic at -77.6 dBc.
-21 Removing the event-driven doubling alone    medium   As case 17, with the maximum step kept     As case 17.
-   leaves the converter over its budget.                at 1 ns after a missed code at 5 ns.
-23 mdac_net lived in the stage-1 file, so a    medium   mdac_net is a cell of its own, and the     ``signoff run signoff/s1_core.toml``
-   flat extracted s1_core would take it from            CMFB fault is aimed at stage 2, which      (DRC, LVS, residue row); the CMFB fault
-   stages 2 to 8, and a fault planted in a              stays a schematic.                         of signoff/sibpipe.toml.
-   stage-1 leaf would no longer reach it.
+21 Removing the event-driven doubling alone    medium   As case 17. The 5 ns step of a missed code As case 17.
+   leaves the converter over its budget.                was not used again, and 2 ns gave the same
+                                                        codes.
+23 mdac_net lived in the stage-1 file, so a    medium   mdac_net is a cell of its own. The CMFB    ``signoff run signoff/s1_core.toml`` (DRC,
+   flat extracted s1_core would take it from            fault still aims at s1_settling while      LVS, residue row). The put-back and the
+   stages 2 to 8, and a fault planted in a              stage 1 is simulated from its schematic,   CMFB fault's new aim are open in
+   stage-1 leaf would no longer reach it.               and moves to a stage-2 row at the          signoff/pending.
+                                                        put-back.
 == =========================================== ======== ========================================== ==========================================
