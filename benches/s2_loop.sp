@@ -106,10 +106,10 @@ XCRP vrp vdda sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 XMP0 tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=192 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 nrd=0.00151 nrs=0.00151  sa=0 sb=0 sd=0 mult=1 m=1
 XMP1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0  sb=0 sd=0 mult=1 m=1
 XMP2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0  sb=0 sd=0 mult=1 m=1
-XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0.003867 nrs=0.003867 sa=0  sb=0 sd=0 mult=1 m=1
-XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0.003867 nrs=0.003867 sa=0  sb=0 sd=0 mult=1 m=1
-XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0  mult=1 m=1
-XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0  mult=1 m=1
+XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=45 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 nrd=0.006444 nrs=0.006444 sa=0 sb=0  sd=0 mult=1 m=1
+XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=45 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 nrd=0.006444 nrs=0.006444 sa=0 sb=0  sd=0 mult=1 m=1
+XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0  sb=0 sd=0 mult=1 m=1
+XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0  sb=0 sd=0 mult=1 m=1
 XMN5 outn gcn foldn vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
 XMN6 outp gcp foldp vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
 XMP3 srcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=72 nf=3 ad=13.92 as=13.92 pd=97.16 ps=97.16 nrd=0.004028 nrs=0.004028  sa=0 sb=0 sd=0 mult=1 m=1

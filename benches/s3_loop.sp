@@ -101,10 +101,10 @@ XCRP vrp vdda sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 XMP0 tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=144 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06 nrd=0.002014  nrs=0.002014 sa=0 sb=0 sd=0 mult=1 m=1
 XMP1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0  sb=0 sd=0 mult=1 m=1
 XMP2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0  sb=0 sd=0 mult=1 m=1
-XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=55 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74 nrd=0.005273 nrs=0.005273 sa=0 sb=0  sd=0 mult=1 m=1
-XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=55 nf=5 ad=9.57 as=9.57 pd=67.74 ps=67.74 nrd=0.005273 nrs=0.005273 sa=0 sb=0  sd=0 mult=1 m=1
-XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0  mult=1 m=1
-XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0  mult=1 m=1
+XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0  sd=0 mult=1 m=1
+XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 nrd=0.009667 nrs=0.009667 sa=0 sb=0  sd=0 mult=1 m=1
+XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0  sb=0 sd=0 mult=1 m=1
+XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0  sb=0 sd=0 mult=1 m=1
 XMN5 outn gcn foldn vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0  sd=0 mult=1 m=1
 XMN6 outp gcp foldp vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0  sd=0 mult=1 m=1
 XMP3 srcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=48 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 nrd=0.006042 nrs=0.006042  sa=0 sb=0 sd=0 mult=1 m=1

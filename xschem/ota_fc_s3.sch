@@ -263,14 +263,14 @@ C {lab_pin.sym} 2220 500 0 0 {name=l52 sig_type=std_logic lab=tail}
 T {input pair, matched to MP1} 2240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=MN3
 L=3
-W=55
+W=30
 nf=5
-ad=9.57
-as=9.57
-pd=67.74
-ps=67.74
-nrd=0.005273
-nrs=0.005273
+ad=5.22
+as=5.22
+pd=37.74
+ps=37.74
+nrd=0.009667
+nrs=0.009667
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -280,17 +280,17 @@ C {lab_pin.sym} 2620 470 0 0 {name=l53 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 2580 500 0 0 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2620 530 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 500 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {folding source, fixed share (46 uA) at vbn. With the CMFB share it balances the tail half and the top source at vbn.} 2640 540 0 0 0.2 0.2 {}
+T {folding source, fixed share (25 uA) at vbn. With the CMFB share it balances the tail half and the top source at vbn.} 2640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 500 0 0 {name=MN4
 L=3
-W=55
+W=30
 nf=5
-ad=9.57
-as=9.57
-pd=67.74
-ps=67.74
-nrd=0.005273
-nrs=0.005273
+ad=5.22
+as=5.22
+pd=37.74
+ps=37.74
+nrd=0.009667
+nrs=0.009667
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -300,17 +300,17 @@ C {lab_pin.sym} 3020 470 0 0 {name=l57 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 2980 500 0 0 {name=l58 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3020 530 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 500 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {folding source, fixed share (46 uA) at vbn. With the CMFB share it balances the tail half and the top source at vbn.} 3040 540 0 0 0.2 0.2 {}
+T {folding source, fixed share (25 uA) at vbn. With the CMFB share it balances the tail half and the top source at vbn.} 3040 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MN3C
-L=1
-W=2
+L=0.5
+W=12
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=3.48
+as=3.48
+pd=24.58
+ps=24.58
+nrd=0.02417
+nrs=0.02417
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -320,17 +320,17 @@ C {lab_pin.sym} 220 770 0 0 {name=l61 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 180 800 0 0 {name=l62 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 220 830 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {CMFB share. With the fixed share it balances the tail half and the top source, so the output common mode sits at vcm.} 240 840 0 0 0.2 0.2 {}
+T {CMFB share, about 21 uA at vbn, close to the fixed share, so that the CMFB node moves little to undo a vbn error late in a full-scale hold. Short, so that its gate stays under the sense capacitance.} 240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MN4C
-L=1
-W=2
+L=0.5
+W=12
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=3.48
+as=3.48
+pd=24.58
+ps=24.58
+nrd=0.02417
+nrs=0.02417
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -340,7 +340,7 @@ C {lab_pin.sym} 620 770 0 0 {name=l65 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 580 800 0 0 {name=l66 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 620 830 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {CMFB share. With the fixed share it balances the tail half and the top source, so the output common mode sits at vcm.} 640 840 0 0 0.2 0.2 {}
+T {CMFB share, about 21 uA at vbn, close to the fixed share, so that the CMFB node moves little to undo a vbn error late in a full-scale hold. Short, so that its gate stays under the sense capacitance.} 640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MN5
 L=1
 W=16
