@@ -194,6 +194,24 @@ after the long +0.6 V hold, so part of it was the bench. s1_settle now
 runs each polarity on its own from a periodic start, and the two
 polarities differ by at most 9 uV.
 
+1.21 Common mode of stages 2 to 8 still moving at the end of hold
+----------------------------------------------------------------
+
+The CMFB node of stages 2 and 3 to 8 ended a full-scale hold 12 to 21 mV
+from its settled value, and up to 2.4 mV with the hold stretched to
+200 ns, so the loop benches read the true hold state and the loop was too
+slow. Their CMFB device was 4/1 um (stage 2) and 2/1 um (stage 3), with
+about a tenth of the fixed folding share's gm. In a full-scale hold the
+starved folding node collapsed and kicked vbn by 14 mV, and the CMFB node
+had to cancel the fixed share's current error through that small gm, in a
+loop that crossed over at 5.9 MHz. The two shares are now close in size,
+45/3 um fixed with a 16/0.5 um CMFB device in stage 2 and 30/3 um with
+12/0.5 um in stage 3, with the total current at vbn kept, so the common
+mode still sits at vcm. The common-mode crossover moved to 29 to 40 MHz
+and cmfb_gap_mv to 0.07 to 3.2 mV (s2_loop at ss and tt, -40 C and ff,
+85 C, s3_loop at tt, -40 C and ff, 85 C, ``signoff sim``). A first try
+with 10/0.5 um against 60/3 um left 9.7 mV at ss, -40 C.
+
 2. Clock generator
 ==================
 
