@@ -195,7 +195,7 @@ runs each polarity on its own from a periodic start, and the two
 polarities differ by at most 9 uV.
 
 1.21 Common mode of stages 2 to 8 still moving at the end of hold
-----------------------------------------------------------------
+-----------------------------------------------------------------
 
 The CMFB node of stages 2 and 3 to 8 ended a full-scale hold 12 to 21 mV
 from its settled value, and up to 2.4 mV with the hold stretched to

@@ -151,98 +151,144 @@ unity-gain frequency is that of the differential loop.
 3. Results
 ==========
 
-The figures below are from schematic runs of
-``signoff sim signoff/sibpipe.toml BENCH --corner CORNER --at temp=T``
-with the cells of this revision. A corner or temperature that is not listed
-was not run with these cells.
+The figures below are from the schematic runs of the whole ``signoff run
+signoff/sibpipe.toml`` of a clean clone, with the cells of this revision.
+A temperature in the table that is a corner's own is that corner's run
+without ``at``.
 
 =========  =============  ========  ===================================
 Testbench  Corner         Temp (C)  Figures
 =========  =============  ========  ===================================
-s1_loop    tt_1v80_27c    -40       a0_min_db 95.6, a0_full_scale_db
-                                    95.3, pm_deg 83.0, cm_pm_deg 80.9,
-                                    ugf_mhz 25.4, booster_pm_deg 65.9,
-                                    cmfb_gap_mv 0.37, copy_gap_mv
-                                    0.0003, cpu_s 530
-s1_loop    tt_1v80_27c    85        a0_min_db 88.0, a0_full_scale_db
-                                    86.9, pm_deg 83.9, cm_pm_deg 83.1,
-                                    ugf_mhz 22.4, booster_pm_deg 62.6,
-                                    cmfb_gap_mv 0.24, copy_gap_mv
-                                    0.0004, cpu_s 372
-s1_loop    ff_1v90_85c    -40       a0_min_db 94.4, a0_full_scale_db
-                                    94.2, pm_deg 82.5, cm_pm_deg 80.8,
-                                    ugf_mhz 30.0, booster_pm_deg 59.3,
-                                    cmfb_gap_mv 0.19, copy_gap_mv
+s1_settle  ff_1v90_85c    -40       error_mv 0.0040, output CM 0.910 V,
+                                    cpu_s 119
+s1_settle  ff_1v90_85c    85        error_mv 0.0039, output CM 0.884 V,
+                                    cpu_s 99
+s1_settle  ss_1v70_m40c   -40       error_mv 0.0055, output CM 0.914 V,
+                                    cpu_s 125
+s1_settle  ss_1v70_m40c   85        error_mv 0.0054, output CM 0.901 V,
+                                    cpu_s 108
+s1_settle  tt_1v80_27c    -40       error_mv 0.0040, output CM 0.913 V,
+                                    cpu_s 127
+s1_settle  tt_1v80_27c    85        error_mv 0.0069, output CM 0.895 V,
+                                    cpu_s 107
+s1_loop    ff_1v90_85c    -40       a0_min_db 97.4, a0_full_scale_db
+                                    97.0, pm_deg 84.8, cm_pm_deg 85.8,
+                                    ugf_mhz 30.4, booster_pm_deg 59.5,
+                                    cmfb_gap_mv 0.05, copy_gap_mv
+                                    0.0004, cpu_s 436
+s1_loop    ff_1v90_85c    85        a0_min_db 70.2, a0_full_scale_db
+                                    64.8, pm_deg 84.7, cm_pm_deg 86.5,
+                                    ugf_mhz 26.2, booster_pm_deg 56.8,
+                                    cmfb_gap_mv 0.04, copy_gap_mv
+                                    0.0005, cpu_s 268
+s1_loop    ss_1v70_m40c   -40       a0_min_db 97.2, a0_full_scale_db
+                                    96.7, pm_deg 86.3, cm_pm_deg 86.5,
+                                    ugf_mhz 22.6, booster_pm_deg 70.4,
+                                    cmfb_gap_mv 0.34, copy_gap_mv
                                     0.0005, cpu_s 508
-s1_loop    ff_1v90_85c    85        a0_min_db 84.2, a0_full_scale_db
-                                    82.5, pm_deg 83.8, cm_pm_deg 83.7,
-                                    ugf_mhz 26.5, booster_pm_deg 56.7,
-                                    cmfb_gap_mv 0.03, copy_gap_mv
-                                    0.0004, cpu_s 281
-s1_settle  tt_1v80_27c    -40       error_mv 0.0129 (+0.6 V 0.0042,
-                                    -0.6 V 0.0129), output CM 0.913 V
-s1_settle  tt_1v80_27c    85        error_mv 0.0005 (+0.6 V 0.0003,
-                                    -0.6 V 0.0005), output CM 0.897 V
-s1_settle  ss_1v70_m40c   -40       error_mv 0.0208 (+0.6 V 0.0188,
-                                    -0.6 V 0.0208), output CM 0.914 V
-s1_settle  ss_1v70_m40c   85        error_mv 0.0086 (+0.6 V 0.0069,
-                                    -0.6 V 0.0086), output CM 0.902 V
-s1_settle  ff_1v90_85c    -40       error_mv 0.0038 (+0.6 V 0.0002,
-                                    -0.6 V 0.0038), output CM 0.911 V
-s1_settle  ff_1v90_85c    85        error_mv 0.0062 (+0.6 V 0.0007,
-                                    -0.6 V 0.0062), output CM 0.885 V
-s2_loop    tt_1v80_27c    -40       a0_min_db 96.8, a0_full_scale_db
-                                    96.6, pm_deg 81.7, cm_pm_deg 88.0,
-                                    ugf_mhz 26.4, booster_pm_deg 64.2,
-                                    cmfb_gap_mv 19.75, copy_gap_mv
-                                    0.0005, cpu_s 580
-s2_loop    tt_1v80_27c    85        a0_min_db 90.5, a0_full_scale_db
-                                    89.7, pm_deg 83.8, cm_pm_deg 87.6,
-                                    ugf_mhz 22.4, booster_pm_deg 60.8,
-                                    cmfb_gap_mv 18.52, copy_gap_mv
-                                    0.0005, cpu_s 411
-s3_loop    tt_1v80_27c    -40       a0_min_db 98.1, a0_full_scale_db
-                                    97.9, pm_deg 82.4, cm_pm_deg 89.9,
-                                    ugf_mhz 22.7, booster_pm_deg 66.2,
-                                    cmfb_gap_mv 21.24, cpu_s 979
-s3_loop    ss_1v70_m40c   -40       a0_min_db 98.0, a0_full_scale_db
-                                    97.8, pm_deg 83.3, cm_pm_deg 90.9,
-                                    ugf_mhz 21.2, booster_pm_deg 69.0,
-                                    cmfb_gap_mv 12.50, cpu_s 1008
-s3_loop    ff_1v90_85c    85        a0_min_db 88.5, a0_full_scale_db
-                                    87.4, pm_deg 83.4, cm_pm_deg 88.6,
-                                    ugf_mhz 22.0, booster_pm_deg 57.1,
-                                    cmfb_gap_mv 8.95, cpu_s 787
+s1_loop    ss_1v70_m40c   85        a0_min_db 87.5, a0_full_scale_db
+                                    85.1, pm_deg 86.4, cm_pm_deg 87.6,
+                                    ugf_mhz 19.9, booster_pm_deg 67.8,
+                                    cmfb_gap_mv 0.22, copy_gap_mv
+                                    0.0005, cpu_s 398
+s1_loop    tt_1v80_27c    -40       a0_min_db 98.0, a0_full_scale_db
+                                    97.7, pm_deg 85.4, cm_pm_deg 86.1,
+                                    ugf_mhz 25.5, booster_pm_deg 66.1,
+                                    cmfb_gap_mv 0.17, copy_gap_mv
+                                    0.0005, cpu_s 491
+s1_loop    tt_1v80_27c    85        a0_min_db 85.3, a0_full_scale_db
+                                    81.8, pm_deg 85.5, cm_pm_deg 86.9,
+                                    ugf_mhz 23.0, booster_pm_deg 62.8,
+                                    cmfb_gap_mv 0.07, copy_gap_mv
+                                    0.0005, cpu_s 379
+s2_loop    ff_1v90_85c    85        a0_min_db 86.5, a0_full_scale_db
+                                    85.4, pm_deg 83.9, cm_pm_deg 82.6,
+                                    ugf_mhz 25.7, booster_pm_deg 54.6,
+                                    cmfb_gap_mv 0.24, cpu_s 355
+s2_loop    ff_1v90_85c    -40       a0_min_db 94.7, a0_full_scale_db
+                                    94.5, pm_deg 82.9, cm_pm_deg 78.5,
+                                    ugf_mhz 29.5, booster_pm_deg 57.2,
+                                    cmfb_gap_mv 0.49, cpu_s 585
+s2_loop    ss_1v70_m40c   -40       a0_min_db 96.0, a0_full_scale_db
+                                    95.8, pm_deg 84.0, cm_pm_deg 78.0,
+                                    ugf_mhz 23.2, booster_pm_deg 67.0,
+                                    cmfb_gap_mv 3.16, cpu_s 524
+s2_loop    ss_1v70_m40c   85        a0_min_db 90.3, a0_full_scale_db
+                                    88.9, pm_deg 84.7, cm_pm_deg 81.8,
+                                    ugf_mhz 19.5, booster_pm_deg 66.1,
+                                    cmfb_gap_mv 3.15, cpu_s 431
+s2_loop    tt_1v80_27c    27        a0_min_db 93.4, a0_full_scale_db
+                                    93.0, pm_deg 83.8, cm_pm_deg 80.3,
+                                    ugf_mhz 23.3, booster_pm_deg 61.8,
+                                    cmfb_gap_mv 1.50, cpu_s 482
+s2_loop    tt_1v80_27c    -40       a0_min_db 96.0, a0_full_scale_db
+                                    95.8, pm_deg 83.3, cm_pm_deg 77.9,
+                                    ugf_mhz 25.5, booster_pm_deg 64.1,
+                                    cmfb_gap_mv 1.52, cpu_s 548
+s2_loop    tt_1v80_27c    85        a0_min_db 89.7, a0_full_scale_db
+                                    88.9, pm_deg 84.1, cm_pm_deg 82.0,
+                                    ugf_mhz 22.1, booster_pm_deg 60.7,
+                                    cmfb_gap_mv 1.26, cpu_s 423
+s3_loop    ff_1v90_85c    85        a0_min_db 87.1, a0_full_scale_db
+                                    85.9, pm_deg 83.5, cm_pm_deg 81.8,
+                                    ugf_mhz 21.7, booster_pm_deg 57.0,
+                                    cmfb_gap_mv 0.06, cpu_s 929
+s3_loop    ff_1v90_85c    -40       a0_min_db 95.8, a0_full_scale_db
+                                    95.6, pm_deg 82.9, cm_pm_deg 77.6,
+                                    ugf_mhz 25.2, booster_pm_deg 59.7,
+                                    cmfb_gap_mv 0.26, cpu_s 1077
+s3_loop    ss_1v70_m40c   -40       a0_min_db 97.1, a0_full_scale_db
+                                    96.6, pm_deg 84.1, cm_pm_deg 78.2,
+                                    ugf_mhz 19.9, booster_pm_deg 68.3,
+                                    cmfb_gap_mv 2.93, cpu_s 1132
+s3_loop    ss_1v70_m40c   85        a0_min_db 91.4, a0_full_scale_db
+                                    89.3, pm_deg 84.5, cm_pm_deg 81.6,
+                                    ugf_mhz 16.9, booster_pm_deg 67.8,
+                                    cmfb_gap_mv 1.65, cpu_s 976
+s3_loop    tt_1v80_27c    27        a0_min_db 94.5, a0_full_scale_db
+                                    94.1, pm_deg 83.8, cm_pm_deg 79.8,
+                                    ugf_mhz 20.0, booster_pm_deg 63.9,
+                                    cmfb_gap_mv 1.09, cpu_s 1043
+s3_loop    tt_1v80_27c    -40       a0_min_db 97.2, a0_full_scale_db
+                                    97.0, pm_deg 83.5, cm_pm_deg 77.4,
+                                    ugf_mhz 22.0, booster_pm_deg 66.2,
+                                    cmfb_gap_mv 1.06, cpu_s 1157
+s3_loop    tt_1v80_27c    85        a0_min_db 90.7, a0_full_scale_db
+                                    89.8, pm_deg 83.8, cm_pm_deg 81.4,
+                                    ugf_mhz 19.0, booster_pm_deg 62.8,
+                                    cmfb_gap_mv 1.10, cpu_s 932
+s1_psrr    ff_1v90_85c    85        rejection_db 59.1, zero_ripple_db
+                                    79.2, cpu_s 338
+s1_psrr    ss_1v70_m40c   -40       rejection_db 50.4, zero_ripple_db
+                                    73.1, cpu_s 405
+s1_psrr    tt_1v80_27c    27        rejection_db 54.6, zero_ripple_db
+                                    83.2, cpu_s 407
 =========  =============  ========  ===================================
 
-Every stage-1 settling error is now under 0.021 mV, against the 0.6 mV
-limit and the 0.1 mV target. The -0.6 V step still gives the larger
-error at most points, by at most 9 uV. The tail of the first cut came from the common-mode loop, which
-crossed over near 6 MHz and carried a 9 mV common-mode disturbance of the
-hold step for about 25 ns. A short CMFB share (16/0.5 um) moved the
-common-mode crossover to 17 to 23 MHz. The cascode bias lines are now
-held by the boosters and by replica references of a few kilohms. In a
-diagnostic run at ss, 85 C with the same references, vrn and vrp moved by
-under 0.6 mV and vbn by 0.7 mV through the step.
+Every stage-1 settling error is now under 0.007 mV, against the 0.6 mV
+limit and the 0.1 mV target. The tail of the first cut came from the
+common-mode loop, which crossed over near 6 MHz and carried a 9 mV
+common-mode disturbance of the hold step for about 25 ns. A short CMFB
+share (16/0.5 um) moved the common-mode crossover to 17 to 23 MHz. The
+cascode bias lines are now held by the boosters and by replica references
+of a few kilohms. In a diagnostic run at ss, 85 C with the same
+references, vrn and vrp moved by under 0.6 mV and vbn by 0.7 mV through
+the step.
 
-The lowest stage-1 A0 within +/-0.55 V is 84.2 dB at ff, 85 C, where the
-bias block delivers 1.5 times its nominal current. At +/-0.6 V it falls to
-82.5 dB there. The booster loops keep 54 degrees or more at every state
-run, and their crossover sits between 17 and 43 MHz.
+The lowest stage-1 A0 within +/-0.55 V is 70.2 dB at ff, 85 C, where the
+bias block delivers 1.5 times its nominal current, and 85.3 dB at tt,
+85 C. It was 84.2 dB at ff, 85 C before the folding-node reference was
+raised for the supply rejection (design notes, section 8), and it misses
+the 84 dB of s1_ota_gain there. The booster loops keep 54 degrees or more
+at every state run.
 
-cmfb_gap_mv of s2_loop misses the 10 mV limit at tt (19.7 mV at -40 C,
-18.5 mV at 85 C), and that of s3_loop at tt, -40 C and ss, -40 C. The
-common mode of stages 2 and 3 is still moving at the end of a full-scale
-hold there (section 2), while stage 1 stays within 0.4 mV. s1_loop and
-s2_loop were run where the table shows, and s3_loop at one temperature a
-corner. cpu_s is from three runs side by side on a machine that other
-work loaded as well. With the narrower folding reference device of the
-stage-1 OTA (design notes, section 8), s1_psrr gave rejection_db 55.4,
-50.6 and 60.2 dB at tt, ss and ff, and 52.4 to 57.2 dB over the ten
-mismatch samples at tt (runs of the bench's decks from ``signoff sim``,
-sample decks rerun by hand with their seeds). The OTAs draw 382,
-270 and 159 uA at tt (operating point with bias_beta), against about 220,
-140 and 105 uA in the first cut.
+Stages 2 and 3 to 8 now end every hold within 3.2 mV of their settled
+common mode, after their CMFB share was resized (design notes, section
+1.21). s1_psrr gave rejection_db 54.6, 50.4 and 59.1 dB at tt, ss and
+ff, and 52.6 to 58.9 dB over the ten mismatch samples at tt. cpu_s is
+from eight runs side by side. The OTAs draw 382, 270 and 159 uA at tt
+(operating point with bias_beta), against about 220, 140 and 105 uA in
+the first cut.
 
 4. CMFB wiring slip
 ===================

@@ -38,34 +38,38 @@ not built is listed in `signoff/pending`.
 ## Results
 
 The table below lists the figures of this revision, read from the whole
-`signoff run signoff/sibpipe.toml` of a clean clone (CI's command) where
-it says CI, or from `signoff sim signoff/sibpipe.toml BENCH --corner
-CORNER`. Every figure is a schematic simulation at transistor level with
-estimated wire loads, except the stage-1 layout figures, which come from
-`signoff run signoff/s1_core.toml` on the extracted core.
+`signoff run signoff/sibpipe.toml` of a clean clone (CI's command, started
+with an empty HOME) where it says CI, or from `signoff sim
+signoff/sibpipe.toml BENCH --corner CORNER`. Every figure is a schematic
+simulation at transistor level with estimated wire loads, except the
+stage-1 layout figures, which come from `signoff run signoff/s1_core.toml`
+on the extracted core. CPU figures were taken on a machine that ran eight
+simulations at once.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
 | ENOB, 64-sample record, -0.5 dBFS at 13/64 fs | >= 9.0 bit | 9.80 bit | converter, tt_1v80_27c, CI |
-| SNDR / SFDR, same record | | 60.8 dB / 67.7 dB | converter, tt_1v80_27c, CI |
-| ENOB at the fast corner | >= 8.5 bit | 9.88 bit | converter, ff_1v90_85c, CI |
+| SNDR / SFDR, same record | | 60.7 dB / 69.9 dB | converter, tt_1v80_27c, CI |
+| ENOB at the slow and fast corners | >= 8.5 bit | 9.89 bit (ss), 9.73 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, CI |
 | power, vdda and vddd | <= 5 mW | 3.24 mW | converter, tt_1v80_27c, CI |
-| CPU of the converter bench | 25 min planned | 52.1 to 52.7 CPU-min a corner on a loaded machine | converter, CI |
-| stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 84.2 dB worst (ff, 85 C) | s1_loop, three corners at -40 and 85 C, CI |
-| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 82.5 / 80.8 deg worst | s1_loop, CI |
-| stage-1 booster loop margin | | 56.7 deg worst | s1_loop, CI |
-| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.0005 to 0.0171 mV | s1_settle, three corners at -40 and 85 C, CI |
-| stage-1 supply rejection, 1 MHz | >= 50 dB | 50.6 dB worst corner (ss); 48.4 dB in mismatch sample 8, missed | s1_psrr, three corners and 10 samples at tt, CI |
-| stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 82.5 / 83.3 deg worst at the corners | s2_loop, s3_loop, CI |
-| CMFB node against its settled value, stages 2 and 3 to 8 | <= 10 mV (own rows) | 16.7 to 21.0 mV (stage 2), 12.3 mV at ss, -40 C (stages 3 to 8), missed | s2_loop, s3_loop, CI |
+| CPU of the converter bench | 25 min planned | 28.7 to 30.1 CPU-min a corner | converter, CI |
+| stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 70.2 dB at ff, 85 C, missed; 85.3 dB and up elsewhere | s1_loop, three corners at -40 and 85 C, CI |
+| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 84.7 / 85.8 deg worst | s1_loop, CI |
+| stage-1 booster loop margin | | 56.8 deg worst | s1_loop, CI |
+| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.0039 to 0.0069 mV | s1_settle, three corners at -40 and 85 C, CI |
+| stage-1 supply rejection, 1 MHz | >= 50 dB | 50.4 dB worst corner (ss); 52.6 dB worst of 10 mismatch samples | s1_psrr, three corners and 10 samples at tt, CI |
+| stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 82.9 / 82.9 deg worst over every run | s2_loop, s3_loop, CI |
+| stage-2 / stage-3 to 8 OTA gain over +/-0.55 V | >= 78 / 72 dB (own rows) | 86.5 / 87.1 dB worst | s2_loop, s3_loop, every corner and temperature end, CI |
+| CMFB node against its settled value, stages 2 and 3 to 8 | <= 10 mV (own rows) | 3.2 mV (stage 2), 2.9 mV (stages 3 to 8) worst | s2_loop, s3_loop, CI |
 | comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -27.0 to +20.2 mV | comp_offset, three corners, CI |
 | stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`) |
 | stage-1 core, drawn | DRC, LVS | clean, 136 devices match, 69,400 um2 | `signoff run signoff/s1_core.toml` |
 
-The converter at ss_1v70_m40c was stopped by the bench's run limit of 90
-minutes (74 CPU-minutes at 83 minutes) in that run, so its ENOB with the
-boosted OTAs is not known yet. The limit is now 120 minutes. The spectrum of the first cut's typical record is shown in
-`doc/plots/converter_spectrum_tt.png`, written by `make plots`
+The stage-1 gain at the fast corner, hot, fell when the folding-node
+reference of the stage-1 OTA was raised to mend the supply rejection of
+one mismatch sample (design notes, section 8), and it is listed
+in `signoff/pending`. The spectrum of the first cut's typical record is
+shown in `doc/plots/converter_spectrum_tt.png`, written by `make plots`
 (`python/plot_spectrum.py`, which needs matplotlib), and the stage-1
 layout in `doc/plots/s1_core_layout.png` (`make layout-plot`).
 
