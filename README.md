@@ -53,6 +53,7 @@ simulations at once.
 | ENOB at the slow and fast corners | >= 8.5 bit | 9.89 bit (ss), 9.73 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, CI |
 | power, vdda and vddd | <= 5 mW | 3.24 mW | converter, tt_1v80_27c, CI |
 | CPU of the converter bench | 25 min planned | 28.7 to 30.1 CPU-min a corner | converter, CI |
+| CPU of the whole CI run | 150 min planned | 428 CPU-min, 67 min on 8 cores, missed | `.ci/run`, CI |
 | stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 70.2 dB at ff, 85 C, missed; 85.3 dB and up elsewhere | s1_loop, three corners at -40 and 85 C, CI |
 | stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 84.7 / 85.8 deg worst | s1_loop, CI |
 | stage-1 booster loop margin | | 56.8 deg worst | s1_loop, CI |
