@@ -532,6 +532,9 @@ were each checked on the same deck before and after.
   conversions before it, moved the rejection by up to 1.1 dB and left
   one sample's drift at 69.8 dB.
 
-The converter is covered in section 5.6. The whole run is still several
-times the 150 CPU-minutes planned, and it is listed in signoff/pending.
+The converter is covered in section 5.6. The whole CI run of a clean
+clone then took 428 CPU-minutes and 67 minutes on 8 cores, still nearly
+three times the 150 CPU-minutes planned, and it is listed in
+signoff/pending. s3_loop (120.8 CPU-minutes), the converter (88.1) and
+s1_psrr (87.9) take most of it.
 
