@@ -47,13 +47,7 @@ $(COSIM): rtl/sibpipe_cosim.sv rtl/sibpipe_cal.sv
 # Magic runs from the project's root and writes only into build/layout.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/s1_core.gds build/layout/s1_core.spice
-
-# LVS compares against s1_core without its estimated wire loads (cw*),
-# which the drawn wires replace.
-build/layout/s1_core.spice: spice/s1_core.spice
-	@mkdir -p build/layout
-	grep -v -i '^cw' $< > $@
+layout: build/layout/s1_core.gds
 
 build/layout/s1_core.gds: layout/s1_core.tcl
 	@mkdir -p build/layout

@@ -30,7 +30,7 @@ set benches {
     ron         benches/ron_sweep.sp
     comp_offset benches/comp_offset.sp
     s1_settle   benches/s1_settle.sp
-    s1_loop     benches/s1_loop.sp
+    s1_loop     benches/s1_loop.tcl
     s2_loop     benches/s2_loop.sp
     s3_loop     benches/s3_loop.sp
     s1_psrr     benches/s1_psrr.sp
@@ -60,7 +60,7 @@ proc write_file {path text} {
 # A deck that never uses {vddd} is refused a vddd setting, so it gets vdd
 # and temp alone.
 proc at_arguments {deck settings} {
-    set uses_vddd [string match "*\{vddd*" [read_file $deck]]
+    set uses_vddd [string match "*\{vddd*" [read_file [file rootname $deck].sp]]
     set args {}
     foreach {name value} $settings {
         if {$name eq "vddd" && !$uses_vddd} { continue }
@@ -109,19 +109,31 @@ foreach crossing $crossings {
             if {[string match "row *missed*" $line]} { puts $summary "$name $bench $line" }
         }
 
+        # A command bench prints its figures to command.log, and its passives
+        # crossing reruns the command on a copy of the run's header.
+        set command [string match *.tcl $deck]
         foreach run [lsort $runs] {
             set label [file tail $run]
-            set log [file join $run run.log]
+            set log [file join $run [expr {$command ? "command.log" : "run.log"}]]
             if {$res ne ""} {
                 set copy [file join $out $name $bench $label]
                 file delete -force $copy
                 file mkdir [file dirname $copy]
                 file copy $run $copy
-                swap_passives [file join $copy run.sp] $res $cap
                 set init [file join $root build signoff sibpipe.sim.$bench spice]
-                set log [file join $copy run.log]
-                if {[catch {exec env SPICE_USERINIT_DIR=$init sh -c "cd '$copy' && ngspice -b run.sp > run.log 2>&1"}]} {
-                    puts $summary "$name $bench $label FAILED ngspice, see $log"
+                if {$command} {
+                    swap_passives [file join $copy header.spice] $res $cap
+                    set log [file join $copy command.log]
+                    set failed [catch {exec env SPICE_USERINIT_DIR=$init SIGNOFF_DIR=$copy \
+                        SIGNOFF_HEADER=[file join $copy header.spice] SIGNOFF_NETLIST=[file join $copy cells.spice] \
+                        tclsh $deck > $log 2>@1}]
+                } else {
+                    swap_passives [file join $copy run.sp] $res $cap
+                    set log [file join $copy run.log]
+                    set failed [catch {exec env SPICE_USERINIT_DIR=$init sh -c "cd '$copy' && ngspice -b run.sp > run.log 2>&1"}]
+                }
+                if {$failed} {
+                    puts $summary "$name $bench $label FAILED, see $log"
                     continue
                 }
             }

@@ -5,6 +5,7 @@
 """Writes benches/s1_loop.sp, s2_loop.sp and s3_loop.sp, which share their
 probed stage copies, operating states and figures. Edit this script and
 run it again, never the decks."""
+import textwrap
 from pathlib import Path
 
 ROOT = str(Path(__file__).resolve().parent.parent) + '/'
@@ -104,6 +105,27 @@ def copy_block(name, size, timing, ibias, load, label):
                    'a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb'.split())
     out.append(f'xctl_{c} {p["phn"]} vddd dh_{c} dl_{c} {ctl}')
     out.append('+ vddd vss mdac_ctrl')
+    if size == 1:
+        # the extracted core, opened by s1_loop.tcl, with its wiring drawn
+        out.append(f'xcore_{c} in_{c}p in_{c}n op_{c} on_{c} refp refn vcm vcmi {ibias} {p["ps"]} {p["ph"]}')
+        out.append(f'+ {ctl} vdda vss')
+        out.append(f'+ sp_{c} sn_{c} cm_{c} vbn_{c} bn_{c}_out bp_{c}_out')
+        out.append(f'+ gp_{c} gn_{c} cg_{c} bn_{c}_gate bp_{c}_gate s1_core_open')
+    else:
+        out += copy_cells(c, size, p, ibias, ctl)
+    out += breaks(c)
+    out.extend(load)
+    if any(' lm_' in line for line in load):
+        for (r, node, off) in (('lp', 'lp', 'olp'), ('ln', 'ln', 'oln')):
+            out.append(f'r{r}_{c} {node}_{c} s{r}_{c} {{rservo}}')
+            out.append(f'l{r}_{c} s{r}_{c} t{r}_{c} 1e12')
+            out.append(f'v{r}_{c} t{r}_{c} lm_{c} {{{off}_{c}}}')
+    return out
+
+
+def copy_cells(c, size, p, ibias, ctl):
+    """A stage copy built from its cells, with the OTA's boosters opened."""
+    out = []
     out.append(f'xnet_{c} in_{c}p in_{c}n op_{c} on_{c} sp_{c} sn_{c} refp refn vcm vcmi {p["ps"]} {p["ph"]}')
     out.append(f'+ {ctl} vdda vss')
     out.append(f'+ mdac_net {NET[size]}')
@@ -117,6 +139,12 @@ def copy_block(name, size, timing, ibias, load, label):
     out.append(f'cwon_{c} on_{c} vss {wo}')
     out.append(f'cwsp_{c} sp_{c} vss {ws}')
     out.append(f'cwsn_{c} sn_{c} vss {ws}')
+    return out
+
+
+def breaks(c):
+    """Loop-break sources and the servo paths of the hold state."""
+    out = []
     out.append(f'vdp_{c} gp_{c} sp_{c} dc 0 ac 0')
     out.append(f'vdn_{c} gn_{c} sn_{c} dc 0 ac 0')
     out.append(f'idp_{c} 0 sp_{c} dc 0 ac 0')
@@ -131,12 +159,6 @@ def copy_block(name, size, timing, ibias, load, label):
         out.append(f'r{r}_{c} {node}_{c} s{r}_{c} {{rservo}}')
         out.append(f'l{r}_{c} s{r}_{c} t{r}_{c} 1e12')
         out.append(f'v{r}_{c} t{r}_{c} {ref}_{c} {{{off}_{c}}}')
-    out.extend(load)
-    if any(' lm_' in line for line in load):
-        for (r, node, off) in (('lp', 'lp', 'olp'), ('ln', 'ln', 'oln')):
-            out.append(f'r{r}_{c} {node}_{c} s{r}_{c} {{rservo}}')
-            out.append(f'l{r}_{c} s{r}_{c} t{r}_{c} 1e12')
-            out.append(f'v{r}_{c} t{r}_{c} lm_{c} {{{off}_{c}}}')
     return out
 
 
@@ -450,7 +472,7 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
         lines.append(f'rin_{c}n in_{c}n_src in_{c}n 50')
     lines.append('')
     lines += twin_lines
-    for size in sorted({size for (_, size, _, _, _, _) in copies}):
+    for size in sorted({size for (_, size, _, _, _, _) in copies} - {1}):
         lines += open_ota(size)
     kinds = {kind for (_, _, _, _, kind, _) in copies}
     if 's2' in kinds:
@@ -458,13 +480,17 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
     if kinds & {'s3odd', 's3even'}:
         lines += open_core('s3_core')
     lines.append('* ' + '-' * 64 + ' probed copies')
-    lines.append('* Each copy is built from the cells of its core, with the loops opened')
-    lines.append('* in the testbench. vdp and vdn sit between the summing nodes and the')
-    lines.append('* OTA inputs, vcb between the CMFB capacitors and the CMFB gate, vbn and')
-    lines.append('* vbp between a booster output and its cascode gate, and the current')
-    lines.append('* sources inject on the driving side. A voltage run and a current run')
-    lines.append('* give Middlebrook\'s return ratio, which holds whatever the impedances')
-    lines.append('* at the break.')
+    if any(size == 1 for (_, size, _, _, _, _) in copies):
+        opening = ('Stage 1 is its extracted core, opened at the gates of its input pair, '
+                   'its CMFB devices and two of its cascodes.')
+    else:
+        opening = 'Each copy is built from the cells of its core, with the loops opened in the testbench.'
+    lines += ['* ' + line for line in textwrap.wrap(
+        opening + ' vdp and vdn sit between the summing nodes and the OTA inputs, vcb between '
+        'the CMFB capacitors and the CMFB gate, vbn and vbp between a booster output and its '
+        'cascode gate, and the current sources inject on the driving side. A voltage run and '
+        "a current run give Middlebrook's return ratio, which holds whatever the impedances "
+        'at the break.', 70)]
     lines.append('*')
     lines.append('* The summing nodes and the CMFB node hold charge in hold, so they have')
     lines.append('* no DC level of their own. Each gets a path from its output through')
@@ -597,13 +623,6 @@ def twin(core, ctl_phase, phases, ibias, load):
     ] + load + ['cwop outp vss 10f', 'cwon outn vss 10f', '']
 
 
-s1_twin = twin('s1', 'p2', 'p1 p1b p1e p2 p2b', ('ib1', 'ib2'), [
-    'xtl outp outn rlp rln refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b',
-    '+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s2_core',
-    'xk2h outp outn t75p t75n p2eb d2h d2hn vdda vss strongarm',
-    'xk2l outp outn t75n t75p p2eb d2l d2ln vdda vss strongarm',
-])
-
 s2_twin = twin('s2', 'p1', 'p2 p2b p2e p1 p1b', ('ib5', 'ib6'), [
     'xtl outp outn rlp rln refp refn vcm vcmi ib6 p1 p1b p1e p2 p2b',
     '+ p2 p2b vss vddd vss vddd vss vddd vss vddd vss vddd p2 p2b vss vddd vdda vss s3_core',
@@ -643,8 +662,8 @@ S1 = deck('s1_loop', 'stage-1 differential and common-mode loop gain in hold',
           'stage-1 hold-loop margins, A0 and crossover',
           [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
           [f'* {WARM}, then one conversion for each'] + STATES_TEXT +
-          ['* s1_core itself runs beside the copy.'],
-          s1_twin, figures(['c1']) + twin_figures('c1', ODD['t']))
+          ['* benches/s1_loop.tcl adds the netlist and the opened core, and runs it.'],
+          [], figures(['c1']))
 
 S2 = deck('s2_loop', 'stage-2 differential and common-mode loop gain in hold',
           'stage-2 hold-loop margins, A0 and crossover',

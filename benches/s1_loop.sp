@@ -26,7 +26,7 @@ s1_loop stage-1 differential and common-mode loop gain in hold
 * One warm-up conversion at D = 0, then one conversion for each
 * operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3, +0.45,
 * -0.45, +0.55 and -0.55 V.
-* s1_core itself runs beside the copy.
+* benches/s1_loop.tcl adds the netlist and the opened core, and runs it.
 .param tstop  = 2000n
 .param vlogic = {vddd}
 .param clkdc  = 0
@@ -64,6 +64,8 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb dclk vddd vss clkgen
 
 * ---------------------------------------------------------------- bias
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdda vss bias_beta
+vib1 ib1 vdda 0
+vib2 ib2 vdda 0
 vib5 ib5 vdda 0
 vib6 ib6 vdda 0
 vib7 ib7 vdda 0
@@ -76,50 +78,6 @@ vin_c1p in_c1p_src 0 pwl(0 0.9 750n 0.9 751n 0.975 950n 0.975 951n 0.825 1150n 0
 rin_c1p in_c1p_src in_c1p 50
 vin_c1n in_c1n_src 0 pwl(0 0.9 750n 0.9 751n 0.825 950n 0.825 951n 0.975 1150n 0.975 1151n 0.7875 1350n 0.7875 1351n 1.0125 1550n 1.0125 1551n 0.7625 1750n 0.7625 1751n 1.0375)
 rin_c1n in_c1n_src in_c1n 50
-
-* ---------------------------------------------------------------- s1_core as drawn, for comparison with its copy
-xctl p2 vddd dh_c1 dl_c1 a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb
-+ vddd vss mdac_ctrl
-xdut in_c1p in_c1n outp outn refp refn vcm vcmi ib1 p1 p1b p1e p2 p2b
-+ a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb vdda vss s1_core
-xtl outp outn rlp rln refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b
-+ p1 p1b vss vddd vss vddd vss vddd vss vddd vss vddd p1 p1b vss vddd vdda vss s2_core
-xk2h outp outn t75p t75n p2eb d2h d2hn vdda vss strongarm
-xk2l outp outn t75n t75p p2eb d2l d2ln vdda vss strongarm
-cwop outp vss 10f
-cwon outn vss 10f
-
-* ---------------------------------------------------------------- ota_fc_s1 with its boosters opened, copied from its netlist
-.subckt ota_fc_s1_open inp inn outp outn cmfb vbn ibias vdda vss bn1_out gcn bp1_out gpn
-XMPB vrp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMPBC ibias vgp vrp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMPGD vgp vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0  sb=0 sd=0 mult=1 m=1
-XMNGS vgp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
-XMPL1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=48 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 nrd=0.006042 nrs=0.006042  sa=0 sb=0 sd=0 mult=1 m=1
-XMNRC vbn vgc vrn vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
-XMNR vrn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
-XMPGS vgc ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMNGD vgc vgc vss vss sky130_fd_pr__nfet_01v8 L=3 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0  sd=0 mult=1 m=1
-XCRN vrn vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XCRP vrp vdda sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XMP0 tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=288 nf=12 ad=41.76 as=48.72 pd=291.48 ps=340.06 nrd=0.001007  nrs=0.001007 sa=0 sb=0 sd=0 mult=1 m=1
-XMP1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625  sa=0 sb=0 sd=0 mult=1 m=1
-XMP2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625  sa=0 sb=0 sd=0 mult=1 m=1
-XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=104 nf=4 ad=15.08 as=22.62 pd=105.16 ps=157.74 nrd=0.002788 nrs=0.002788 sa=0  sb=0 sd=0 mult=1 m=1
-XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=104 nf=4 ad=15.08 as=22.62 pd=105.16 ps=157.74 nrd=0.002788 nrs=0.002788 sa=0  sb=0 sd=0 mult=1 m=1
-XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0  sb=0 sd=0 mult=1 m=1
-XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0  sb=0 sd=0 mult=1 m=1
-XMN5 outn gcn foldn vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.009062 nrs=0.009062 sa=0  sb=0 sd=0 mult=1 m=1
-XMN6 outp gcp foldp vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.009062 nrs=0.009062 sa=0  sb=0 sd=0 mult=1 m=1
-XMP3 srcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=144 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32 nrd=0.002014  nrs=0.002014 sa=0 sb=0 sd=0 mult=1 m=1
-XMP4 srcp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=144 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32 nrd=0.002014  nrs=0.002014 sa=0 sb=0 sd=0 mult=1 m=1
-XMP5 outn gpn srcn vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd=0.004531 nrs=0.004531  sa=0 sb=0 sd=0 mult=1 m=1
-XMP6 outp gpp srcp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd=0.004531 nrs=0.004531  sa=0 sb=0 sd=0 mult=1 m=1
-XBN1 vrn foldn bn1_out ibias vdda vss booster_n units=2
-XBN2 vrn foldp gcp ibias vdda vss booster_n units=2
-XBP1 vrp srcn bp1_out vbn vdda vss booster_p units=2
-XBP2 vrp srcp gpp vbn vdda vss booster_p units=2
-.ends
 
 * ---------------------------------------------------------------- s2_core with its CMFB node as a pin, copied from mdac_core.spice
 .subckt s2_core_open inp inn outp outn refp refn vcm vcmi ibias ps psb pse ph phb
@@ -136,13 +94,13 @@ cwsn sumn vss 4f
 .ends s2_core_open
 
 * ---------------------------------------------------------------- probed copies
-* Each copy is built from the cells of its core, with the loops opened
-* in the testbench. vdp and vdn sit between the summing nodes and the
-* OTA inputs, vcb between the CMFB capacitors and the CMFB gate, vbn and
-* vbp between a booster output and its cascode gate, and the current
-* sources inject on the driving side. A voltage run and a current run
-* give Middlebrook's return ratio, which holds whatever the impedances
-* at the break.
+* Stage 1 is its extracted core, opened at the gates of its input pair,
+* its CMFB devices and two of its cascodes. vdp and vdn sit between the
+* summing nodes and the OTA inputs, vcb between the CMFB capacitors and
+* the CMFB gate, vbn and vbp between a booster output and its cascode
+* gate, and the current sources inject on the driving side. A voltage
+* run and a current run give Middlebrook's return ratio, which holds
+* whatever the impedances at the break.
 *
 * The summing nodes and the CMFB node hold charge in hold, so they have
 * no DC level of their own. Each gets a path from its output through
@@ -160,16 +118,10 @@ vdl_c1 dl_c1_src 0 dc {dldc_c1} pwl(0 {vlogic} 650n {vlogic} 651n 0 850n 0 851n 
 rdl_c1 dl_c1_src dl_c1 50
 xctl_c1 p2 vddd dh_c1 dl_c1 a_fb_c1 a_fbb_c1 a_p_c1 a_pb_c1 a_z_c1 a_zb_c1 a_m_c1 a_mb_c1 b_fb_c1 b_fbb_c1 b_p_c1 b_pb_c1 b_z_c1 b_zb_c1 b_m_c1 b_mb_c1
 + vddd vss mdac_ctrl
-xnet_c1 in_c1p in_c1n op_c1 on_c1 sp_c1 sn_c1 refp refn vcm vcmi p1 p1b p1e p2 p2b
+xcore_c1 in_c1p in_c1n op_c1 on_c1 refp refn vcm vcmi ib3 p1 p1b p1e p2 p2b
 + a_fb_c1 a_fbb_c1 a_p_c1 a_pb_c1 a_z_c1 a_zb_c1 a_m_c1 a_mb_c1 b_fb_c1 b_fbb_c1 b_p_c1 b_pb_c1 b_z_c1 b_zb_c1 b_m_c1 b_mb_c1 vdda vss
-+ mdac_net cw=15.66 nin=10 nfb=3 nref=2 nsh=2 wtop=4 wtoph=2
-xota_c1 gn_c1 gp_c1 op_c1 on_c1 cg_c1 vbn_c1 ib3 vdda vss
-+ bn_c1_out bn_c1_gate bp_c1_out bp_c1_gate ota_fc_s1_open
-xcmfb_c1 op_c1 on_c1 vcm vbn_c1 cm_c1 p1 p1b p2 p2b vdda vss cmfb_sc
-cwop_c1 op_c1 vss 20f
-cwon_c1 on_c1 vss 20f
-cwsp_c1 sp_c1 vss 5f
-cwsn_c1 sn_c1 vss 5f
++ sp_c1 sn_c1 cm_c1 vbn_c1 bn_c1_out bp_c1_out
++ gp_c1 gn_c1 cg_c1 bn_c1_gate bp_c1_gate s1_core_open
 vdp_c1 gp_c1 sp_c1 dc 0 ac 0
 vdn_c1 gn_c1 sn_c1 dc 0 ac 0
 idp_c1 0 sp_c1 dc 0 ac 0
@@ -212,8 +164,6 @@ vln_c1 tln_c1 lm_c1 {oln_c1}
 * settles within the warm-up.
 .ic v(op_c1)=0.9 v(on_c1)=0.9 v(cm_c1)={cmic}
 .ic v(lp_c1)=0.9 v(ln_c1)=0.9 v(lm_c1)={cmic}
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}
-.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}
 
 .control
 set num_threads=1
@@ -221,7 +171,7 @@ op
 let x = v(vbn_c1)
 alterparam cmic = $&x
 reset
-save v(op_c1) v(on_c1) v(sp_c1) v(sn_c1) v(cm_c1) v(lp_c1) v(ln_c1) v(lm_c1) v(outp) v(outn) v(xdut.cmfb)
+save v(op_c1) v(on_c1) v(sp_c1) v(sn_c1) v(cm_c1) v(lp_c1) v(ln_c1) v(lm_c1)
 tran 0.1n $&tstop 0 5n
 set tranplot = $curplot
 
@@ -503,32 +453,6 @@ let gap[0] = vecmax(abs(cm_op_c1 - cm_tran_c1))
 let cmfb_gap_mv = 1000*vecmax(gap)
 print a0_at_0_db a0_at_m060_db a0_at_p060_db a0_at_p030_db a0_at_m030_db a0_at_p045_db a0_at_m045_db a0_at_p055_db a0_at_m055_db
 print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv
-* ---- the copy against the core itself
-let tdut = vector(9)
-let tdut[0] = 399n
-let tdut[1] = 599n
-let tdut[2] = 799n
-let tdut[3] = 999n
-let tdut[4] = 1199n
-let tdut[5] = 1399n
-let tdut[6] = 1599n
-let tdut[7] = 1799n
-let tdut[8] = 1999n
-let vod_dut = vector(9)
-let vod = v(outp) - v(outn)
-let i = 0
-while i < 9
-  let t = tdut[i]
-  meas tran vod_t find vod at=$&t
-  let vod_dut[i] = vod_t
-  let i = i + 1
-end
-meas tran cmfb_t find v(xdut.cmfb) at=399n
-let copy_gap_mv = 1000*vecmax(abs(vod_dut - vod_c1))
-let cmfb_op_v = cm_op_c1[0]
-let cmfb_tran_v = cm_tran_c1[0]
-let cmfb_dut_v = cmfb_t
-print cmfb_op_v cmfb_tran_v cmfb_dut_v copy_gap_mv
 
 * CPU of this run, for the CI summary
 shell tclsh $ROOT/benches/cpu_time.tcl

@@ -12,10 +12,4 @@ xnet inp inn outp outn sump sumn refp refn vcm vcmi ps psb pse ph phb
 * sump faces outp through the flip-around cap, so it drives the inverting input
 xota sumn sump outp outn cmfb vbn ibias vdda vss ota_fc_s1
 xcmfb outp outn vcm vbn cmfb ps psb ph phb vdda vss cmfb_sc
-
-* estimated wire loads until the layout exists
-cwop outp vss 20f
-cwon outn vss 20f
-cwsp sump vss 5f
-cwsn sumn vss 5f
 .ends s1_core
