@@ -432,8 +432,8 @@ OTA, tt).
 -----------------------------------
 
 LVS refused spice/s1_core.spice, whose estimated wire loads are ideal
-capacitors. The layout target writes a copy without them for LVS, until
-the put-back removes them from the source.
+capacitors. The layout target wrote a copy without them for LVS until the
+put-back, which removed them from the source (section 7.6).
 
 7.4 MIM contacts of the CMFB capacitors
 ---------------------------------------
@@ -452,6 +452,35 @@ twice the top-source width, and the core now measures 193.94 um by
 357.84 um, 69,400 um2, after three attempts at a tighter floorplan
 (78,428, 71,912 and 69,400 um2). The area row was dropped, and the area is
 reported as a figure of ``signoff run signoff/s1_core.toml``.
+
+7.6 Put-back of the extracted core
+----------------------------------
+
+In signoff/sibpipe.toml s1_core now has its layout, extracted with
+capacitance only, and its estimated wire loads are gone from the source.
+Every bench that holds stage 1 (the converter, s1_settle, s1_psrr and
+s1_loop) simulates the flat extracted netlist, 475 transistors and 1,364
+capacitors against 118 devices in the schematic. The copy of stage 1
+that s1_loop used to build from its cells could not carry the drawn
+wiring, so s1_loop became a command bench, benches/s1_loop.tcl. It takes
+s1_core from the netlist that signoff assembles, moves every MOS gate on
+sump, sumn, cmfb, xota_gcn and xota_gpn to a new port while the wiring
+stays on the driving side, and runs the deck that gen_loop.py writes
+around that opened core. It refuses a core that is still built from its
+cells. The twin that compared the copy with the core is gone, since the
+copy is now the core itself.
+
+The figures moved with the layout (``signoff sim`` at tt_1v80_27c, 85 C,
+schematic from the last whole CI run): crossover 23.0 to 18.7 MHz, phase
+margin 85.5 to 84.9 deg, booster margin 62.8 to 58.1 deg, and A0 over the
++/-0.55 V residue 85.3 to 83.7 dB. At ff_1v90_85c, 85 C, A0 fell from 70.2
+to 65.1 dB. The bias references of the extracted core agree with the
+schematic's within 1.2 mV, but its output common mode settles 12 to 14 mV
+lower (0.883 V against 0.895 V in s1_settle at tt, 85 C), which the NMOS
+cascodes feel at the low end of each output's swing. The converter at
+tt_1v80_27c read ENOB 9.72 bit, SNDR 60.3 dB and SFDR 66.7 dB on the
+extracted core, against 9.80 bit, 60.7 dB and 69.9 dB on the schematic, at
+40.3 CPU-minutes against 29.4.
 
 8. Supply rejection under mismatch
 ==================================
