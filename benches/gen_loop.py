@@ -5,6 +5,8 @@
 """Writes benches/s1_loop.sp, s2_loop.sp and s3_loop.sp, which share their
 probed stage copies, operating states and figures. Edit this script and
 run it again, never the decks."""
+import os
+import sys
 from pathlib import Path
 
 ROOT = str(Path(__file__).resolve().parent.parent) + '/'
@@ -273,6 +275,15 @@ delete all
 foreach r {servos}
   alter $r = 1
 end
+
+* ---- starting points of the operating points
+* The seed script gives every MOSFET of the flattened deck its starting
+* point (ic) from the operating point of the current plot. The next
+* operating point then takes a few Newton steps, where gmin stepping
+* from the default start takes about 600 or more. The listing holds the
+* kit's model cards, about 200 MB, and the script removes it once read.
+listing e > loop_listing.txt
+shell python3 $ROOT/benches/gen_loop.py seed loop_listing.txt loop_seed.ngs
 '''
 
 
@@ -282,6 +293,14 @@ def servo_resistors(copies):
         for r in ('sp', 'sn', 'cp', 'cn') + (() if kind == 'flash' else ('lp', 'ln')):
             names.append(f'r{r}_{c}')
     return names
+
+
+def chains():
+    """The states in the order of their operating points, 0 V and rising, then falling."""
+    residue = [2 * INPUT[WARMUP + j] - 0.6 * DECISION[WARMUP + j] for j in range(STATES)]
+    rising = sorted((j for j in range(STATES) if residue[j] >= 0), key=lambda j: residue[j])
+    falling = sorted((j for j in range(STATES) if residue[j] < 0), key=lambda j: -residue[j])
+    return rising, falling
 
 
 def control_ac(c, hold, load_servo):
@@ -295,8 +314,14 @@ def control_ac(c, hold, load_servo):
              + return_ratio('bn', f'vbnr_{c}', f'ibnr_{c}', f'v(bn_{c}_out)', f'v(bn_{c}_gate)', f'i(vbnr_{c})')
              + return_ratio('bp', f'vbpr_{c}', f'ibpr_{c}', f'v(bp_{c}_out)', f'v(bp_{c}_gate)', f'i(vbpr_{c})'))
     loops = '\n'.join('  ' + line.strip() for line in loops.split('\n') if line.strip())
+    rising, falling = chains()
+    order = '\n'.join(f'let order[{k}] = {j}' for k, j in enumerate(rising + falling))
+    restart = len(rising)
     return f'''
 * ---- A0 in every state, return ratios in the first {MARGIN_STATES}, copy {c}
+* The states run from 0 V up to the highest residue and then, restarted
+* from the 0 V operating point, down to the lowest, so that each operating
+* point starts from its neighbour's.
 let pm_{c} = vector({MARGIN_STATES})
 let cm_pm_{c} = vector({MARGIN_STATES})
 let ugf_{c} = vector({MARGIN_STATES})
@@ -306,8 +331,15 @@ let bn_ugf_{c} = vector({MARGIN_STATES})
 let bp_ugf_{c} = vector({MARGIN_STATES})
 let a0_{c} = vector({STATES})
 let cm_op_{c} = vector({STATES})
-let i = 0
-while i < {STATES}
+let order = vector({STATES})
+{order}
+let k = 0
+while k < {STATES}
+  let i = order[k]
+  if k = {restart}
+    setplot $zeroplot_{c}
+    source loop_seed.ngs
+  end
   setplot $tranplot
 {servo}
   let x = dh_state_{c}[i]
@@ -332,10 +364,15 @@ while i < {STATES}
   setplot $opplot
   let x = v(cm_{c})
   set cm_op = "$&x"
+  source loop_seed.ngs
+  option noopiter=0
   alter vdp_{c} acmag = 0
   alter vdn_{c} acmag = 0
 
   setplot $tranplot
+  if k = 0
+    set zeroplot_{c} = $opplot
+  end
   let a0_{c}[i] = $a0
   let cm_op_{c}[i] = $cm_op
   let x = cm_tran_{c}[i]
@@ -355,7 +392,7 @@ while i < {STATES}
     let bp_ugf_{c}[i] = $ugf_bp
     echo {c} state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
   end
-  let i = i + 1
+  let k = k + 1
 end
 '''
 
@@ -639,35 +676,64 @@ STATES_TEXT = ['* operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3
                '* -0.45, +0.55 and -0.55 V.']
 WARM = f'{COUNT[WARMUP]} warm-up conversion{"s" if WARMUP > 1 else ""} at D = 0'
 
-S1 = deck('s1_loop', 'stage-1 differential and common-mode loop gain in hold',
-          'stage-1 hold-loop margins, A0 and crossover',
-          [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
-          [f'* {WARM}, then one conversion for each'] + STATES_TEXT +
-          ['* s1_core itself runs beside the copy.'],
-          s1_twin, figures(['c1']) + twin_figures('c1', ODD['t']))
+def write_decks():
+    S1 = deck('s1_loop', 'stage-1 differential and common-mode loop gain in hold',
+              'stage-1 hold-loop margins, A0 and crossover',
+              [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
+              [f'* {WARM}, then one conversion for each'] + STATES_TEXT +
+              ['* s1_core itself runs beside the copy.'],
+              s1_twin, figures(['c1']) + twin_figures('c1', ODD['t']))
 
-S2 = deck('s2_loop', 'stage-2 differential and common-mode loop gain in hold',
-          'stage-2 hold-loop margins, A0 and crossover',
-          [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
-          ['* Stage 2 holds while the clock is high.',
-           f'* {WARM}, then one conversion for each'] + STATES_TEXT +
-          ['* s2_core itself runs beside the copy.'],
-          s2_twin, figures(['c2']) + twin_figures('c2', EVEN['t']))
+    S2 = deck('s2_loop', 'stage-2 differential and common-mode loop gain in hold',
+              'stage-2 hold-loop margins, A0 and crossover',
+              [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
+              ['* Stage 2 holds while the clock is high.',
+               f'* {WARM}, then one conversion for each'] + STATES_TEXT +
+              ['* s2_core itself runs beside the copy.'],
+              s2_twin, figures(['c2']) + twin_figures('c2', EVEN['t']))
 
-S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
-          'quarter-size stage hold-loop margins, stages 3 and 8',
-          [('c3', 3, ODD, 'ib1', 's3even', 'ib2'), ('c8', 3, EVEN, 'ib3', 'flash', 'ib4')],
-          ['* Stage 3 holds while the clock is low and is loaded by stage 4. Stage 8',
-           '* holds while it is high and is loaded by the flash.',
-           f'* {WARM}, then one conversion for each'] + STATES_TEXT,
-          [], figures(['c3', 'c8']) + [
-              '* ---- each stage on its own',
-              'let pm_stage3_deg = vecmin(pm_c3)',
-              'let pm_stage8_deg = vecmin(pm_c8)',
-              'let cm_pm_stage3_deg = vecmin(cm_pm_c3)',
-              'let cm_pm_stage8_deg = vecmin(cm_pm_c8)',
-              'print pm_stage3_deg pm_stage8_deg cm_pm_stage3_deg cm_pm_stage8_deg',
-          ])
+    S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
+              'quarter-size stage hold-loop margins, stages 3 and 8',
+              [('c3', 3, ODD, 'ib1', 's3even', 'ib2'), ('c8', 3, EVEN, 'ib3', 'flash', 'ib4')],
+              ['* Stage 3 holds while the clock is low and is loaded by stage 4. Stage 8',
+               '* holds while it is high and is loaded by the flash.',
+               f'* {WARM}, then one conversion for each'] + STATES_TEXT,
+              [], figures(['c3', 'c8']) + [
+                  '* ---- each stage on its own',
+                  'let pm_stage3_deg = vecmin(pm_c3)',
+                  'let pm_stage8_deg = vecmin(pm_c8)',
+                  'let cm_pm_stage3_deg = vecmin(cm_pm_c3)',
+                  'let cm_pm_stage8_deg = vecmin(cm_pm_c8)',
+                  'print pm_stage3_deg pm_stage8_deg cm_pm_stage3_deg cm_pm_stage8_deg',
+              ])
+    for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3)):
+        open(ROOT + f'benches/{name}.sp', 'w').write(text)
 
-for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3)):
-    open(ROOT + f'benches/{name}.sp', 'w').write(text)
+
+def write_seeds(listing, script):
+    """The seed script of a run, from the flattened listing that ngspice wrote.
+
+    Each MOSFET gets its ic from the node voltages of the current plot.
+    Ground is written as a number, since it has no vector."""
+    out = ['*ng_script']
+    for line in open(listing):
+        words = line.split()
+        if len(words) < 7 or words[1] != ':' or not words[2].startswith('m'):
+            continue
+        name = words[2]
+        node = [w if w != '0' else None for w in words[3:7]]
+        volt = [f'v({n})' if n else '0' for n in node]
+        drain, gate, source, body = volt
+        out += [f'let seed_ds = {drain} - {source}',
+                f'let seed_gs = {gate} - {source}',
+                f'let seed_bs = {body} - {source}',
+                f'alter @{name}[ic] = [ $&seed_ds $&seed_gs $&seed_bs ]']
+    os.remove(listing)
+    open(script, 'w').write('\n'.join(out) + '\n')
+
+
+if __name__ == '__main__':
+    if sys.argv[1:2] == ['seed']:
+        write_seeds(sys.argv[2], sys.argv[3])
+    else:
+        write_decks()

@@ -286,7 +286,19 @@ foreach r rsp_c1 rsn_c1 rcp_c1 rcn_c1 rlp_c1 rln_c1
   alter $r = 1
 end
 
+* ---- starting points of the operating points
+* The seed script gives every MOSFET of the flattened deck its starting
+* point (ic) from the operating point of the current plot. The next
+* operating point then takes a few Newton steps, where gmin stepping
+* from the default start takes about 600 or more. The listing holds the
+* kit's model cards, about 200 MB, and the script removes it once read.
+listing e > loop_listing.txt
+shell python3 $ROOT/benches/gen_loop.py seed loop_listing.txt loop_seed.ngs
+
 * ---- A0 in every state, return ratios in the first 3, copy c1
+* The states run from 0 V up to the highest residue and then, restarted
+* from the 0 V operating point, down to the lowest, so that each operating
+* point starts from its neighbour's.
 let pm_c1 = vector(3)
 let cm_pm_c1 = vector(3)
 let ugf_c1 = vector(3)
@@ -296,8 +308,23 @@ let bn_ugf_c1 = vector(3)
 let bp_ugf_c1 = vector(3)
 let a0_c1 = vector(9)
 let cm_op_c1 = vector(9)
-let i = 0
-while i < 9
+let order = vector(9)
+let order[0] = 0
+let order[1] = 3
+let order[2] = 5
+let order[3] = 7
+let order[4] = 2
+let order[5] = 4
+let order[6] = 6
+let order[7] = 8
+let order[8] = 1
+let k = 0
+while k < 9
+  let i = order[k]
+  if k = 5
+    setplot $zeroplot_c1
+    source loop_seed.ngs
+  end
   setplot $tranplot
   let x = osp_c1[i]
   alter vsp_c1 dc = $&x
@@ -333,10 +360,15 @@ while i < 9
   setplot $opplot
   let x = v(cm_c1)
   set cm_op = "$&x"
+  source loop_seed.ngs
+  option noopiter=0
   alter vdp_c1 acmag = 0
   alter vdn_c1 acmag = 0
 
   setplot $tranplot
+  if k = 0
+    set zeroplot_c1 = $opplot
+  end
   let a0_c1[i] = $a0
   let cm_op_c1[i] = $cm_op
   let x = cm_tran_c1[i]
@@ -435,7 +467,7 @@ while i < 9
     let bp_ugf_c1[i] = $ugf_bp
     echo c1 state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
   end
-  let i = i + 1
+  let k = k + 1
 end
 
 * ---- figures
