@@ -277,13 +277,21 @@ foreach r {servos}
 end
 
 * ---- starting points of the operating points
-* The seed script gives every MOSFET of the flattened deck its starting
-* point (ic) from the operating point of the current plot. The next
-* operating point then takes a few Newton steps, where gmin stepping
-* from the default start takes about 600 or more. The listing holds the
-* kit's model cards, about 200 MB, and the script removes it once read.
+* Every MOSFET of the flattened deck gets its starting point (ic) from
+* the operating point of the current plot, written out and turned into
+* alter commands by gen_loop.py. The next operating point then takes a
+* few Newton steps, where gmin stepping from the default start takes
+* about 600 or more.
+set filetype=ascii
 listing e > loop_listing.txt
-shell python3 $ROOT/benches/gen_loop.py seed loop_listing.txt loop_seed.ngs
+shell python3 $ROOT/benches/gen_loop.py devices loop_listing.txt loop_devices.txt
+'''
+
+
+SEED = '''
+  write loop_op.raw
+  shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+  source loop_seed.ngs
 '''
 
 
@@ -315,13 +323,23 @@ def control_ac(c, hold, load_servo):
              + return_ratio('bp', f'vbpr_{c}', f'ibpr_{c}', f'v(bp_{c}_out)', f'v(bp_{c}_gate)', f'i(vbpr_{c})'))
     loops = '\n'.join('  ' + line.strip() for line in loops.split('\n') if line.strip())
     rising, falling = chains()
-    order = '\n'.join(f'let order[{k}] = {j}' for k, j in enumerate(rising + falling))
+    chain = rising + falling
     restart = len(rising)
+    order = [f'let order[{k}] = {j}' for k, j in enumerate(chain)]
+    for k, j in enumerate(chain):
+        start = None if k == 0 else chain[0] if k == restart else chain[k - 1]
+        if start is None or DECISION[WARMUP + j] != DECISION[WARMUP + start]:
+            order.append(f'let fresh[{k}] = 1')
+    order = '\n'.join(order)
+    seed = SEED.strip('\n')
+    reseed = '\n'.join('  ' + line for line in seed.split('\n'))
     return f'''
 * ---- A0 in every state, return ratios in the first {MARGIN_STATES}, copy {c}
 * The states run from 0 V up to the highest residue and then, restarted
 * from the 0 V operating point, down to the lowest, so that each operating
-* point starts from its neighbour's.
+* point starts from its neighbour's. The first one of each copy, and one
+* whose decision differs from its neighbour's, take gmin stepping, since
+* Newton failed from there even with 500 iterations.
 let pm_{c} = vector({MARGIN_STATES})
 let cm_pm_{c} = vector({MARGIN_STATES})
 let ugf_{c} = vector({MARGIN_STATES})
@@ -332,13 +350,14 @@ let bp_ugf_{c} = vector({MARGIN_STATES})
 let a0_{c} = vector({STATES})
 let cm_op_{c} = vector({STATES})
 let order = vector({STATES})
+let fresh = vector({STATES})
 {order}
 let k = 0
 while k < {STATES}
   let i = order[k]
   if k = {restart}
     setplot $zeroplot_{c}
-    source loop_seed.ngs
+{reseed}
   end
   setplot $tranplot
 {servo}
@@ -347,6 +366,9 @@ while k < {STATES}
   let x = dl_state_{c}[i]
   alter vdl_{c} dc = $&x
   alter vclk dc = {hold}
+  if fresh[k] = 1
+    option noopiter
+  end
 
 * OTA gain at 1 Hz, output over input, and the CMFB node from the same
 * operating point
@@ -364,7 +386,7 @@ while k < {STATES}
   setplot $opplot
   let x = v(cm_{c})
   set cm_op = "$&x"
-  source loop_seed.ngs
+{seed}
   option noopiter=0
   alter vdp_{c} acmag = 0
   alter vdn_{c} acmag = 0
@@ -416,9 +438,9 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
     lines.append('* point converges. It moves a summing node by under 1 uV in a hold.')
     lines.append('.options klu rshunt=1e12')
     lines.append('')
-    lines.append('* Each operating point goes straight to gmin stepping. The plain Newton')
-    lines.append('* start never converged here, and its 100 iterations were a fifth of')
-    lines.append('* the cost of each AC run.')
+    lines.append('* The operating points before the first seeds go straight to gmin')
+    lines.append('* stepping, since the plain Newton start never converged here. The')
+    lines.append('* control block clears noopiter once the MOSFETs carry starting points.')
     lines.append('.options noopiter')
     lines.append('')
     lines.append('* Each AC run keeps its operating point as a plot of its own, the one')
@@ -710,30 +732,51 @@ def write_decks():
         open(ROOT + f'benches/{name}.sp', 'w').write(text)
 
 
-def write_seeds(listing, script):
-    """The seed script of a run, from the flattened listing that ngspice wrote.
+def write_devices(listing, devices):
+    """Each MOSFET of the flattened listing that ngspice wrote, with its four nodes.
 
-    Each MOSFET gets its ic from the node voltages of the current plot.
-    Ground is written as a number, since it has no vector."""
-    out = ['*ng_script']
+    The listing holds the kit's model cards, about 200 MB, so it is removed
+    once read."""
+    out = []
     for line in open(listing):
-        words = line.split()
-        if len(words) < 7 or words[1] != ':' or not words[2].startswith('m'):
-            continue
-        name = words[2]
-        node = [w if w != '0' else None for w in words[3:7]]
-        volt = [f'v({n})' if n else '0' for n in node]
-        drain, gate, source, body = volt
-        out += [f'let seed_ds = {drain} - {source}',
-                f'let seed_gs = {gate} - {source}',
-                f'let seed_bs = {body} - {source}',
-                f'alter @{name}[ic] = [ $&seed_ds $&seed_gs $&seed_bs ]']
+        words = line.split(None, 8)
+        if len(words) > 7 and words[1] == ':' and words[2].startswith('m'):
+            out.append(' '.join(words[2:7]))
     os.remove(listing)
+    open(devices, 'w').write('\n'.join(out) + '\n')
+
+
+def read_raw(raw):
+    """Node voltages of the one-point plot that ngspice wrote as an ASCII raw file."""
+    lines = open(raw).read().split('\n')
+    count = int(next(line for line in lines if line.startswith('No. Variables:')).split()[-1])
+    start = lines.index('Variables:') + 1
+    names = [lines[start + k].split()[1].lower() for k in range(count)]
+    values = ' '.join(lines[lines.index('Values:') + 1:]).split()[1:count + 1]
+    volts = {'0': 0.0}
+    for name, value in zip(names, values):
+        volts[name[2:-1] if name.startswith('v(') else name] = float(value)
+    return volts
+
+
+def write_seeds(devices, raw, script):
+    """The starting point (ic) of each MOSFET, from the operating point in the raw file."""
+    volts = read_raw(raw)
+    out = ['*ng_script']
+    for line in open(devices):
+        name, drain, gate, source, body = line.split()
+        try:
+            d, g, s, b = (volts[n] for n in (drain, gate, source, body))
+        except KeyError:
+            continue
+        out.append(f'alter @{name}[ic] = [ {d - s:.9g} {g - s:.9g} {b - s:.9g} ]')
     open(script, 'w').write('\n'.join(out) + '\n')
 
 
 if __name__ == '__main__':
-    if sys.argv[1:2] == ['seed']:
-        write_seeds(sys.argv[2], sys.argv[3])
+    if sys.argv[1:2] == ['devices']:
+        write_devices(*sys.argv[2:4])
+    elif sys.argv[1:2] == ['seed']:
+        write_seeds(*sys.argv[2:5])
     else:
         write_decks()

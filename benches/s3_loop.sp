@@ -12,9 +12,9 @@ s3_loop stage-3 and stage-8 loop gain in hold
 * point converges. It moves a summing node by under 1 uV in a hold.
 .options klu rshunt=1e12
 
-* Each operating point goes straight to gmin stepping. The plain Newton
-* start never converged here, and its 100 iterations were a fifth of
-* the cost of each AC run.
+* The operating points before the first seeds go straight to gmin
+* stepping, since the plain Newton start never converged here. The
+* control block clears noopiter once the MOSFETs carry starting points.
 .options noopiter
 
 * Each AC run keeps its operating point as a plot of its own, the one
@@ -374,18 +374,21 @@ foreach r rsp_c3 rsn_c3 rcp_c3 rcn_c3 rlp_c3 rln_c3 rsp_c8 rsn_c8 rcp_c8 rcn_c8
 end
 
 * ---- starting points of the operating points
-* The seed script gives every MOSFET of the flattened deck its starting
-* point (ic) from the operating point of the current plot. The next
-* operating point then takes a few Newton steps, where gmin stepping
-* from the default start takes about 600 or more. The listing holds the
-* kit's model cards, about 200 MB, and the script removes it once read.
+* Every MOSFET of the flattened deck gets its starting point (ic) from
+* the operating point of the current plot, written out and turned into
+* alter commands by gen_loop.py. The next operating point then takes a
+* few Newton steps, where gmin stepping from the default start takes
+* about 600 or more.
+set filetype=ascii
 listing e > loop_listing.txt
-shell python3 $ROOT/benches/gen_loop.py seed loop_listing.txt loop_seed.ngs
+shell python3 $ROOT/benches/gen_loop.py devices loop_listing.txt loop_devices.txt
 
 * ---- A0 in every state, return ratios in the first 3, copy c3
 * The states run from 0 V up to the highest residue and then, restarted
 * from the 0 V operating point, down to the lowest, so that each operating
-* point starts from its neighbour's.
+* point starts from its neighbour's. The first one of each copy, and one
+* whose decision differs from its neighbour's, take gmin stepping, since
+* Newton failed from there even with 500 iterations.
 let pm_c3 = vector(3)
 let cm_pm_c3 = vector(3)
 let ugf_c3 = vector(3)
@@ -396,6 +399,7 @@ let bp_ugf_c3 = vector(3)
 let a0_c3 = vector(9)
 let cm_op_c3 = vector(9)
 let order = vector(9)
+let fresh = vector(9)
 let order[0] = 0
 let order[1] = 3
 let order[2] = 5
@@ -405,11 +409,16 @@ let order[5] = 4
 let order[6] = 6
 let order[7] = 8
 let order[8] = 1
+let fresh[0] = 1
+let fresh[4] = 1
+let fresh[8] = 1
 let k = 0
 while k < 9
   let i = order[k]
   if k = 5
     setplot $zeroplot_c3
+    write loop_op.raw
+    shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
     source loop_seed.ngs
   end
   setplot $tranplot
@@ -430,6 +439,9 @@ while k < 9
   let x = dl_state_c3[i]
   alter vdl_c3 dc = $&x
   alter vclk dc = 0
+  if fresh[k] = 1
+    option noopiter
+  end
 
 * OTA gain at 1 Hz, output over input, and the CMFB node from the same
 * operating point
@@ -447,6 +459,8 @@ while k < 9
   setplot $opplot
   let x = v(cm_c3)
   set cm_op = "$&x"
+  write loop_op.raw
+  shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
   source loop_seed.ngs
   option noopiter=0
   alter vdp_c3 acmag = 0
@@ -560,7 +574,9 @@ end
 * ---- A0 in every state, return ratios in the first 3, copy c8
 * The states run from 0 V up to the highest residue and then, restarted
 * from the 0 V operating point, down to the lowest, so that each operating
-* point starts from its neighbour's.
+* point starts from its neighbour's. The first one of each copy, and one
+* whose decision differs from its neighbour's, take gmin stepping, since
+* Newton failed from there even with 500 iterations.
 let pm_c8 = vector(3)
 let cm_pm_c8 = vector(3)
 let ugf_c8 = vector(3)
@@ -571,6 +587,7 @@ let bp_ugf_c8 = vector(3)
 let a0_c8 = vector(9)
 let cm_op_c8 = vector(9)
 let order = vector(9)
+let fresh = vector(9)
 let order[0] = 0
 let order[1] = 3
 let order[2] = 5
@@ -580,11 +597,16 @@ let order[5] = 4
 let order[6] = 6
 let order[7] = 8
 let order[8] = 1
+let fresh[0] = 1
+let fresh[4] = 1
+let fresh[8] = 1
 let k = 0
 while k < 9
   let i = order[k]
   if k = 5
     setplot $zeroplot_c8
+    write loop_op.raw
+    shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
     source loop_seed.ngs
   end
   setplot $tranplot
@@ -601,6 +623,9 @@ while k < 9
   let x = dl_state_c8[i]
   alter vdl_c8 dc = $&x
   alter vclk dc = $&vlogic
+  if fresh[k] = 1
+    option noopiter
+  end
 
 * OTA gain at 1 Hz, output over input, and the CMFB node from the same
 * operating point
@@ -618,6 +643,8 @@ while k < 9
   setplot $opplot
   let x = v(cm_c8)
   set cm_op = "$&x"
+  write loop_op.raw
+  shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
   source loop_seed.ngs
   option noopiter=0
   alter vdp_c8 acmag = 0
