@@ -233,12 +233,17 @@ RETURN_RATIO = r'''
   ac {sweep}
   let tv = -({ret})/({inj})
   set vplot = $curplot
+  {last}
+  set vop = $before
   alter {vsrc} acmag = 0
   {vneg0}
   alter {isrc} acmag = {mag}
   {ineg}
   ac {sweep}
   let y = {cur}
+  {last}
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {{$vplot}}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -251,14 +256,21 @@ RETURN_RATIO = r'''
   set ugf_{tag} = "$&ugf_{tag}"
   alter {isrc} acmag = 0
   {ineg0}
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
 '''
+
+
+# The newest plot and the one before it, which is the operating point that
+# option keepopinfo keeps for each AC run
+LAST_PLOTS = 'set last = none\n  foreach name $plots\n    set before = $last\n    set last = $name\n  end'
 
 
 def return_ratio(tag, vsrc, isrc, ret, inj, cur, pair=None):
     # pair: the second source of a differential injection, driven in antiphase
     v2, i2 = pair if pair else (None, None)
     return RETURN_RATIO.format(
-        tag=tag, sweep=SWEEP, vsrc=vsrc, isrc=isrc, ret=ret, inj=inj, cur=cur,
+        tag=tag, sweep=SWEEP, last=LAST_PLOTS, vsrc=vsrc, isrc=isrc, ret=ret, inj=inj, cur=cur,
         mag='0.5' if pair else '1',
         vneg=f'alter {v2} acmag = -0.5' if pair else '',
         vneg0=f'alter {v2} acmag = 0' if pair else '',
@@ -383,6 +395,7 @@ while k < {STATES}
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_{c})
   set cm_op = "$&x"
@@ -392,8 +405,11 @@ while k < {STATES}
   alter vdn_{c} acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
   if k = 0
     set zeroplot_{c} = $opplot
+  else
+    destroy $opplot
   end
   let a0_{c}[i] = $a0
   let cm_op_{c}[i] = $cm_op

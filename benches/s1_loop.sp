@@ -369,6 +369,7 @@ while k < 9
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_c1)
   set cm_op = "$&x"
@@ -380,8 +381,11 @@ while k < 9
   alter vdn_c1 acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
   if k = 0
     set zeroplot_c1 = $opplot
+  else
+    destroy $opplot
   end
   let a0_c1[i] = $a0
   let cm_op_c1[i] = $cm_op
@@ -396,12 +400,25 @@ while k < 9
   ac dec 20 1meg 1g
   let tv = -(v(sp_c1) - v(sn_c1))/(v(gp_c1) - v(gn_c1))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vdp_c1 acmag = 0
   alter vdn_c1 acmag = 0
   alter idp_c1 acmag = 0.5
   alter idn_c1 acmag = -0.5
   ac dec 20 1meg 1g
   let y = i(vdp_c1) - i(vdn_c1)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -414,14 +431,29 @@ while k < 9
   set ugf_dm = "$&ugf_dm"
   alter idp_c1 acmag = 0
   alter idn_c1 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vcb_c1 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(cm_c1))/(v(cg_c1))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vcb_c1 acmag = 0
   alter icb_c1 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vcb_c1)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -433,14 +465,29 @@ while k < 9
   set pm_cm = "$&x"
   set ugf_cm = "$&ugf_cm"
   alter icb_c1 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbnr_c1 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bn_c1_out))/(v(bn_c1_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbnr_c1 acmag = 0
   alter ibnr_c1 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbnr_c1)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -452,14 +499,29 @@ while k < 9
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c1 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbpr_c1 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bp_c1_out))/(v(bp_c1_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbpr_c1 acmag = 0
   alter ibpr_c1 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbpr_c1)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -471,6 +533,8 @@ while k < 9
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
   alter ibpr_c1 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
     setplot $tranplot
     let pm_c1[i] = $pm_dm
     let cm_pm_c1[i] = $pm_cm

@@ -370,6 +370,7 @@ while k < 9
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_c2)
   set cm_op = "$&x"
@@ -381,8 +382,11 @@ while k < 9
   alter vdn_c2 acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
   if k = 0
     set zeroplot_c2 = $opplot
+  else
+    destroy $opplot
   end
   let a0_c2[i] = $a0
   let cm_op_c2[i] = $cm_op
@@ -397,12 +401,25 @@ while k < 9
   ac dec 20 1meg 1g
   let tv = -(v(sp_c2) - v(sn_c2))/(v(gp_c2) - v(gn_c2))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vdp_c2 acmag = 0
   alter vdn_c2 acmag = 0
   alter idp_c2 acmag = 0.5
   alter idn_c2 acmag = -0.5
   ac dec 20 1meg 1g
   let y = i(vdp_c2) - i(vdn_c2)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -415,14 +432,29 @@ while k < 9
   set ugf_dm = "$&ugf_dm"
   alter idp_c2 acmag = 0
   alter idn_c2 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vcb_c2 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(cm_c2))/(v(cg_c2))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vcb_c2 acmag = 0
   alter icb_c2 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vcb_c2)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -434,14 +466,29 @@ while k < 9
   set pm_cm = "$&x"
   set ugf_cm = "$&ugf_cm"
   alter icb_c2 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbnr_c2 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bn_c2_out))/(v(bn_c2_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbnr_c2 acmag = 0
   alter ibnr_c2 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbnr_c2)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -453,14 +500,29 @@ while k < 9
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c2 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbpr_c2 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bp_c2_out))/(v(bp_c2_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbpr_c2 acmag = 0
   alter ibpr_c2 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbpr_c2)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -472,6 +534,8 @@ while k < 9
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
   alter ibpr_c2 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
     setplot $tranplot
     let pm_c2[i] = $pm_dm
     let cm_pm_c2[i] = $pm_cm

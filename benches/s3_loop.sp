@@ -456,6 +456,7 @@ while k < 9
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_c3)
   set cm_op = "$&x"
@@ -467,8 +468,11 @@ while k < 9
   alter vdn_c3 acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
   if k = 0
     set zeroplot_c3 = $opplot
+  else
+    destroy $opplot
   end
   let a0_c3[i] = $a0
   let cm_op_c3[i] = $cm_op
@@ -483,12 +487,25 @@ while k < 9
   ac dec 20 1meg 1g
   let tv = -(v(sp_c3) - v(sn_c3))/(v(gp_c3) - v(gn_c3))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vdp_c3 acmag = 0
   alter vdn_c3 acmag = 0
   alter idp_c3 acmag = 0.5
   alter idn_c3 acmag = -0.5
   ac dec 20 1meg 1g
   let y = i(vdp_c3) - i(vdn_c3)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -501,14 +518,29 @@ while k < 9
   set ugf_dm = "$&ugf_dm"
   alter idp_c3 acmag = 0
   alter idn_c3 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vcb_c3 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(cm_c3))/(v(cg_c3))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vcb_c3 acmag = 0
   alter icb_c3 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vcb_c3)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -520,14 +552,29 @@ while k < 9
   set pm_cm = "$&x"
   set ugf_cm = "$&ugf_cm"
   alter icb_c3 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbnr_c3 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bn_c3_out))/(v(bn_c3_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbnr_c3 acmag = 0
   alter ibnr_c3 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbnr_c3)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -539,14 +586,29 @@ while k < 9
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c3 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbpr_c3 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bp_c3_out))/(v(bp_c3_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbpr_c3 acmag = 0
   alter ibpr_c3 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbpr_c3)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -558,6 +620,8 @@ while k < 9
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
   alter ibpr_c3 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
     setplot $tranplot
     let pm_c3[i] = $pm_dm
     let cm_pm_c3[i] = $pm_cm
@@ -640,6 +704,7 @@ while k < 9
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_c8)
   set cm_op = "$&x"
@@ -651,8 +716,11 @@ while k < 9
   alter vdn_c8 acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
   if k = 0
     set zeroplot_c8 = $opplot
+  else
+    destroy $opplot
   end
   let a0_c8[i] = $a0
   let cm_op_c8[i] = $cm_op
@@ -667,12 +735,25 @@ while k < 9
   ac dec 20 1meg 1g
   let tv = -(v(sp_c8) - v(sn_c8))/(v(gp_c8) - v(gn_c8))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vdp_c8 acmag = 0
   alter vdn_c8 acmag = 0
   alter idp_c8 acmag = 0.5
   alter idn_c8 acmag = -0.5
   ac dec 20 1meg 1g
   let y = i(vdp_c8) - i(vdn_c8)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -685,14 +766,29 @@ while k < 9
   set ugf_dm = "$&ugf_dm"
   alter idp_c8 acmag = 0
   alter idn_c8 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vcb_c8 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(cm_c8))/(v(cg_c8))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vcb_c8 acmag = 0
   alter icb_c8 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vcb_c8)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -704,14 +800,29 @@ while k < 9
   set pm_cm = "$&x"
   set ugf_cm = "$&ugf_cm"
   alter icb_c8 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbnr_c8 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bn_c8_out))/(v(bn_c8_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbnr_c8 acmag = 0
   alter ibnr_c8 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbnr_c8)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -723,14 +834,29 @@ while k < 9
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c8 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbpr_c8 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bp_c8_out))/(v(bp_c8_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbpr_c8 acmag = 0
   alter ibpr_c8 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbpr_c8)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -742,6 +868,8 @@ while k < 9
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
   alter ibpr_c8 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
     setplot $tranplot
     let pm_c8[i] = $pm_dm
     let cm_pm_c8[i] = $pm_cm

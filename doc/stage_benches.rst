@@ -121,18 +121,34 @@ conversion and a largest step of 5 ns, since only the settled end of
 each hold is read. Each AC run keeps its own operating point as a plot
 (option keepopinfo), where the CMFB node is read, so a state needs no
 operating point of its own. The hold state of each operating point is
-set with alter, which reads the netlist once, and every operating point
-goes straight to gmin stepping (noopiter), since the plain Newton start
-never converged here. The return-ratio sweeps run from 1 MHz to 1 GHz at
-20 points a decade, on the grid points of the former 10 kHz to 10 GHz
-sweep, so the crossovers are read between the same points. In s1_loop at
-tt, 85 C, run through plain ngspice with the same header on a loaded
-machine and with the twin left out, the run took 281 CPU-s against 526,
-the kept operating points, the sweeps and a 2 ns step took it to 211
-CPU-s, and alter with noopiter to 205 CPU-s, while the margins moved by
-under 0.03 degree and A0 by under 0.03 dB. Each AC run still costs about
-2.5 CPU-s at tt, nearly all of it the operating point, and with 33 of
-them a copy they are most of a run.
+set with alter, which reads the netlist once. The return-ratio sweeps
+run from 1 MHz to 1 GHz at 20 points a decade, on the grid points of the
+former 10 kHz to 10 GHz sweep, so the crossovers are read between the
+same points.
+
+An operating point from ngspice's default start goes through gmin
+stepping (noopiter, since the plain Newton start never converged here),
+about 1,200 iterations and 7 to 10 CPU-s at ff, -40 C. With 33 of them a
+copy, they were two thirds of a run. After the transient the control
+block writes the flattened netlist once (listing e), and gen_loop.py
+keeps each MOSFET with its four nodes. After the first operating point
+of a state the plot is written out, and gen_loop.py turns its node
+voltages into the starting point (ic) of every MOSFET, which ngspice
+takes in place of its default junction voltages. The sweeps of the same
+state then converge in 3 Newton iterations. The states run in the order
+0, +0.3, +0.45, +0.55 and +0.6 V, then, restarted from the 0 V point,
+-0.3 to -0.6 V, so that each starts from its neighbour, which takes 4 to
+8 iterations. A change of decision, into +0.6 or -0.6 V, did not
+converge from its neighbour even in 500 Newton iterations, so those two
+states and the first state of each copy keep gmin stepping. The method
+reads no names inside a cell, so it serves an extracted core as it is.
+The listing holds the kit's model cards, about 230 MB, and is removed
+once read. The helper takes about 0.2 CPU-s a call, eleven calls a copy,
+which cpu_s leaves out since it counts ngspice alone.
+
+Each AC plot and its operating point are destroyed once read. With all
+of them kept, each alter slowed to about 15 ms, and the 1,278 alters of a
+seeding took 20 CPU-s.
 
 s1_core and s2_core stay in their loop benches. Without them sign-off
 reported s1_ota_gain, s1_phase_margin, s1_cm_phase_margin and
