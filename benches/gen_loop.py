@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------------
 """Writes benches/s1_loop.sp, s2_loop.sp and s3_loop.sp, which share their
 probed stage copies, operating states and figures. Edit this script and
-run it again, never the decks."""
+run it again, never the decks. The decks also call it while they run,
+with `devices` and `seed`, for the starting points of their operating
+points."""
 import os
 import sys
 from pathlib import Path

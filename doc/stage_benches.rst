@@ -143,12 +143,34 @@ converge from its neighbour even in 500 Newton iterations, so those two
 states and the first state of each copy keep gmin stepping. The method
 reads no names inside a cell, so it serves an extracted core as it is.
 The listing holds the kit's model cards, about 230 MB, and is removed
-once read. The helper takes about 0.2 CPU-s a call, eleven calls a copy,
-which cpu_s leaves out since it counts ngspice alone.
+once read. The helper takes about 0.3 CPU-s a call, ten calls a copy
+and one for the listing, which cpu_s leaves out since it counts ngspice
+alone.
 
 Each AC plot and its operating point are destroyed once read. With all
 of them kept, each alter slowed to about 15 ms, and the 1,278 alters of a
 seeding took 20 CPU-s.
+
+Run through plain ngspice with signoff's header at ff, -40 C on a loaded
+machine, s1_loop took 299 CPU-s against 575 and s2_loop 282 against
+526, and both printed every figure as before to the last digit. s3_loop
+took 386 CPU-s against 1,086, and its stage-8 margins moved by under
+0.002 degree, since an operating point that converges from another
+start ends within the Newton tolerance of the first. The 20 runs of
+``signoff sim`` at the three corners took 19.7 CPU-min for s1_loop, 23.9
+for s2_loop and 32.2 for s3_loop, 76 together against 218 in the
+clean-clone CI run, between 154 and 348 CPU-s a run. Every figure of
+the CI run's table came out the same at its printed precision.
+
+Each run still spends about 45 CPU-s reading the netlist, 26 more in
+the reset that sets the CMFB start, and 100 to 120 CPU-s in the
+transient, so the 2 CPU-min a run of the plan is not reached. Two other
+cuts were tried and dropped. Tying each CMFB node to vbn through 1 ohm
+and 1e12 H, in place of the operating point, the parameter and the
+reset, made the transient 40 % slower, since the inductor currents then
+limit the step. trtol 25 and 40 took the transient from 107 to 68 and
+64 CPU-s, but moved the settled outputs by up to 5 mV and the CMFB node
+by up to 0.7 mV, which the CMFB gap would carry.
 
 s1_core and s2_core stay in their loop benches. Without them sign-off
 reported s1_ota_gain, s1_phase_margin, s1_cm_phase_margin and
