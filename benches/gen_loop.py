@@ -4,7 +4,11 @@
 # ------------------------------------------------------------------------
 """Writes benches/s1_loop.sp, s2_loop.sp and s3_loop.sp, which share their
 probed stage copies, operating states and figures. Edit this script and
-run it again, never the decks."""
+run it again, never the decks. The decks also call it while they run,
+with `devices` and `seed`, for the starting points of their operating
+points."""
+import os
+import sys
 import textwrap
 from pathlib import Path
 
@@ -253,12 +257,17 @@ RETURN_RATIO = r'''
   ac {sweep}
   let tv = -({ret})/({inj})
   set vplot = $curplot
+  {last}
+  set vop = $before
   alter {vsrc} acmag = 0
   {vneg0}
   alter {isrc} acmag = {mag}
   {ineg}
   ac {sweep}
   let y = {cur}
+  {last}
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {{$vplot}}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -271,14 +280,21 @@ RETURN_RATIO = r'''
   set ugf_{tag} = "$&ugf_{tag}"
   alter {isrc} acmag = 0
   {ineg0}
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
 '''
+
+
+# The newest plot and the one before it, which is the operating point that
+# option keepopinfo keeps for each AC run
+LAST_PLOTS = 'set last = none\n  foreach name $plots\n    set before = $last\n    set last = $name\n  end'
 
 
 def return_ratio(tag, vsrc, isrc, ret, inj, cur, pair=None):
     # pair: the second source of a differential injection, driven in antiphase
     v2, i2 = pair if pair else (None, None)
     return RETURN_RATIO.format(
-        tag=tag, sweep=SWEEP, vsrc=vsrc, isrc=isrc, ret=ret, inj=inj, cur=cur,
+        tag=tag, sweep=SWEEP, last=LAST_PLOTS, vsrc=vsrc, isrc=isrc, ret=ret, inj=inj, cur=cur,
         mag='0.5' if pair else '1',
         vneg=f'alter {v2} acmag = -0.5' if pair else '',
         vneg0=f'alter {v2} acmag = 0' if pair else '',
@@ -295,6 +311,23 @@ delete all
 foreach r {servos}
   alter $r = 1
 end
+
+* ---- starting points of the operating points
+* Every MOSFET of the flattened deck gets its starting point (ic) from
+* the operating point of the current plot, written out and turned into
+* alter commands by gen_loop.py. The next operating point then takes a
+* few Newton steps, where gmin stepping from the default start takes
+* about 600 or more.
+set filetype=ascii
+listing e > loop_listing.txt
+shell python3 $ROOT/benches/gen_loop.py devices loop_listing.txt loop_devices.txt
+'''
+
+
+SEED = '''
+  write loop_op.raw
+  shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+  source loop_seed.ngs
 '''
 
 
@@ -304,6 +337,14 @@ def servo_resistors(copies):
         for r in ('sp', 'sn', 'cp', 'cn') + (() if kind == 'flash' else ('lp', 'ln')):
             names.append(f'r{r}_{c}')
     return names
+
+
+def chains():
+    """The states in the order of their operating points, 0 V and rising, then falling."""
+    residue = [2 * INPUT[WARMUP + j] - 0.6 * DECISION[WARMUP + j] for j in range(STATES)]
+    rising = sorted((j for j in range(STATES) if residue[j] >= 0), key=lambda j: residue[j])
+    falling = sorted((j for j in range(STATES) if residue[j] < 0), key=lambda j: -residue[j])
+    return rising, falling
 
 
 def control_ac(c, hold, load_servo):
@@ -317,8 +358,24 @@ def control_ac(c, hold, load_servo):
              + return_ratio('bn', f'vbnr_{c}', f'ibnr_{c}', f'v(bn_{c}_out)', f'v(bn_{c}_gate)', f'i(vbnr_{c})')
              + return_ratio('bp', f'vbpr_{c}', f'ibpr_{c}', f'v(bp_{c}_out)', f'v(bp_{c}_gate)', f'i(vbpr_{c})'))
     loops = '\n'.join('  ' + line.strip() for line in loops.split('\n') if line.strip())
+    rising, falling = chains()
+    chain = rising + falling
+    restart = len(rising)
+    order = [f'let order[{k}] = {j}' for k, j in enumerate(chain)]
+    for k, j in enumerate(chain):
+        start = None if k == 0 else chain[0] if k == restart else chain[k - 1]
+        if start is None or DECISION[WARMUP + j] != DECISION[WARMUP + start]:
+            order.append(f'let fresh[{k}] = 1')
+    order = '\n'.join(order)
+    seed = SEED.strip('\n')
+    reseed = '\n'.join('  ' + line for line in seed.split('\n'))
     return f'''
 * ---- A0 in every state, return ratios in the first {MARGIN_STATES}, copy {c}
+* The states run from 0 V up to the highest residue and then, restarted
+* from the 0 V operating point, down to the lowest, so that each operating
+* point starts from its neighbour's. The first one of each copy, and one
+* whose decision differs from its neighbour's, take gmin stepping, since
+* Newton failed from there even with 500 iterations.
 let pm_{c} = vector({MARGIN_STATES})
 let cm_pm_{c} = vector({MARGIN_STATES})
 let ugf_{c} = vector({MARGIN_STATES})
@@ -328,8 +385,16 @@ let bn_ugf_{c} = vector({MARGIN_STATES})
 let bp_ugf_{c} = vector({MARGIN_STATES})
 let a0_{c} = vector({STATES})
 let cm_op_{c} = vector({STATES})
-let i = 0
-while i < {STATES}
+let order = vector({STATES})
+let fresh = vector({STATES})
+{order}
+let k = 0
+while k < {STATES}
+  let i = order[k]
+  if k = {restart}
+    setplot $zeroplot_{c}
+{reseed}
+  end
   setplot $tranplot
 {servo}
   let x = dh_state_{c}[i]
@@ -337,6 +402,9 @@ while i < {STATES}
   let x = dl_state_{c}[i]
   alter vdl_{c} dc = $&x
   alter vclk dc = {hold}
+  if fresh[k] = 1
+    option noopiter
+  end
 
 * OTA gain at 1 Hz, output over input, and the CMFB node from the same
 * operating point
@@ -351,13 +419,22 @@ while i < {STATES}
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_{c})
   set cm_op = "$&x"
+{seed}
+  option noopiter=0
   alter vdp_{c} acmag = 0
   alter vdn_{c} acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
+  if k = 0
+    set zeroplot_{c} = $opplot
+  else
+    destroy $opplot
+  end
   let a0_{c}[i] = $a0
   let cm_op_{c}[i] = $cm_op
   let x = cm_tran_{c}[i]
@@ -377,7 +454,7 @@ while i < {STATES}
     let bp_ugf_{c}[i] = $ugf_bp
     echo {c} state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
   end
-  let i = i + 1
+  let k = k + 1
 end
 '''
 
@@ -401,9 +478,9 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
     lines.append('* point converges. It moves a summing node by under 1 uV in a hold.')
     lines.append('.options klu rshunt=1e12')
     lines.append('')
-    lines.append('* Each operating point goes straight to gmin stepping. The plain Newton')
-    lines.append('* start never converged here, and its 100 iterations were a fifth of')
-    lines.append('* the cost of each AC run.')
+    lines.append('* The operating points before the first seeds go straight to gmin')
+    lines.append('* stepping, since the plain Newton start never converged here. The')
+    lines.append('* control block clears noopiter once the MOSFETs carry starting points.')
     lines.append('.options noopiter')
     lines.append('')
     lines.append('* Each AC run keeps its operating point as a plot of its own, the one')
@@ -658,35 +735,85 @@ STATES_TEXT = ['* operating state, with the residue at 0, -0.6, +0.6, +0.3, -0.3
                '* -0.45, +0.55 and -0.55 V.']
 WARM = f'{COUNT[WARMUP]} warm-up conversion{"s" if WARMUP > 1 else ""} at D = 0'
 
-S1 = deck('s1_loop', 'stage-1 differential and common-mode loop gain in hold',
-          'stage-1 hold-loop margins, A0 and crossover',
-          [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
-          [f'* {WARM}, then one conversion for each'] + STATES_TEXT +
-          ['* benches/s1_loop.tcl adds the netlist and the opened core, and runs it.'],
-          [], figures(['c1']))
+def write_decks():
+    S1 = deck('s1_loop', 'stage-1 differential and common-mode loop gain in hold',
+              'stage-1 hold-loop margins, A0 and crossover',
+              [('c1', 1, ODD, 'ib3', 's2', 'ib4')],
+              [f'* {WARM}, then one conversion for each'] + STATES_TEXT +
+              ['* benches/s1_loop.tcl adds the netlist and the opened core, and runs it.'],
+              [], figures(['c1']))
 
-S2 = deck('s2_loop', 'stage-2 differential and common-mode loop gain in hold',
-          'stage-2 hold-loop margins, A0 and crossover',
-          [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
-          ['* Stage 2 holds while the clock is high.',
-           f'* {WARM}, then one conversion for each'] + STATES_TEXT +
-          ['* s2_core itself runs beside the copy.'],
-          s2_twin, figures(['c2']) + twin_figures('c2', EVEN['t']))
+    S2 = deck('s2_loop', 'stage-2 differential and common-mode loop gain in hold',
+              'stage-2 hold-loop margins, A0 and crossover',
+              [('c2', 2, EVEN, 'ib1', 's3odd', 'ib2')],
+              ['* Stage 2 holds while the clock is high.',
+               f'* {WARM}, then one conversion for each'] + STATES_TEXT +
+              ['* s2_core itself runs beside the copy.'],
+              s2_twin, figures(['c2']) + twin_figures('c2', EVEN['t']))
 
-S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
-          'quarter-size stage hold-loop margins, stages 3 and 8',
-          [('c3', 3, ODD, 'ib1', 's3even', 'ib2'), ('c8', 3, EVEN, 'ib3', 'flash', 'ib4')],
-          ['* Stage 3 holds while the clock is low and is loaded by stage 4. Stage 8',
-           '* holds while it is high and is loaded by the flash.',
-           f'* {WARM}, then one conversion for each'] + STATES_TEXT,
-          [], figures(['c3', 'c8']) + [
-              '* ---- each stage on its own',
-              'let pm_stage3_deg = vecmin(pm_c3)',
-              'let pm_stage8_deg = vecmin(pm_c8)',
-              'let cm_pm_stage3_deg = vecmin(cm_pm_c3)',
-              'let cm_pm_stage8_deg = vecmin(cm_pm_c8)',
-              'print pm_stage3_deg pm_stage8_deg cm_pm_stage3_deg cm_pm_stage8_deg',
-          ])
+    S3 = deck('s3_loop', 'stage-3 and stage-8 loop gain in hold',
+              'quarter-size stage hold-loop margins, stages 3 and 8',
+              [('c3', 3, ODD, 'ib1', 's3even', 'ib2'), ('c8', 3, EVEN, 'ib3', 'flash', 'ib4')],
+              ['* Stage 3 holds while the clock is low and is loaded by stage 4. Stage 8',
+               '* holds while it is high and is loaded by the flash.',
+               f'* {WARM}, then one conversion for each'] + STATES_TEXT,
+              [], figures(['c3', 'c8']) + [
+                  '* ---- each stage on its own',
+                  'let pm_stage3_deg = vecmin(pm_c3)',
+                  'let pm_stage8_deg = vecmin(pm_c8)',
+                  'let cm_pm_stage3_deg = vecmin(cm_pm_c3)',
+                  'let cm_pm_stage8_deg = vecmin(cm_pm_c8)',
+                  'print pm_stage3_deg pm_stage8_deg cm_pm_stage3_deg cm_pm_stage8_deg',
+              ])
+    for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3)):
+        open(ROOT + f'benches/{name}.sp', 'w').write(text)
 
-for name, text in (('s1_loop', S1), ('s2_loop', S2), ('s3_loop', S3)):
-    open(ROOT + f'benches/{name}.sp', 'w').write(text)
+
+def write_devices(listing, devices):
+    """Each MOSFET of the flattened listing that ngspice wrote, with its four nodes.
+
+    The listing holds the kit's model cards, about 200 MB, so it is removed
+    once read."""
+    out = []
+    for line in open(listing):
+        words = line.split(None, 8)
+        if len(words) > 7 and words[1] == ':' and words[2].startswith('m'):
+            out.append(' '.join(words[2:7]))
+    os.remove(listing)
+    open(devices, 'w').write('\n'.join(out) + '\n')
+
+
+def read_raw(raw):
+    """Node voltages of the one-point plot that ngspice wrote as an ASCII raw file."""
+    lines = open(raw).read().split('\n')
+    count = int(next(line for line in lines if line.startswith('No. Variables:')).split()[-1])
+    start = lines.index('Variables:') + 1
+    names = [lines[start + k].split()[1].lower() for k in range(count)]
+    values = ' '.join(lines[lines.index('Values:') + 1:]).split()[1:count + 1]
+    volts = {'0': 0.0}
+    for name, value in zip(names, values):
+        volts[name[2:-1] if name.startswith('v(') else name] = float(value)
+    return volts
+
+
+def write_seeds(devices, raw, script):
+    """The starting point (ic) of each MOSFET, from the operating point in the raw file."""
+    volts = read_raw(raw)
+    out = ['*ng_script']
+    for line in open(devices):
+        name, drain, gate, source, body = line.split()
+        try:
+            d, g, s, b = (volts[n] for n in (drain, gate, source, body))
+        except KeyError:
+            continue
+        out.append(f'alter @{name}[ic] = [ {d - s:.9g} {g - s:.9g} {b - s:.9g} ]')
+    open(script, 'w').write('\n'.join(out) + '\n')
+
+
+if __name__ == '__main__':
+    if sys.argv[1:2] == ['devices']:
+        write_devices(*sys.argv[2:4])
+    elif sys.argv[1:2] == ['seed']:
+        write_seeds(*sys.argv[2:5])
+    else:
+        write_decks()

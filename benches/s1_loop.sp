@@ -11,9 +11,9 @@ s1_loop stage-1 differential and common-mode loop gain in hold
 * point converges. It moves a summing node by under 1 uV in a hold.
 .options klu rshunt=1e12
 
-* Each operating point goes straight to gmin stepping. The plain Newton
-* start never converged here, and its 100 iterations were a fifth of
-* the cost of each AC run.
+* The operating points before the first seeds go straight to gmin
+* stepping, since the plain Newton start never converged here. The
+* control block clears noopiter once the MOSFETs carry starting points.
 .options noopiter
 
 * Each AC run keeps its operating point as a plot of its own, the one
@@ -236,7 +236,22 @@ foreach r rsp_c1 rsn_c1 rcp_c1 rcn_c1 rlp_c1 rln_c1
   alter $r = 1
 end
 
+* ---- starting points of the operating points
+* Every MOSFET of the flattened deck gets its starting point (ic) from
+* the operating point of the current plot, written out and turned into
+* alter commands by gen_loop.py. The next operating point then takes a
+* few Newton steps, where gmin stepping from the default start takes
+* about 600 or more.
+set filetype=ascii
+listing e > loop_listing.txt
+shell python3 $ROOT/benches/gen_loop.py devices loop_listing.txt loop_devices.txt
+
 * ---- A0 in every state, return ratios in the first 3, copy c1
+* The states run from 0 V up to the highest residue and then, restarted
+* from the 0 V operating point, down to the lowest, so that each operating
+* point starts from its neighbour's. The first one of each copy, and one
+* whose decision differs from its neighbour's, take gmin stepping, since
+* Newton failed from there even with 500 iterations.
 let pm_c1 = vector(3)
 let cm_pm_c1 = vector(3)
 let ugf_c1 = vector(3)
@@ -246,8 +261,29 @@ let bn_ugf_c1 = vector(3)
 let bp_ugf_c1 = vector(3)
 let a0_c1 = vector(9)
 let cm_op_c1 = vector(9)
-let i = 0
-while i < 9
+let order = vector(9)
+let fresh = vector(9)
+let order[0] = 0
+let order[1] = 3
+let order[2] = 5
+let order[3] = 7
+let order[4] = 2
+let order[5] = 4
+let order[6] = 6
+let order[7] = 8
+let order[8] = 1
+let fresh[0] = 1
+let fresh[4] = 1
+let fresh[8] = 1
+let k = 0
+while k < 9
+  let i = order[k]
+  if k = 5
+    setplot $zeroplot_c1
+    write loop_op.raw
+    shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+    source loop_seed.ngs
+  end
   setplot $tranplot
   let x = osp_c1[i]
   alter vsp_c1 dc = $&x
@@ -266,6 +302,9 @@ while i < 9
   let x = dl_state_c1[i]
   alter vdl_c1 dc = $&x
   alter vclk dc = 0
+  if fresh[k] = 1
+    option noopiter
+  end
 
 * OTA gain at 1 Hz, output over input, and the CMFB node from the same
 * operating point
@@ -280,13 +319,24 @@ while i < 9
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_c1)
   set cm_op = "$&x"
+  write loop_op.raw
+  shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+  source loop_seed.ngs
+  option noopiter=0
   alter vdp_c1 acmag = 0
   alter vdn_c1 acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
+  if k = 0
+    set zeroplot_c1 = $opplot
+  else
+    destroy $opplot
+  end
   let a0_c1[i] = $a0
   let cm_op_c1[i] = $cm_op
   let x = cm_tran_c1[i]
@@ -300,12 +350,25 @@ while i < 9
   ac dec 20 1meg 1g
   let tv = -(v(sp_c1) - v(sn_c1))/(v(gp_c1) - v(gn_c1))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vdp_c1 acmag = 0
   alter vdn_c1 acmag = 0
   alter idp_c1 acmag = 0.5
   alter idn_c1 acmag = -0.5
   ac dec 20 1meg 1g
   let y = i(vdp_c1) - i(vdn_c1)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -318,14 +381,29 @@ while i < 9
   set ugf_dm = "$&ugf_dm"
   alter idp_c1 acmag = 0
   alter idn_c1 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vcb_c1 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(cm_c1))/(v(cg_c1))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vcb_c1 acmag = 0
   alter icb_c1 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vcb_c1)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -337,14 +415,29 @@ while i < 9
   set pm_cm = "$&x"
   set ugf_cm = "$&ugf_cm"
   alter icb_c1 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbnr_c1 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bn_c1_out))/(v(bn_c1_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbnr_c1 acmag = 0
   alter ibnr_c1 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbnr_c1)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -356,14 +449,29 @@ while i < 9
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c1 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbpr_c1 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bp_c1_out))/(v(bp_c1_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbpr_c1 acmag = 0
   alter ibpr_c1 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbpr_c1)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -375,6 +483,8 @@ while i < 9
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
   alter ibpr_c1 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
     setplot $tranplot
     let pm_c1[i] = $pm_dm
     let cm_pm_c1[i] = $pm_cm
@@ -385,7 +495,7 @@ while i < 9
     let bp_ugf_c1[i] = $ugf_bp
     echo c1 state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
   end
-  let i = i + 1
+  let k = k + 1
 end
 
 * ---- figures

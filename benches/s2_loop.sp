@@ -11,9 +11,9 @@ s2_loop stage-2 differential and common-mode loop gain in hold
 * point converges. It moves a summing node by under 1 uV in a hold.
 .options klu rshunt=1e12
 
-* Each operating point goes straight to gmin stepping. The plain Newton
-* start never converged here, and its 100 iterations were a fifth of
-* the cost of each AC run.
+* The operating points before the first seeds go straight to gmin
+* stepping, since the plain Newton start never converged here. The
+* control block clears noopiter once the MOSFETs carry starting points.
 .options noopiter
 
 * Each AC run keeps its operating point as a plot of its own, the one
@@ -287,7 +287,22 @@ foreach r rsp_c2 rsn_c2 rcp_c2 rcn_c2 rlp_c2 rln_c2
   alter $r = 1
 end
 
+* ---- starting points of the operating points
+* Every MOSFET of the flattened deck gets its starting point (ic) from
+* the operating point of the current plot, written out and turned into
+* alter commands by gen_loop.py. The next operating point then takes a
+* few Newton steps, where gmin stepping from the default start takes
+* about 600 or more.
+set filetype=ascii
+listing e > loop_listing.txt
+shell python3 $ROOT/benches/gen_loop.py devices loop_listing.txt loop_devices.txt
+
 * ---- A0 in every state, return ratios in the first 3, copy c2
+* The states run from 0 V up to the highest residue and then, restarted
+* from the 0 V operating point, down to the lowest, so that each operating
+* point starts from its neighbour's. The first one of each copy, and one
+* whose decision differs from its neighbour's, take gmin stepping, since
+* Newton failed from there even with 500 iterations.
 let pm_c2 = vector(3)
 let cm_pm_c2 = vector(3)
 let ugf_c2 = vector(3)
@@ -297,8 +312,29 @@ let bn_ugf_c2 = vector(3)
 let bp_ugf_c2 = vector(3)
 let a0_c2 = vector(9)
 let cm_op_c2 = vector(9)
-let i = 0
-while i < 9
+let order = vector(9)
+let fresh = vector(9)
+let order[0] = 0
+let order[1] = 3
+let order[2] = 5
+let order[3] = 7
+let order[4] = 2
+let order[5] = 4
+let order[6] = 6
+let order[7] = 8
+let order[8] = 1
+let fresh[0] = 1
+let fresh[4] = 1
+let fresh[8] = 1
+let k = 0
+while k < 9
+  let i = order[k]
+  if k = 5
+    setplot $zeroplot_c2
+    write loop_op.raw
+    shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+    source loop_seed.ngs
+  end
   setplot $tranplot
   let x = osp_c2[i]
   alter vsp_c2 dc = $&x
@@ -317,6 +353,9 @@ while i < 9
   let x = dl_state_c2[i]
   alter vdl_c2 dc = $&x
   alter vclk dc = $&vlogic
+  if fresh[k] = 1
+    option noopiter
+  end
 
 * OTA gain at 1 Hz, output over input, and the CMFB node from the same
 * operating point
@@ -331,13 +370,24 @@ while i < 9
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_c2)
   set cm_op = "$&x"
+  write loop_op.raw
+  shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+  source loop_seed.ngs
+  option noopiter=0
   alter vdp_c2 acmag = 0
   alter vdn_c2 acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
+  if k = 0
+    set zeroplot_c2 = $opplot
+  else
+    destroy $opplot
+  end
   let a0_c2[i] = $a0
   let cm_op_c2[i] = $cm_op
   let x = cm_tran_c2[i]
@@ -351,12 +401,25 @@ while i < 9
   ac dec 20 1meg 1g
   let tv = -(v(sp_c2) - v(sn_c2))/(v(gp_c2) - v(gn_c2))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vdp_c2 acmag = 0
   alter vdn_c2 acmag = 0
   alter idp_c2 acmag = 0.5
   alter idn_c2 acmag = -0.5
   ac dec 20 1meg 1g
   let y = i(vdp_c2) - i(vdn_c2)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -369,14 +432,29 @@ while i < 9
   set ugf_dm = "$&ugf_dm"
   alter idp_c2 acmag = 0
   alter idn_c2 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vcb_c2 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(cm_c2))/(v(cg_c2))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vcb_c2 acmag = 0
   alter icb_c2 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vcb_c2)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -388,14 +466,29 @@ while i < 9
   set pm_cm = "$&x"
   set ugf_cm = "$&ugf_cm"
   alter icb_c2 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbnr_c2 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bn_c2_out))/(v(bn_c2_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbnr_c2 acmag = 0
   alter ibnr_c2 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbnr_c2)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -407,14 +500,29 @@ while i < 9
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c2 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbpr_c2 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bp_c2_out))/(v(bp_c2_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbpr_c2 acmag = 0
   alter ibpr_c2 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbpr_c2)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -426,6 +534,8 @@ while i < 9
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
   alter ibpr_c2 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
     setplot $tranplot
     let pm_c2[i] = $pm_dm
     let cm_pm_c2[i] = $pm_cm
@@ -436,7 +546,7 @@ while i < 9
     let bp_ugf_c2[i] = $ugf_bp
     echo c2 state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
   end
-  let i = i + 1
+  let k = k + 1
 end
 
 * ---- figures

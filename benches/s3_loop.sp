@@ -12,9 +12,9 @@ s3_loop stage-3 and stage-8 loop gain in hold
 * point converges. It moves a summing node by under 1 uV in a hold.
 .options klu rshunt=1e12
 
-* Each operating point goes straight to gmin stepping. The plain Newton
-* start never converged here, and its 100 iterations were a fifth of
-* the cost of each AC run.
+* The operating points before the first seeds go straight to gmin
+* stepping, since the plain Newton start never converged here. The
+* control block clears noopiter once the MOSFETs carry starting points.
 .options noopiter
 
 * Each AC run keeps its operating point as a plot of its own, the one
@@ -373,7 +373,22 @@ foreach r rsp_c3 rsn_c3 rcp_c3 rcn_c3 rlp_c3 rln_c3 rsp_c8 rsn_c8 rcp_c8 rcn_c8
   alter $r = 1
 end
 
+* ---- starting points of the operating points
+* Every MOSFET of the flattened deck gets its starting point (ic) from
+* the operating point of the current plot, written out and turned into
+* alter commands by gen_loop.py. The next operating point then takes a
+* few Newton steps, where gmin stepping from the default start takes
+* about 600 or more.
+set filetype=ascii
+listing e > loop_listing.txt
+shell python3 $ROOT/benches/gen_loop.py devices loop_listing.txt loop_devices.txt
+
 * ---- A0 in every state, return ratios in the first 3, copy c3
+* The states run from 0 V up to the highest residue and then, restarted
+* from the 0 V operating point, down to the lowest, so that each operating
+* point starts from its neighbour's. The first one of each copy, and one
+* whose decision differs from its neighbour's, take gmin stepping, since
+* Newton failed from there even with 500 iterations.
 let pm_c3 = vector(3)
 let cm_pm_c3 = vector(3)
 let ugf_c3 = vector(3)
@@ -383,8 +398,29 @@ let bn_ugf_c3 = vector(3)
 let bp_ugf_c3 = vector(3)
 let a0_c3 = vector(9)
 let cm_op_c3 = vector(9)
-let i = 0
-while i < 9
+let order = vector(9)
+let fresh = vector(9)
+let order[0] = 0
+let order[1] = 3
+let order[2] = 5
+let order[3] = 7
+let order[4] = 2
+let order[5] = 4
+let order[6] = 6
+let order[7] = 8
+let order[8] = 1
+let fresh[0] = 1
+let fresh[4] = 1
+let fresh[8] = 1
+let k = 0
+while k < 9
+  let i = order[k]
+  if k = 5
+    setplot $zeroplot_c3
+    write loop_op.raw
+    shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+    source loop_seed.ngs
+  end
   setplot $tranplot
   let x = osp_c3[i]
   alter vsp_c3 dc = $&x
@@ -403,6 +439,9 @@ while i < 9
   let x = dl_state_c3[i]
   alter vdl_c3 dc = $&x
   alter vclk dc = 0
+  if fresh[k] = 1
+    option noopiter
+  end
 
 * OTA gain at 1 Hz, output over input, and the CMFB node from the same
 * operating point
@@ -417,13 +456,24 @@ while i < 9
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_c3)
   set cm_op = "$&x"
+  write loop_op.raw
+  shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+  source loop_seed.ngs
+  option noopiter=0
   alter vdp_c3 acmag = 0
   alter vdn_c3 acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
+  if k = 0
+    set zeroplot_c3 = $opplot
+  else
+    destroy $opplot
+  end
   let a0_c3[i] = $a0
   let cm_op_c3[i] = $cm_op
   let x = cm_tran_c3[i]
@@ -437,12 +487,25 @@ while i < 9
   ac dec 20 1meg 1g
   let tv = -(v(sp_c3) - v(sn_c3))/(v(gp_c3) - v(gn_c3))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vdp_c3 acmag = 0
   alter vdn_c3 acmag = 0
   alter idp_c3 acmag = 0.5
   alter idn_c3 acmag = -0.5
   ac dec 20 1meg 1g
   let y = i(vdp_c3) - i(vdn_c3)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -455,14 +518,29 @@ while i < 9
   set ugf_dm = "$&ugf_dm"
   alter idp_c3 acmag = 0
   alter idn_c3 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vcb_c3 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(cm_c3))/(v(cg_c3))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vcb_c3 acmag = 0
   alter icb_c3 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vcb_c3)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -474,14 +552,29 @@ while i < 9
   set pm_cm = "$&x"
   set ugf_cm = "$&ugf_cm"
   alter icb_c3 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbnr_c3 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bn_c3_out))/(v(bn_c3_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbnr_c3 acmag = 0
   alter ibnr_c3 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbnr_c3)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -493,14 +586,29 @@ while i < 9
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c3 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbpr_c3 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bp_c3_out))/(v(bp_c3_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbpr_c3 acmag = 0
   alter ibpr_c3 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbpr_c3)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -512,6 +620,8 @@ while i < 9
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
   alter ibpr_c3 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
     setplot $tranplot
     let pm_c3[i] = $pm_dm
     let cm_pm_c3[i] = $pm_cm
@@ -522,10 +632,15 @@ while i < 9
     let bp_ugf_c3[i] = $ugf_bp
     echo c3 state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
   end
-  let i = i + 1
+  let k = k + 1
 end
 
 * ---- A0 in every state, return ratios in the first 3, copy c8
+* The states run from 0 V up to the highest residue and then, restarted
+* from the 0 V operating point, down to the lowest, so that each operating
+* point starts from its neighbour's. The first one of each copy, and one
+* whose decision differs from its neighbour's, take gmin stepping, since
+* Newton failed from there even with 500 iterations.
 let pm_c8 = vector(3)
 let cm_pm_c8 = vector(3)
 let ugf_c8 = vector(3)
@@ -535,8 +650,29 @@ let bn_ugf_c8 = vector(3)
 let bp_ugf_c8 = vector(3)
 let a0_c8 = vector(9)
 let cm_op_c8 = vector(9)
-let i = 0
-while i < 9
+let order = vector(9)
+let fresh = vector(9)
+let order[0] = 0
+let order[1] = 3
+let order[2] = 5
+let order[3] = 7
+let order[4] = 2
+let order[5] = 4
+let order[6] = 6
+let order[7] = 8
+let order[8] = 1
+let fresh[0] = 1
+let fresh[4] = 1
+let fresh[8] = 1
+let k = 0
+while k < 9
+  let i = order[k]
+  if k = 5
+    setplot $zeroplot_c8
+    write loop_op.raw
+    shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+    source loop_seed.ngs
+  end
   setplot $tranplot
   let x = osp_c8[i]
   alter vsp_c8 dc = $&x
@@ -551,6 +687,9 @@ while i < 9
   let x = dl_state_c8[i]
   alter vdl_c8 dc = $&x
   alter vclk dc = $&vlogic
+  if fresh[k] = 1
+    option noopiter
+  end
 
 * OTA gain at 1 Hz, output over input, and the CMFB node from the same
 * operating point
@@ -565,13 +704,24 @@ while i < 9
     set opplot = $last
     set last = $name
   end
+  set a0plot = $last
   setplot $opplot
   let x = v(cm_c8)
   set cm_op = "$&x"
+  write loop_op.raw
+  shell python3 $ROOT/benches/gen_loop.py seed loop_devices.txt loop_op.raw loop_seed.ngs
+  source loop_seed.ngs
+  option noopiter=0
   alter vdp_c8 acmag = 0
   alter vdn_c8 acmag = 0
 
   setplot $tranplot
+  destroy $a0plot
+  if k = 0
+    set zeroplot_c8 = $opplot
+  else
+    destroy $opplot
+  end
   let a0_c8[i] = $a0
   let cm_op_c8[i] = $cm_op
   let x = cm_tran_c8[i]
@@ -585,12 +735,25 @@ while i < 9
   ac dec 20 1meg 1g
   let tv = -(v(sp_c8) - v(sn_c8))/(v(gp_c8) - v(gn_c8))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vdp_c8 acmag = 0
   alter vdn_c8 acmag = 0
   alter idp_c8 acmag = 0.5
   alter idn_c8 acmag = -0.5
   ac dec 20 1meg 1g
   let y = i(vdp_c8) - i(vdn_c8)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -603,14 +766,29 @@ while i < 9
   set ugf_dm = "$&ugf_dm"
   alter idp_c8 acmag = 0
   alter idn_c8 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vcb_c8 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(cm_c8))/(v(cg_c8))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vcb_c8 acmag = 0
   alter icb_c8 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vcb_c8)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -622,14 +800,29 @@ while i < 9
   set pm_cm = "$&x"
   set ugf_cm = "$&ugf_cm"
   alter icb_c8 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbnr_c8 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bn_c8_out))/(v(bn_c8_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbnr_c8 acmag = 0
   alter ibnr_c8 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbnr_c8)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -641,14 +834,29 @@ while i < 9
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
   alter ibnr_c8 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
   alter vbpr_c8 acmag = 1
   ac dec 20 1meg 1g
   let tv = -(v(bp_c8_out))/(v(bp_c8_gate))
   set vplot = $curplot
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set vop = $before
   alter vbpr_c8 acmag = 0
   alter ibpr_c8 acmag = 1
   ac dec 20 1meg 1g
   let y = i(vbpr_c8)
+  set last = none
+  foreach name $plots
+  set before = $last
+  set last = $name
+  end
+  set iop = $before
+  set iplot = $curplot
   let ti = -(1 + y)/y
   let tv = {$vplot}.tv
   let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -660,6 +868,8 @@ while i < 9
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
   alter ibpr_c8 acmag = 0
+  setplot $tranplot
+  destroy $vop $vplot $iop $iplot
     setplot $tranplot
     let pm_c8[i] = $pm_dm
     let cm_pm_c8[i] = $pm_cm
@@ -670,7 +880,7 @@ while i < 9
     let bp_ugf_c8[i] = $ugf_bp
     echo c8 state $&i pm $pm_dm cm_pm $pm_cm ugf $ugf_dm booster_n pm $pm_bn ugf $ugf_bn booster_p pm $pm_bp ugf $ugf_bp
   end
-  let i = i + 1
+  let k = k + 1
 end
 
 * ---- figures, the lower of the copies
