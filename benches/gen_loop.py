@@ -273,11 +273,7 @@ RETURN_RATIO = r'''
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
-  meas ac ugf_{tag} when loop_db=0 fall=1
-  meas ac phase_{tag} find loop_ph at=ugf_{tag}
-  let x = 180 + phase_{tag}
-  set pm_{tag} = "$&x"
-  set ugf_{tag} = "$&ugf_{tag}"
+{measure}
   alter {isrc} acmag = 0
   {ineg0}
   setplot $tranplot
@@ -290,11 +286,40 @@ RETURN_RATIO = r'''
 LAST_PLOTS = 'set last = none\n  foreach name $plots\n    set before = $last\n    set last = $name\n  end'
 
 
-def return_ratio(tag, vsrc, isrc, ret, inj, cur, pair=None):
+MEASURE = r'''  meas ac ugf_{tag} when loop_db=0 fall=1
+  meas ac phase_{tag} find loop_ph at=ugf_{tag}
+  let x = 180 + phase_{tag}
+  set pm_{tag} = "$&x"
+  set ugf_{tag} = "$&ugf_{tag}"'''
+
+# A booster loop whose gain stays under 0 dB, as with a cascode out of
+# saturation, has no crossover. Its state then gets a margin of NO_CROSSING
+# and a crossover of 1 THz, which the lowest figures pass over, and it is
+# counted in booster_no_crossover.
+NO_CROSSING = 1000
+GUARDED = r'''  let crossing = 0
+  if vecmax(loop_db) > 0
+    if vecmin(loop_db) < 0
+      let crossing = 1
+    end
+  end
+  if crossing > 0
+  {measure}
+  else
+    set pm_{tag} = "{none}"
+    set ugf_{tag} = "1e12"
+  end'''
+
+
+def return_ratio(tag, vsrc, isrc, ret, inj, cur, pair=None, guarded=False):
     # pair: the second source of a differential injection, driven in antiphase
     v2, i2 = pair if pair else (None, None)
+    measure = MEASURE.format(tag=tag)
+    if guarded:
+        measure = GUARDED.format(tag=tag, none=NO_CROSSING, measure=measure.strip())
     return RETURN_RATIO.format(
         tag=tag, sweep=SWEEP, last=LAST_PLOTS, vsrc=vsrc, isrc=isrc, ret=ret, inj=inj, cur=cur,
+        measure=measure,
         mag='0.5' if pair else '1',
         vneg=f'alter {v2} acmag = -0.5' if pair else '',
         vneg0=f'alter {v2} acmag = 0' if pair else '',
@@ -355,8 +380,10 @@ def control_ac(c, hold, load_servo):
     loops = (return_ratio('dm', f'vdp_{c}', f'idp_{c}', f'v(sp_{c}) - v(sn_{c})', f'v(gp_{c}) - v(gn_{c})',
                           f'i(vdp_{c}) - i(vdn_{c})', (f'vdn_{c}', f'idn_{c}'))
              + return_ratio('cm', f'vcb_{c}', f'icb_{c}', f'v(cm_{c})', f'v(cg_{c})', f'i(vcb_{c})')
-             + return_ratio('bn', f'vbnr_{c}', f'ibnr_{c}', f'v(bn_{c}_out)', f'v(bn_{c}_gate)', f'i(vbnr_{c})')
-             + return_ratio('bp', f'vbpr_{c}', f'ibpr_{c}', f'v(bp_{c}_out)', f'v(bp_{c}_gate)', f'i(vbpr_{c})'))
+             + return_ratio('bn', f'vbnr_{c}', f'ibnr_{c}', f'v(bn_{c}_out)', f'v(bn_{c}_gate)', f'i(vbnr_{c})',
+                            guarded=True)
+             + return_ratio('bp', f'vbpr_{c}', f'ibpr_{c}', f'v(bp_{c}_out)', f'v(bp_{c}_gate)', f'i(vbpr_{c})',
+                            guarded=True))
     loops = '\n'.join('  ' + line.strip() for line in loops.split('\n') if line.strip())
     rising, falling = chains()
     chain = rising + falling
@@ -672,6 +699,10 @@ def figures(cs):
     out += lowest('ugf_hz', [f'ugf_{c}' for c in cs])
     out.append('let ugf_mhz = ugf_hz/1e6')
     out += lowest('booster_pm_deg', [f'b{t}_pm_{c}' for c in cs for t in 'np'])
+    out.append(f'let booster_no_crossover = 0')
+    for c in cs:
+        for t in 'np':
+            out.append(f'let booster_no_crossover = booster_no_crossover + length(b{t}_pm_{c})*mean(b{t}_pm_{c} ge {NO_CROSSING})')
     out += lowest('booster_ugf_hz', [f'b{t}_ugf_{c}' for c in cs for t in 'np'])
     out.append('let booster_ugf_mhz = booster_ugf_hz/1e6')
     for (tag, j) in RESIDUES:
@@ -683,7 +714,10 @@ def figures(cs):
         out.append(f'let gap[{k}] = vecmax(abs(cm_op_{c} - cm_tran_{c}))')
     out.append('let cmfb_gap_mv = 1000*vecmax(gap)')
     out.append('print ' + ' '.join(f'a0_at_{tag}_db' for (tag, _) in RESIDUES))
-    out.append('print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv')
+    out.append('print pm_deg cm_pm_deg ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv booster_no_crossover')
+    out.append(f'if booster_pm_deg < {NO_CROSSING}')
+    out.append('  print booster_pm_deg booster_ugf_mhz')
+    out.append('end')
     return out
 
 

@@ -443,11 +443,22 @@ while k < 9
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
+  let crossing = 0
+  if vecmax(loop_db) > 0
+  if vecmin(loop_db) < 0
+  let crossing = 1
+  end
+  end
+  if crossing > 0
   meas ac ugf_bn when loop_db=0 fall=1
   meas ac phase_bn find loop_ph at=ugf_bn
   let x = 180 + phase_bn
   set pm_bn = "$&x"
   set ugf_bn = "$&ugf_bn"
+  else
+  set pm_bn = "1000"
+  set ugf_bn = "1e12"
+  end
   alter ibnr_c1 acmag = 0
   setplot $tranplot
   destroy $vop $vplot $iop $iplot
@@ -477,11 +488,22 @@ while k < 9
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_ph = 180/pi*cph(loop)
+  let crossing = 0
+  if vecmax(loop_db) > 0
+  if vecmin(loop_db) < 0
+  let crossing = 1
+  end
+  end
+  if crossing > 0
   meas ac ugf_bp when loop_db=0 fall=1
   meas ac phase_bp find loop_ph at=ugf_bp
   let x = 180 + phase_bp
   set pm_bp = "$&x"
   set ugf_bp = "$&ugf_bp"
+  else
+  set pm_bp = "1000"
+  set ugf_bp = "1e12"
+  end
   alter ibpr_c1 acmag = 0
   setplot $tranplot
   destroy $vop $vplot $iop $iplot
@@ -513,6 +535,9 @@ let pick = vector(2)
 let pick[0] = vecmin(bn_pm_c1)
 let pick[1] = vecmin(bp_pm_c1)
 let booster_pm_deg = vecmin(pick)
+let booster_no_crossover = 0
+let booster_no_crossover = booster_no_crossover + length(bn_pm_c1)*mean(bn_pm_c1 ge 1000)
+let booster_no_crossover = booster_no_crossover + length(bp_pm_c1)*mean(bp_pm_c1 ge 1000)
 let pick = vector(2)
 let pick[0] = vecmin(bn_ugf_c1)
 let pick[1] = vecmin(bp_ugf_c1)
@@ -562,7 +587,10 @@ let gap = vector(1)
 let gap[0] = vecmax(abs(cm_op_c1 - cm_tran_c1))
 let cmfb_gap_mv = 1000*vecmax(gap)
 print a0_at_0_db a0_at_m060_db a0_at_p060_db a0_at_p030_db a0_at_m030_db a0_at_p045_db a0_at_m045_db a0_at_p055_db a0_at_m055_db
-print pm_deg cm_pm_deg ugf_mhz booster_pm_deg booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv
+print pm_deg cm_pm_deg ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv booster_no_crossover
+if booster_pm_deg < 1000
+  print booster_pm_deg booster_ugf_mhz
+end
 
 * CPU of this run, for the CI summary
 shell tclsh $ROOT/benches/cpu_time.tcl

@@ -138,10 +138,15 @@ foreach pattern {{(?m)^Error.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*singu
 }
 
 # ---------------------------------------------------------------- figures
+# The booster figures are left out when no booster loop crossed 0 dB in
+# any of the three margin states, two loops each.
 set figures {
     a0_at_0_db a0_at_m060_db a0_at_p060_db a0_at_p030_db a0_at_m030_db a0_at_p045_db
-    a0_at_m045_db a0_at_p055_db a0_at_m055_db pm_deg cm_pm_deg ugf_mhz booster_pm_deg
-    booster_ugf_mhz a0_min_db a0_full_scale_db cmfb_gap_mv cpu_s
+    a0_at_m045_db a0_at_p055_db a0_at_m055_db pm_deg cm_pm_deg ugf_mhz a0_min_db
+    a0_full_scale_db cmfb_gap_mv booster_no_crossover cpu_s
+}
+if {![regexp {(?m)^booster_no_crossover = (\S+)\s*$} $text -> open_loops] || $open_loops < 6} {
+    lappend figures booster_pm_deg booster_ugf_mhz
 }
 foreach name $figures {
     if {![regexp "(?m)^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
