@@ -96,10 +96,10 @@ XMPBC ibias vgp vrp vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=24 nf=1 ad=6.96 as=6.
 XMPGD vgp vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0  sb=0 sd=0 mult=1 m=1
 XMNGS vgp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0  sd=0 mult=1 m=1
 XMPL1 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=48 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 nrd=0.006042 nrs=0.006042  sa=0 sb=0 sd=0 mult=1 m=1
-XMNRC vbn vgc vrn vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
+XMNRC vbn vgc vrn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
 XMNR vrn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0  sd=0 mult=1 m=1
 XMPGS vgc ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0  sb=0 sd=0 mult=1 m=1
-XMNGD vgc vgc vss vss sky130_fd_pr__nfet_01v8 L=3 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0  sd=0 mult=1 m=1
+XMNGD vgc vgc vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 nrd=0.2522 nrs=0.2522 sa=0  sb=0 sd=0 mult=1 m=1
 XCRN vrn vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 XCRP vrp vdda sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 XMP0 tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=288 nf=12 ad=41.76 as=48.72 pd=291.48 ps=340.06 nrd=0.001007  nrs=0.001007 sa=0 sb=0 sd=0 mult=1 m=1
@@ -109,8 +109,8 @@ XMN3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=104 nf=4 ad=15.08 as=22.62 
 XMN4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=104 nf=4 ad=15.08 as=22.62 pd=105.16 ps=157.74 nrd=0.002788 nrs=0.002788 sa=0  sb=0 sd=0 mult=1 m=1
 XMN3C foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0  sb=0 sd=0 mult=1 m=1
 XMN4C foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0  sb=0 sd=0 mult=1 m=1
-XMN5 outn gcn foldn vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.009062 nrs=0.009062 sa=0  sb=0 sd=0 mult=1 m=1
-XMN6 outp gcp foldp vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.009062 nrs=0.009062 sa=0  sb=0 sd=0 mult=1 m=1
+XMN5 outn gcn foldn vss sky130_fd_pr__nfet_01v8 L=0.75 W=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 nrd=0.003021 nrs=0.003021  sa=0 sb=0 sd=0 mult=1 m=1
+XMN6 outp gcp foldp vss sky130_fd_pr__nfet_01v8 L=0.75 W=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 nrd=0.003021 nrs=0.003021  sa=0 sb=0 sd=0 mult=1 m=1
 XMP3 srcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=144 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32 nrd=0.002014  nrs=0.002014 sa=0 sb=0 sd=0 mult=1 m=1
 XMP4 srcp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=144 nf=6 ad=20.88 as=27.84 pd=145.74 ps=194.32 nrd=0.002014  nrs=0.002014 sa=0 sb=0 sd=0 mult=1 m=1
 XMP5 outn gpn srcn vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 nrd=0.004531 nrs=0.004531  sa=0 sb=0 sd=0 mult=1 m=1

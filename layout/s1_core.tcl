@@ -25,10 +25,10 @@ set ota_devices {
     PGD  pfet_lvt  vgp    vgp    vdda   vdda      6    3      1
     NGS  nfet      vgp    vbn    vss    vss      12    3      1
     PL1  pfet_lvt  vbn    ibias  vdda   vdda     48    3      4
-    NRC  nfet      vbn    vgc    vrn    vss      24    1      2
+    NRC  nfet_lvt  vbn    vgc    vrn    vss      24    1      2
     NR   nfet      vrn    vbn    vss    vss      24    3      2
     PGS  pfet_lvt  vgc    ibias  vdda   vdda     24    3      2
-    NGD  nfet      vgc    vgc    vss    vss     1.2    3      1
+    NGD  nfet      vgc    vgc    vss    vss     1.15   1.5    1
     P0   pfet_lvt  tail   ibias  vdda   vdda    288    3     24
     P1   pfet_lvt  foldn  sumn   tail   tail     80    0.5    8
     P2   pfet_lvt  foldp  sump   tail   tail     80    0.5    8
@@ -36,8 +36,8 @@ set ota_devices {
     N4   nfet      foldp  vbn    vss    vss     104    3      8
     N3C  nfet      foldn  cmfb   vss    vss      16    0.5    2
     N4C  nfet      foldp  cmfb   vss    vss      16    0.5    2
-    N5   nfet      outn   gcn    foldn  vss      32    1      4
-    N6   nfet      outp   gcp    foldp  vss      32    1      4
+    N5   nfet      outn   gcn    foldn  vss      96    0.75   8
+    N6   nfet      outp   gcp    foldp  vss      96    0.75   8
     P3   pfet_lvt  srcn   ibias  vdda   vdda    144    3     12
     P4   pfet_lvt  srcp   ibias  vdda   vdda    144    3     12
     P5   pfet_lvt  outn   gpn    srcn   vdda     64    1      8
@@ -168,7 +168,7 @@ set cap_pitch_y [expr {$cap_side + 0.4 + 1.4}]
 set ports {inp inn outp outn refp refn vcm vcmi ibias ps psb pse ph phb
     a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb
     b_m b_mb vdda vss}
-set probes {sump sumn cmfb vbn}
+set probes {sump sumn cmfb vbn gcn gcp gpn gpp}
 
 # Spines of a differential pair sit mirrored about the axis, listed from
 # the outside in.

@@ -113,7 +113,7 @@ C {lab_pin.sym} 1780 200 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1820 230 0 0 {name=l19 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 200 0 0 {name=l20 sig_type=std_logic lab=vdda}
 T {bias leg current, 20 uA, so that vbn recovers from a hold step within 20 ns} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MNRC
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=MNRC
 L=1
 W=24
 nf=2
@@ -125,14 +125,14 @@ nrd=0.01208
 nrs=0.01208
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2220 170 0 0 {name=l21 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2180 200 0 0 {name=l22 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 2220 230 0 0 {name=l23 sig_type=std_logic lab=vrn}
 C {lab_pin.sym} 2220 200 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {cascode that sets vrn one gate-source voltage under vgc} 2240 240 0 0 0.2 0.2 {}
+T {lvt cascode that sets vrn one gate-source voltage under vgc. Its lower threshold gives vrn a fixed part, so vrn rises less with the bias current.} 2240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MNR
 L=3
 W=24
@@ -174,15 +174,15 @@ C {lab_pin.sym} 3020 230 0 0 {name=l31 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 3020 200 0 0 {name=l32 sig_type=std_logic lab=vdda}
 T {10 uA into MNGD} 3040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MNGD
-L=3
-W=1.2
+L=1.5
+W=1.15
 nf=1
-ad=0.348
-as=0.348
-pd=2.98
-ps=2.98
-nrd=0.2417
-nrs=0.2417
+ad=0.3335
+as=0.3335
+pd=2.88
+ps=2.88
+nrd=0.2522
+nrs=0.2522
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -192,7 +192,7 @@ C {lab_pin.sym} 220 470 0 0 {name=l33 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 180 500 0 0 {name=l34 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 220 530 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 500 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {narrow diode, so that vrn tracks the folding-source saturation voltage plus about 0.2 V, which a booster offset cannot use up} 240 540 0 0 0.2 0.2 {}
+T {short narrow diode, so that vrn sits 0.18 to 0.21 V above the folding-source saturation voltage at every corner, which a booster offset cannot use up} 240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 500 0 0 {name=CRN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l37 sig_type=std_logic lab=vrn}
 C {lab_pin.sym} 600 530 0 0 {name=l38 sig_type=std_logic lab=vss}
@@ -342,15 +342,15 @@ C {lab_pin.sym} 620 830 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {CMFB share, about 33 uA at vbn, so that the common-mode loop crosses near 10 MHz. Short, so that its gate stays under the sense capacitance.} 640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MN5
-L=1
-W=32
-nf=2
-ad=4.64
-as=9.28
-pd=32.58
-ps=65.16
-nrd=0.009062
-nrs=0.009062
+L=0.75
+W=96
+nf=4
+ad=13.92
+as=20.88
+pd=97.16
+ps=145.74
+nrd=0.003021
+nrs=0.003021
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -360,17 +360,17 @@ C {lab_pin.sym} 1020 770 0 0 {name=l69 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 800 0 0 {name=l70 sig_type=std_logic lab=gcn}
 C {lab_pin.sym} 1020 830 0 0 {name=l71 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1020 800 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {boosted NMOS cascode. L = 1 um is enough once boosted and keeps its gate light for the booster.} 1040 840 0 0 0.2 0.2 {}
+T {boosted NMOS cascode, wide and short for a low saturation voltage, so that an output at 0.58 V keeps it saturated at ff, 85 C} 1040 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MN6
-L=1
-W=32
-nf=2
-ad=4.64
-as=9.28
-pd=32.58
-ps=65.16
-nrd=0.009062
-nrs=0.009062
+L=0.75
+W=96
+nf=4
+ad=13.92
+as=20.88
+pd=97.16
+ps=145.74
+nrd=0.003021
+nrs=0.003021
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
