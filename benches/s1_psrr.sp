@@ -16,16 +16,16 @@ s1_psrr stage-1 residue rejection of 1 MHz ripple on vdda
 .param nconv   = 12
 .param tstop   = {nconv*200n + 5n}
 .param tmax    = 2n
-.param ripple  = 0
 .param vlogic  = {vddd}
 .param cmfbic1 = 0.65
 .param cmfbic2 = 0.65
-.csparam tstop  = {tstop}
-.csparam tmax   = {tmax}
-.csparam vlogic = {vlogic}
+.csparam tstop   = {tstop}
+.csparam tmax    = {tmax}
+.csparam vlogic  = {vlogic}
+.csparam vsupply = {vdd}
 
 * ---------------------------------------------------------------- supplies
-vdda vdda 0 dc {vdd} sin({vdd} {ripple} 1meg 0 0 0)
+vdda vdda 0 dc {vdd} sin({vdd} 0 1meg 0 0 0)
 vddd vddd 0 {vddd}
 vss  vss  0 0
 
@@ -96,14 +96,16 @@ let x = v(xdut.vbn)
 alterparam cmfbic1 = $&x
 let x = v(xs2.vbn)
 alterparam cmfbic2 = $&x
+reset
 
 * residues of conversions 4 to 13
 * Each residue is read 1 ns before the p2e fall. The stage-2 switches kick
 * the output by 5 mV within 50 ps of that edge, so a reading on the edge
 * itself moves by 100 uV with the time grid.
+* The ripple is switched with alter, which needs no second reset and gave
+* the same residues to the last digit.
 foreach amplitude 0 10m
-  alterparam ripple = $amplitude
-  reset
+  alter @vdda[sin] = [ $&vsupply $amplitude 1meg 0 0 0 ]
   save v(outp) v(outn) v(p2e)
   tran 0.1n $&tstop 0 $&tmax
   let vod = v(outp) - v(outn)
