@@ -58,16 +58,16 @@ error by 2 uV against the default.
 
 s1_psrr keeps its three warm-up conversions, although stage 1 could start
 settled. With its summing nodes started at vcmi, the first residue of
-mismatch sample 8 at tt lay within 1 uV of its settled value, against
+one mismatch draw at tt lay within 1 uV of its settled value, against
 120 uV when the operating point left them floating. The response to the
 ripple, however, keeps growing for over a microsecond after the ripple
 starts. The same fit to successive five-conversion windows of the
 ss_1v70_m40c run fell from 50.9 to 50.4 dB as the ripple aged from three
 to eight conversions. A ten-conversion pair from the settled start read
-51.1 dB at ss_1v70_m40c, 55.2 dB at tt_1v80_27c and 53.1 dB in sample 8,
-0.6 to 0.7 dB above the twelve-conversion bench, so it was not kept.
+51.1 dB at ss_1v70_m40c, 55.2 dB at tt_1v80_27c and 53.1 dB in that
+draw, 0.6 to 0.7 dB above the twelve-conversion bench, so it was not kept.
 
-The ripple-free residues of sample 8 step between two levels about 3 uV
+The ripple-free residues of that draw step between two levels about 3 uV
 apart from one conversion to the next. In a seventeen-conversion pair the
 fitted rejection of successive windows moved between 52.5 and 53.3 dB
 once the ripple had run for eight conversions, so a change of the time
