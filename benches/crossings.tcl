@@ -124,13 +124,13 @@ foreach crossing $crossings {
                 if {$command} {
                     swap_passives [file join $copy header.spice] $res $cap
                     set log [file join $copy command.log]
-                    set failed [catch {exec env SPICE_USERINIT_DIR=$init SIGNOFF_DIR=$copy \
+                    set failed [catch {exec env SPICE_USERINIT_DIR=$init ROOT=$root SIGNOFF_DIR=$copy \
                         SIGNOFF_HEADER=[file join $copy header.spice] SIGNOFF_NETLIST=[file join $copy cells.spice] \
                         tclsh $deck > $log 2>@1}]
                 } else {
                     swap_passives [file join $copy run.sp] $res $cap
                     set log [file join $copy run.log]
-                    set failed [catch {exec env SPICE_USERINIT_DIR=$init sh -c "cd '$copy' && ngspice -b run.sp > run.log 2>&1"}]
+                    set failed [catch {exec env SPICE_USERINIT_DIR=$init ROOT=$root sh -c "cd '$copy' && ngspice -b run.sp > run.log 2>&1"}]
                 }
                 if {$failed} {
                     puts $summary "$name $bench $label FAILED, see $log"

@@ -212,6 +212,30 @@ and cmfb_gap_mv to 0.07 to 3.2 mV (s2_loop at ss and tt, -40 C and ff,
 85 C, s3_loop at tt, -40 C and ff, 85 C, ``signoff sim``). A first try
 with 10/0.5 um against 60/3 um left 9.7 mV at ss, -40 C.
 
+1.22 Stage-1 gain lost at the fast corner, hot
+----------------------------------------------
+
+After the folding reference was raised (section 8), s1_loop at
+ff_1v90_85c, 85 C read 70.2 dB over the +/-0.55 V residue. There the
+output common mode sits at 0.879 V, so the low output reaches 0.605 V at
+-0.55 V, and vrn at 0.443 V left MN6 with 0.135 to 0.166 V across it
+against a saturation voltage of 0.177 V. With the CMFB loop closed the
+differential gain follows both halves in parallel, so the half in triode
+set A0. A bench of the OTA alone with its common mode left free read
+82.5 dB and missed the loss, and with a common-mode servo it read 71.3 dB.
+
+MN5 and MN6 went from 32/1 to 96/0.75 um, which halves their saturation
+voltage, and MNRC became an lvt device with MNGD at 1.15/1.5 um, so vrn
+keeps 0.176 to 0.208 V above the folding sources' saturation voltage over
+seven corner and temperature points (0.147 to 0.252 V before) and falls to
+0.399 V at ff, 85 C. The cascodes alone gave 83.9 dB and the reference
+alone 79.8 dB in the OTA bench, both 86.9 dB. s1_loop on the schematic then
+read 86.7 dB at ff, 85 C, 90.4 dB at tt, 85 C and 89.3 dB at ss, 85 C
+(``signoff sim``), with margins of 84.5 deg and up and boosters of 56.8
+deg and up. Supply rejection moved to 50.86 dB at ss and 55.5 dB at tt,
+and its worst mismatch sample from 52.6 to 51.4 dB, likely from the
+smaller MNGD. The drawn core carries the same devices (section 7.6).
+
 2. Clock generator
 ==================
 

@@ -187,6 +187,12 @@ set digital_nets {a_fb a_fbb a_m a_mb a_p a_pb a_z a_zb b_fb b_fbb b_m b_mb
     b_p b_pb b_z b_zb ph phb ps psb pse}
 set quiet_nets {vss vdda vcm vcmi refp refn ibias vbn vrn vrp vgp vgc}
 
+# The CMFB node sits between vss lines only. Beside vdda or ibias its
+# coupling carried supply ripple into the output common mode, which the
+# residue turned into a differential error (4.9 dB of supply rejection
+# at the slow corner).
+set vss_guarded {cmfb}
+
 # ---------------------------------------------------------------- device list
 array set device {}
 
@@ -542,9 +548,11 @@ foreach net $all_nets {
     if {$net in $left_spines || $net in $right_spines || $net in $digital_nets} { continue }
     if {$net in $quiet_nets} { lappend quiet $net } else { lappend moving $net }
 }
+set guarded [lmap net $moving {expr {$net in $vss_guarded ? $net : [continue]}}]
+set moving [concat $guarded [lmap net $moving {expr {$net in $vss_guarded ? [continue] : $net}}]]
 set middle_spines {}
 foreach net $moving {
-    if {[llength $quiet] > 0} {
+    if {[llength $quiet] > 0 && $net ni $vss_guarded} {
         set quiet [lassign $quiet shield]
     } else {
         set shield |
@@ -770,9 +778,10 @@ proc channel_order {keys} {
     }
     set order $digital
     set count 0
+    set guard 0
     foreach key $analog {
         if {[llength $order] > 0} {
-            if {[llength $power] > 0} {
+            if {[llength $power] > 0 && !$guard && $key ni $::vss_guarded} {
                 set power [lassign $power shield]
             } else {
                 set shield shield[incr count]
@@ -780,6 +789,10 @@ proc channel_order {keys} {
             lappend order $shield
         }
         lappend order $key
+        set guard [expr {$key in $::vss_guarded}]
+    }
+    if {$guard && [llength $power] > 0} {
+        lappend order shield[incr count]
     }
     return [concat $order $power]
 }
