@@ -494,17 +494,46 @@ around that opened core. It refuses a core that is still built from its
 cells. The twin that compared the copy with the core is gone, since the
 copy is now the core itself.
 
-The figures moved with the layout (``signoff sim`` at tt_1v80_27c, 85 C,
-schematic from the last whole CI run): crossover 23.0 to 18.7 MHz, phase
-margin 85.5 to 84.9 deg, booster margin 62.8 to 58.1 deg, and A0 over the
-+/-0.55 V residue 85.3 to 83.7 dB. At ff_1v90_85c, 85 C, A0 fell from 70.2
-to 65.1 dB. The bias references of the extracted core agree with the
-schematic's within 1.2 mV, but its output common mode settles 12 to 14 mV
+The figures moved with the layout. With the OTA of that time (``signoff
+sim`` at tt_1v80_27c, 85 C, schematic from the last whole CI run), the
+crossover went from 23.0 to 18.7 MHz, the phase margin from 85.5 to 84.9
+deg, the booster margin from 62.8 to 58.1 deg and A0 over the +/-0.55 V
+residue from 85.3 to 83.7 dB. At ff_1v90_85c, 85 C, A0 fell from 70.2 to
+65.1 dB. The bias references of the extracted core agree with the
+schematic's within 1.2 mV, but its output common mode settled 12 to 14 mV
 lower (0.883 V against 0.895 V in s1_settle at tt, 85 C), which the NMOS
-cascodes feel at the low end of each output's swing. The converter at
-tt_1v80_27c read ENOB 9.72 bit, SNDR 60.3 dB and SFDR 66.7 dB on the
-extracted core, against 9.80 bit, 60.7 dB and 69.9 dB on the schematic, at
-40.3 CPU-minutes against 29.4.
+cascodes feel at the low end of each output's swing. The same s1_settle
+deck with the 46 wiring capacitors between the CMFB node and other signal
+nets taken out gave 0.896 V, so the shift comes from charge coupled onto
+the CMFB node, mostly from ps and psb (5.5 and 6.2 fF), which do not
+cancel. It was not mended. The converter at tt_1v80_27c read ENOB 9.72
+bit, SNDR 60.3 dB and SFDR 66.7 dB on that extracted core, against 9.80
+bit, 60.7 dB and 69.9 dB on the schematic, at 40.3 CPU-minutes against
+29.4.
+
+With the OTA of section 1.22 drawn, s1_loop on the extracted core read
+A0 84.9 dB at ff_1v90_85c, 85 C (86.7 dB on the schematic) and 89.7 dB
+and up at tt and ss, phase margins of 84.2 deg and up and booster margins
+of 52.4 deg and up (``signoff sim`` at each corner, both temperature
+ends).
+
+7.7 Supply ripple on the CMFB node
+----------------------------------
+
+s1_psrr at ss_1v70_m40c read 45.7 dB on the extracted core against 50.9
+dB on the schematic. Reruns of that deck with parts of the wiring
+capacitance taken out, as a diagnostic, gave 45.4 dB with the vdda
+capacitances of each differential pair made equal, 48.4 dB with every
+capacitance to vdda taken out, and 51.0 dB with only the two from the
+CMFB node to vdda (14.2 fF) and to ibias (8.3 fF) taken out. The layout
+script placed vdda and quiet nets such as ibias as shields beside analog
+tracks and spines, and the CMFB node sat beside both. The ripple on the
+CMFB node moved the output common mode, which the 0.4 V residue turned
+into a differential error. The CMFB node is now guarded by vss lines on
+both sides, in its channels and in the spine band, its capacitance to
+vdda and ibias is gone, and the core grew to 69,687 um2. s1_psrr at ss
+then read 50.8 dB on the extracted core (``signoff sim``), and
+``signoff run signoff/s1_core.toml`` ended in SIGNOFF PASS.
 
 8. Supply rejection under mismatch
 ==================================
