@@ -95,28 +95,28 @@ the benches and the layout.
                                                         with two warm-up conversions, device       not met yet and are listed in
                                                         bypass and a 2 ns largest step bring a     signoff/pending (design notes, sections 5
                                                         corner to about 35 CPU-minutes. The loop   and 9).
-                                                        benches keep each AC run's operating point
-                                                        and run 7 temperatures a bench for stages
-                                                        2 to 8.
+                                                        benches start each operating point from
+                                                        the one before and run 7 temperatures a
+                                                        bench for stages 2 to 8.
 18 zero_ripple_db of s1_psrr read 41 to 43     medium   The residue is read 1 ns before the        s1_psrr prints zero_ripple_db at every
    dB, taken for a CMFB start-up.                       stage-2 sampling edge, whose kick moved    corner.
                                                         the interpolated reading.
 19 The loop benches' CMFB node sat 10.8 to     medium   Servo paths through 1e12 H inductors and a Rows s1_loop_state, s2_loop_state* and
-   21.8 mV from its settled value.                      servo on the load stage's CMFB node. With  s3_loop_state* (10 mV). Stage 1 meets it.
-                                                        those, stages 2 and 3 to 8 still end a     Stages 2 and 3 to 8 are open in
-                                                        full-scale hold 12 to 21 mV from the       signoff/pending.
-                                                        settled common mode, which a 200 ns hold
-                                                        removes, so their common-mode loop is too
-                                                        slow.
+   21.8 mV from its settled value.                      servo on the load stage's CMFB node. The   s3_loop_state* (10 mV) at every corner and
+                                                        CMFB shares of stages 2 and 3 to 8 were    temperature end.
+                                                        resized so that their common mode settles
+                                                        within a hold (design notes, section
+                                                        1.21).
 20 The stages' gain errors add in phase, so    high     84, 78 and 72 dB over +/-0.55 V at         As case 16.
    76, 70 and 66 dB leave the summed third              every corner and temperature end.
    harmonic at -77.6 dBc.
 21 Removing the event-driven doubling alone    medium   As case 17. The 5 ns step of a missed code As case 17.
    leaves the converter over its budget.                was not used again, and 2 ns gave the same
                                                         codes.
-23 mdac_net lived in the stage-1 file, so a    medium   mdac_net is a cell of its own. The CMFB    ``signoff run signoff/s1_core.toml`` (DRC,
-   flat extracted s1_core would take it from            fault still aims at s1_settling while      LVS, residue row). The put-back and the
-   stages 2 to 8, and a fault planted in a              stage 1 is simulated from its schematic,   CMFB fault's new aim are open in
-   stage-1 leaf would no longer reach it.               and moves to a stage-2 row at the          signoff/pending.
-                                                        put-back.
+23 mdac_net lived in the stage-1 file, so a    medium   mdac_net is a cell of its own, and s1_core ``signoff run signoff/s1_core.toml`` (DRC,
+   flat extracted s1_core would take it from            is simulated extracted in every bench that LVS, residue row). In sibpipe.toml the
+   stages 2 to 8, and a fault planted in a              holds it. s1_loop opens the loops inside   stage-1 rows and the converter run on the
+   stage-1 leaf would no longer reach it.               the extracted netlist. The CMFB fault now  extracted core, and the CMFB fault is
+                                                        reaches stages 2 to 8 only and aims at     caught by row s2_ota_gain.
+                                                        s2_ota_gain.
 == =========================================== ======== ========================================== ==========================================
