@@ -11,11 +11,12 @@ analog macro delivers raw decisions, and the calibration logic assembles the
 12-bit output word.
 
 Every block is at transistor level, and the stage OTAs use gain-boosted
-cascodes. Stage 1 (s1_core) is drawn in Magic from a Tcl script and passes
-DRC, LVS and its own residue row, but the converter's rows still simulate
-its schematic until the layout is put back. The calibration update, the
-real-number model and the logic's flow are not built. What is not met or
-not built is listed in `signoff/pending`.
+cascodes. Stage 1 (s1_core) is drawn in Magic from a Tcl script, passes
+DRC, LVS and its own residue row, and is simulated from its extracted
+netlist (capacitance only) in every bench that holds it, the converter
+included. The calibration update, the real-number model and the logic's
+flow are not built. What is not met or not built is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -40,11 +41,11 @@ not built is listed in `signoff/pending`.
 The table below lists the figures of this revision, read from the whole
 `signoff run signoff/sibpipe.toml` of a clean clone (CI's command, started
 with an empty HOME) where it says CI, or from `signoff sim
-signoff/sibpipe.toml BENCH --corner CORNER`. Every figure is a schematic
-simulation at transistor level with estimated wire loads, except the
-stage-1 layout figures, which come from `signoff run signoff/s1_core.toml`
-on the extracted core. CPU figures were taken on a machine that ran eight
-simulations at once.
+signoff/sibpipe.toml BENCH --corner CORNER`. The converter and the
+stage-1 figures come from the extracted stage-1 core with every other
+block as a schematic with estimated wire loads, and the figures of stages
+2 to 8 and the comparator from schematics alone. CPU figures were taken
+on a machine that ran eight simulations at once.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
@@ -98,7 +99,7 @@ Pass the tests (build from source, the ENOB measurement's pytest cases, and
 
 Other targets: `make netlists` (xschem netlists into `build/xschem`),
 `make cosim` (the logic as a d_cosim library), `make layout` (the stage-1
-layout and its LVS netlist into `build/layout`), `make layout-plot` (the
+layout into `build/layout`), `make layout-plot` (the
 layout picture in `doc/plots`, which needs KLayout), `make test` (pytest
 only), `make ron` (the switch Ron sweep at ss, 1.7 V, -40 C), `make
 crossings` (block benches at crossed corners, outside CI, see
