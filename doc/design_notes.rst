@@ -620,3 +620,36 @@ three times the 150 CPU-minutes planned, and it is listed in
 signoff/pending. s3_loop (120.8 CPU-minutes), the converter (88.1) and
 s1_psrr (87.9) take most of it.
 
+A second round followed.
+
+- Each operating point of the loop benches now starts from the one
+  before. After the transient the deck lists its flat netlist once, and
+  after the first operating point of a state gen_loop.py turns the node
+  voltages into initial conditions for every MOSFET, so the sweeps of the
+  same state converge in 3 Newton iterations in place of about 1,200 gmin
+  steps. The states run outward from 0 V on each side, so a neighbour takes
+  4 to 8 iterations, and only the first state and the two where the
+  decision changes still start with gmin stepping. Each AC plot is
+  destroyed once read, since a growing plot list slowed every alter. The
+  three benches went from 218 to 76 CPU-minutes over their 20 runs with
+  every figure unchanged at its printed precision (the margins of stage 8
+  by 0.002 deg), but each run still takes 154 to 348 CPU-s against the 2
+  CPU-minutes aimed at. Starting the CMFB nodes through 1 ohm and 1e12 H in
+  place of the first operating point made the transient 40 % slower, and
+  a trtol of 25 or 40 moved the CMFB node by up to 0.7 mV, so neither was
+  kept.
+- s1_psrr switches the ripple on with alter instead of a second reset,
+  which gives the same figures and saves about 10 CPU-s. Device bypass
+  moved the residues by 30 to 40 uV, gear integration was slower and 0.7 dB
+  off, a trtol of 15 left zero_ripple_db at 69.2 dB, a 5 ns largest step
+  moved the figure by 0.33 dB, and a settled start with ten conversions
+  raised every figure by 0.6 to 0.7 dB because the record sat closer to
+  the start of the ripple. None of those was kept. Fitting each successive
+  five-conversion window at ss gave 50.87 down to 50.37 dB as the ripple
+  aged from three to eight conversions, so the locked figure at ss is read
+  before the ripple response has fully settled, and it scatters by a few
+  tenths of a dB with the time grid.
+- The extracted stage-1 core (section 7.6) raised the converter to about
+  40 CPU-minutes a corner, s1_settle to about 2.8 a run and s1_psrr to
+  about 13 a run.
+
