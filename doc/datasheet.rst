@@ -29,7 +29,8 @@ word.
 Every stage OTA boosts its cascodes with four auxiliary amplifiers
 (booster_n and booster_p), which holds its gain above 84 dB (stage 1), 78
 dB (stage 2) and 72 dB (stages 3 to 8) over the residue range. Stage 1 is
-drawn (section 8), but the figures below still simulate its schematic.
+drawn (section 8), and every figure that holds it simulates its extracted
+netlist.
 The calibration update, the real-number model and the logic's flow are not
 built yet.
 
@@ -74,9 +75,11 @@ ff_1v90_85c      ff      1.9 V  85 C    low resistance, low capacitance
 4. Performance
 ==============
 
-The figures below are schematic simulations at transistor level, with
-estimated wire loads, from the whole ``signoff run signoff/sibpipe.toml``
-of a clean clone unless the row says otherwise. The converter transient is
+The figures below are simulations at transistor level from the whole
+``signoff run signoff/sibpipe.toml`` of a clean clone unless the row says
+otherwise. The converter and the stage-1 rows use the extracted stage-1
+core (capacitance only) with every other block as a schematic with
+estimated wire loads. The converter transient is
 noise-free, since ngspice's devices are silent in a transient. No figure
 here comes from the model, which is not built yet.
 
@@ -171,7 +174,8 @@ two 0.25 pF MIM units in a common-centroid 2 x 2 inside a ring of dummy
 units, and the two sides mirror about the core's axis. The OTA input pair
 is a common-centroid quad, and the other pairs are interdigitated between
 dummies, centred on the axis. Each net has one metal3 spine on the axis,
-with vss shields or quiet nets between analog spines. The layout is shown
+with vss shields or quiet nets between analog spines, and the CMFB node
+runs between vss lines only. The layout is shown
 in doc/plots/s1_core_layout.png.
 
 The figures of the drawn core are listed below
@@ -180,9 +184,9 @@ The figures of the drawn core are listed below
 ============================== ==================================
 Figure                         Value
 ============================== ==================================
-size                           193.94 um x 357.84 um
-area                           69,400 um2
+size                           194.74 um x 357.84 um
+area                           69,687 um2
 DRC, KLayout and Magic rules   no error
 LVS                            136 devices and 32 ports match
-settled residue, D = +1        0.59889 to 0.59916 V
+settled residue, D = +1        0.59901 to 0.59925 V
 ============================== ==================================
