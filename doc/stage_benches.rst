@@ -29,14 +29,15 @@ s1_settle   One run for each polarity. One warm-up conversion with a
             stage-2 sampling instant, one period after the p2e fall of the
             running clock. reltol is 1e-5 and trtol 50.
 s1_loop     One warm-up conversion at D = 0, then one conversion for
-s2_loop     each of nine operating states, in a copy of the core built
-s3_loop     from its cells. The states have the residue at 0, -0.6, +0.6,
-            +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V (D = +1 and -1 for
-            the full-scale pair, D = 0 and a stage input for the others).
-            A0 is taken in every state, and the loop margins in the first
-            three. s1_loop and s2_loop also run s1_core and s2_core
-            themselves beside the copy and print the difference of their
-            settled residues.
+s2_loop     each of nine operating states. s1_loop opens the loops inside
+s3_loop     the extracted s1_core, and s2_loop and s3_loop in a copy of
+            the core built from its cells. The states have the residue at
+            0, -0.6, +0.6, +0.3, -0.3, +0.45, -0.45, +0.55 and -0.55 V
+            (D = +1 and -1 for the full-scale pair, D = 0 and a stage input
+            for the others). A0 is taken in every state, and the loop
+            margins in the first three. s2_loop also runs s2_core itself
+            beside the copy and prints the difference of their settled
+            residues.
 s1_psrr     12 conversions at a 0.4 V residue from a settled start, once
             with 10 mV at 1 MHz on vdda and once without, same mismatch
             draw. The residue is read 1 ns before the stage-2 sampling
@@ -353,7 +354,15 @@ the first cut.
 ===================
 
 With the first-cut cells, a copy of the project with vcm and vbias
-swapped on the CMFB refresh switches, netlisted, took s1_settle at tt, 85 C from 0.294 mV to 5.09 mV,
-with the output common mode near 0.49 V. The loop margins did not catch it
-(84 and 85 degrees), because the loops stay stable while the gain falls to
-30 dB. The slip has not been rerun with the boosted OTAs.
+swapped on the CMFB refresh switches, netlisted, took s1_settle at tt,
+85 C from 0.294 mV to 5.09 mV, with the output common mode near 0.49 V.
+The loop margins did not catch it (84 and 85 degrees), because the loops
+stay stable while the gain falls to 30 dB. Since stage 1 is simulated
+from its layout, the slip reaches only stages 2 to 8. In s2_loop at tt
+(``signoff sim`` on a patched copy) the stage-2 outputs then sat between
+0.21 and 0.80 V in hold and A0 over the +/-0.55 V residue fell from 93.4
+to 27.1 dB, while the margins stayed at 82.5 deg and up. One NMOS booster
+loop then had no 0 dB crossing, which at first voided every figure of the
+run. The loop benches now count such a loop in booster_no_crossover and
+leave it out of booster_pm_deg, and the planted fault is caught by row
+s2_ota_gain.
