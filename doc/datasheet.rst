@@ -88,23 +88,21 @@ Parameter                                Limit          Value                Ben
 ======================================== ============== ==================== ======================
 resolution                                              10 bit, 12-bit word
 conversion rate                                         5 MS/s
-ENOB, -0.5 dBFS at 13/64 fs, 64 samples  >= 9.0 bit     9.80 bit             converter, tt
-ENOB, same record                        >= 8.5 bit     9.89 / 9.73 bit      converter, ss / ff
-SNDR / SFDR                                             60.7 / 69.9 dB       converter, tt
-power, vdda and vddd                     <= 5 mW        3.24 mW              converter, tt
+ENOB, -0.5 dBFS at 13/64 fs, 64 samples  >= 9.0 bit     9.74 bit             converter, tt
+ENOB, same record                        >= 8.5 bit     9.83 / 9.79 bit      converter, ss / ff
+SNDR / SFDR                                             60.4 / 69.5 dB       converter, tt
+power, vdda and vddd                     <= 5 mW        3.26 mW              converter, tt
 full scale, differential                                1.2 Vpp
-stage-1 OTA gain, +/-0.55 V residue      >= 84 dB       70.2 dB at ff, 85 C, s1_loop, all, -40/85 C
-                                                        missed
-stage-1 loop phase margin                >= 60 deg      84.7 deg worst       s1_loop, all, -40/85 C
-stage-1 settling error                   <= 0.6 mV      0.0069 mV worst      s1_settle, all, -40/85 C
-stage-1 supply rejection, 1 MHz          >= 50 dB       50.4 dB worst corner s1_psrr, all
-same, 10 mismatch samples at tt          >= 50 dB       52.6 dB worst        s1_psrr, tt
+stage-1 OTA gain, +/-0.55 V residue      >= 84 dB       84.9 dB worst        s1_loop, all, -40/85 C
+stage-1 loop phase margin                >= 60 deg      84.2 deg worst       s1_loop, all, -40/85 C
+stage-1 settling error                   <= 0.6 mV      0.0245 mV worst      s1_settle, all, -40/85 C
+stage-1 supply rejection, 1 MHz          >= 50 dB       50.8 dB worst corner s1_psrr, all
+same, 10 mismatch samples at tt          >= 50 dB       54.2 dB worst        s1_psrr, tt
 comparator threshold, mean -/+ 3 sigma   +/-60 mV       -27.0/+20.2 mV       comp_offset, all
 ======================================== ============== ==================== ======================
 
 Transistor ENOB is taken with the swap running and the calibration
-coefficients at zero. The stage-1 gain at the fast corner, hot, is open,
-as the pending list states.
+coefficients at zero.
 
 5. Timing
 =========

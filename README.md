@@ -49,28 +49,28 @@ on a machine that ran eight simulations at once.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
-| ENOB, 64-sample record, -0.5 dBFS at 13/64 fs | >= 9.0 bit | 9.80 bit | converter, tt_1v80_27c, CI |
-| SNDR / SFDR, same record | | 60.7 dB / 69.9 dB | converter, tt_1v80_27c, CI |
-| ENOB at the slow and fast corners | >= 8.5 bit | 9.89 bit (ss), 9.73 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, CI |
-| power, vdda and vddd | <= 5 mW | 3.24 mW | converter, tt_1v80_27c, CI |
-| CPU of the converter bench | 25 min planned | 28.7 to 30.1 CPU-min a corner | converter, CI |
-| CPU of the whole CI run | 150 min planned | 428 CPU-min, 67 min on 8 cores, missed | `.ci/run`, CI |
-| stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 70.2 dB at ff, 85 C, missed; 85.3 dB and up elsewhere | s1_loop, three corners at -40 and 85 C, CI |
-| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 84.7 / 85.8 deg worst | s1_loop, CI |
-| stage-1 booster loop margin | | 56.8 deg worst | s1_loop, CI |
-| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.0039 to 0.0069 mV | s1_settle, three corners at -40 and 85 C, CI |
-| stage-1 supply rejection, 1 MHz | >= 50 dB | 50.4 dB worst corner (ss); 52.6 dB worst of 10 mismatch samples | s1_psrr, three corners and 10 samples at tt, CI |
-| stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 82.9 / 82.9 deg worst over every run | s2_loop, s3_loop, CI |
-| stage-2 / stage-3 to 8 OTA gain over +/-0.55 V | >= 78 / 72 dB (own rows) | 86.5 / 87.1 dB worst | s2_loop, s3_loop, every corner and temperature end, CI |
-| CMFB node against its settled value, stages 2 and 3 to 8 | <= 10 mV (own rows) | 3.2 mV (stage 2), 2.9 mV (stages 3 to 8) worst | s2_loop, s3_loop, CI |
-| comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -27.0 to +20.2 mV | comp_offset, three corners, CI |
-| stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`) |
-| stage-1 core, drawn | DRC, LVS | clean, 136 devices match, 69,400 um2 | `signoff run signoff/s1_core.toml` |
+| ENOB, 64-sample record, -0.5 dBFS at 13/64 fs | >= 9.0 bit | 9.74 bit | converter, tt_1v80_27c, CI, extracted stage 1 |
+| SNDR / SFDR, same record | | 60.4 dB / 69.5 dB | converter, tt_1v80_27c, CI, extracted stage 1 |
+| ENOB at the slow and fast corners | >= 8.5 bit | 9.83 bit (ss), 9.79 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, CI, extracted stage 1 |
+| power, vdda and vddd | <= 5 mW | 3.26 mW | converter, tt_1v80_27c, CI, extracted stage 1 |
+| CPU of the converter bench | 25 min planned | 40.1 to 42.0 CPU-min a corner, missed | converter, CI |
+| CPU of the whole CI run | 150 min planned | 423 CPU-min, 71 min on 8 cores, missed | `.ci/run`, CI |
+| stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 84.9 dB worst (ff, 85 C) | s1_loop, three corners at -40 and 85 C, CI, extracted |
+| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 84.2 / 88.5 deg worst | s1_loop, CI, extracted |
+| stage-1 booster loop margin | | 52.4 deg worst | s1_loop, CI, extracted |
+| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.0007 to 0.0245 mV | s1_settle, three corners at -40 and 85 C, CI, extracted |
+| stage-1 supply rejection, 1 MHz | >= 50 dB | 50.8 dB worst corner (ss); 54.2 dB worst of 10 mismatch samples | s1_psrr, three corners and 10 samples at tt, CI, extracted |
+| stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 82.9 / 82.9 deg worst over every run | s2_loop, s3_loop, CI, schematic |
+| stage-2 / stage-3 to 8 OTA gain over +/-0.55 V | >= 78 / 72 dB (own rows) | 86.5 / 87.1 dB worst | s2_loop, s3_loop, every corner and temperature end, CI, schematic |
+| CMFB node against its settled value, stages 2 and 3 to 8 | <= 10 mV (own rows) | 3.2 mV (stage 2), 2.9 mV (stages 3 to 8) worst | s2_loop, s3_loop, CI, schematic |
+| comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -27.0/+20.2 mV | comp_offset, three corners, CI, schematic |
+| stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`), schematic |
+| stage-1 core, drawn | DRC, LVS | clean, 136 devices match, 69,687 um2 | `signoff run signoff/s1_core.toml`, CI |
 
-The stage-1 gain at the fast corner, hot, fell when the folding-node
-reference of the stage-1 OTA was raised to mend the supply rejection of
-one mismatch sample (design notes, section 8), and it is listed
-in `signoff/pending`. The spectrum of the first cut's typical record is
+The stage-1 gain at the fast corner, hot, was mended with wider NMOS
+cascodes and a new folding reference (design notes, section 1.22), and the
+supply rejection that the extracted core lost with a guarded CMFB node
+(section 7.7). The spectrum of the first cut's typical record is
 shown in `doc/plots/converter_spectrum_tt.png`, written by `make plots`
 (`python/plot_spectrum.py`, which needs matplotlib), and the stage-1
 layout in `doc/plots/s1_core_layout.png` (`make layout-plot`).
