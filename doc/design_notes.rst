@@ -653,3 +653,8 @@ A second round followed.
   40 CPU-minutes a corner, s1_settle to about 2.8 a run and s1_psrr to
   about 13 a run.
 
+The whole CI run of a clean clone with the extracted core then took 423
+CPU-minutes and 71 minutes on 8 cores (s1_psrr 176.6, the converter
+123.9, the loop benches 79), so the 150 CPU-minutes stay missed and are
+listed in signoff/pending.
+

@@ -212,7 +212,10 @@ unity-gain frequency is that of the differential loop.
 ==========
 
 The figures below are from the schematic runs of the whole ``signoff run
-signoff/sibpipe.toml`` of a clean clone, with the cells of this revision.
+signoff/sibpipe.toml`` of a clean clone made before the stage-1 core was
+put back and its NMOS cascodes were widened. The figures of the latest
+CI run, with the extracted stage-1 core, are in the README and the
+datasheet, and this table was not remade from it.
 A temperature in the table that is a corner's own is that corner's run
 without ``at``.
 
