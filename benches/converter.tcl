@@ -17,6 +17,9 @@ set strobe      60e-9
 set max_step    2n
 set root        [pwd]
 set python      [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+set noise_seed  20261221
+set sample_at   101e-9
+set noise_at    150e-9
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD} {
     if {![info exists env($name)]} {
@@ -28,9 +31,12 @@ set work   $env(SIGNOFF_DIR)
 set vdda   $env(SIGNOFF_VDD)
 set vddd   $env(SIGNOFF_VDDD)
 set cosim  [file join $root build cosim sibpipe_cosim.so]
-if {![file exists $cosim]} {
-    puts stderr "converter: $cosim is missing, run make cosim"
-    exit 2
+set model  [file join $root build model sibpipe_model]
+foreach {file target} [list $cosim cosim $model model] {
+    if {![file exists $file]} {
+        puts stderr "converter: $file is missing, run make $target"
+        exit 2
+    }
 }
 
 set conversions [expr {$warmup + $latency + $samples}]
@@ -39,6 +45,53 @@ set stop        [expr {($conversions - 1) * $period + $strobe + 10e-9}]
 set record_from [expr {$warmup * $period}]
 set record_to   [expr {($warmup + $samples) * $period}]
 set fin         [expr {double($signal_bin) / $samples / $period}]
+
+# ---------------------------------------------------------------- block runs
+# The model takes its parameters from short runs of the stages at this
+# corner, and its noise figure (an estimate from .noise) sizes the noise
+# that both runs add to the input.
+source [file join $root benches model_params.tcl]
+set params_dir [file join $work params]
+file mkdir $params_dir
+if {[catch {model_params::run $params_dir} message]} {
+    puts stderr "converter: block runs failed: $message"
+    exit 1
+}
+set params_file [file join $params_dir model_params.txt]
+set noise_in {}
+foreach line [split [read [set f [open $params_file]]][close $f] "\n"] {
+    regexp {^\s*noise_in\s+(\S+)} $line -> noise_in
+}
+if {![string is double -strict $noise_in] || $noise_in <= 0} {
+    puts stderr "converter: no noise_in in $params_file"
+    exit 1
+}
+
+# ---------------------------------------------------------------- input noise
+# ngspice's devices are silent in a transient, so one Gaussian value of the
+# estimated input-referred noise is added to the input for each
+# conversion. It changes while stage 1 holds, and the model is given the
+# same sequence.
+proc gaussian {} {
+    set u1 [expr {1.0 - rand()}]
+    set u2 [expr {rand()}]
+    return [expr {sqrt(-2.0 * log($u1)) * cos(2.0 * acos(-1.0) * $u2)}]
+}
+expr {srand($noise_seed)}
+set noise {}
+for {set m 0} {$m < $conversions} {incr m} {
+    lappend noise [expr {$noise_in * [gaussian]}]
+}
+set noise_p [list "0 [expr {[lindex $noise 0] / 2.0}]"]
+set noise_n [list "0 [expr {-[lindex $noise 0] / 2.0}]"]
+for {set m 1} {$m < $conversions} {incr m} {
+    set t0 [expr {($m - 1) * $period + $noise_at}]
+    set t1 [expr {$t0 + 1e-9}]
+    set before [expr {[lindex $noise [expr {$m - 1}]] / 2.0}]
+    set after  [expr {[lindex $noise $m] / 2.0}]
+    lappend noise_p "$t0 $before $t1 $after"
+    lappend noise_n "$t0 [expr {-$before}] $t1 [expr {-$after}]"
+}
 
 # ---------------------------------------------------------------- settled start
 # From the settled start every 64-sample record from the second input on
@@ -75,8 +128,10 @@ vvcm  vcm_s  0 0.9
 rrefp refp_s refp 50
 rrefn refn_s refn 50
 rvcm  vcm_s  vcm  50
-vinp vinp_s 0 sin(0.9 $amplitude $fin 0 0 0)
-vinn vinn_s 0 sin(0.9 [expr {-$amplitude}] $fin 0 0 0)
+vinp vinp_s vinp_z sin(0.9 $amplitude $fin 0 0 0)
+vinn vinn_s vinn_z sin(0.9 [expr {-$amplitude}] $fin 0 0 0)
+vnoisep vinp_z 0 pwl([join $noise_p " "])
+vnoisen vinn_z 0 pwl([join $noise_n " "])
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
@@ -233,6 +288,29 @@ if {[catch {exec $python [file join $root python sibpipe_enob.py] measure $recor
     exit 1
 }
 
+# ---------------------------------------------------------------- model on the same record
+# Sample m of the record is the input that stage 1 took in conversion
+# warmup + m, with its noise value.
+set inputs {}
+for {set k 0} {$k < $samples} {incr k} {
+    set m [expr {$warmup + $k}]
+    set t [expr {$m * $period + $sample_at}]
+    lappend inputs [expr {2.0 * $amplitude * sin(2.0 * acos(-1.0) * $fin * $t) + [lindex $noise $m]}]
+}
+set input_file [file join $work model_input.txt]
+set f [open $input_file w]
+puts $f [join $inputs "\n"]
+close $f
+set model_record [file join $work model.rec]
+if {[catch {exec $model --params $params_file --input $input_file --bin $signal_bin --record $model_record} message]} {
+    puts stderr "converter: model run failed: $message"
+    exit 1
+}
+if {[catch {exec $python [file join $root python sibpipe_enob.py] measure $model_record} model_figures]} {
+    puts stderr "converter: measurement of the model record failed: $model_figures"
+    exit 1
+}
+
 # ---------------------------------------------------------------- figures
 foreach name {sndr_db sfdr_db enob_bits} {
     if {![regexp "(?m)^$name = (\\S+)" $figures -> value]} {
@@ -240,7 +318,17 @@ foreach name {sndr_db sfdr_db enob_bits} {
         exit 1
     }
     puts "$name = $value"
+    if {![regexp "(?m)^$name = (\\S+)" $model_figures -> model_value]} {
+        puts stderr "converter: $name missing from the model's measurement"
+        exit 1
+    }
+    set model_fig($name) $model_value
+    set transistor($name) $value
 }
+puts "model_sndr_db = $model_fig(sndr_db)"
+puts "model_enob_bits = $model_fig(enob_bits)"
+puts [format "enob_gap_bits = %.4f" [expr {abs($model_fig(enob_bits) - $transistor(enob_bits))}]]
+puts [format "noise_in_uv = %.1f" [expr {1e6 * $noise_in}]]
 set power_mw [expr {-1000.0 * ($vdda * $ia + $vddd * $id)}]
 puts [format "power_mw = %.4f" $power_mw]
 puts [format "cpu_min = %.2f" [expr {$cpu_s / 60.0}]]
