@@ -1,15 +1,9 @@
 // ------------------------------------------------------------------------
 // sibpipe_cal.sv   calibration logic of the sibpipe converter
 // ------------------------------------------------------------------------
-// This version forms the plain redundancy sum with both mismatch
-// coefficients at zero. dc1 and dc2 read zero and cal_en has no effect yet.
-//
-// The correction of the back-end code (Rc = R - N dC (R - D)/2) and the LMS
-// update (dC <- dC - eps Rc N D) of stages 2 and 1 are not built yet. When
-// they are added, a stage's update must freeze while |Rc| exceeds 3/4 of full
-// scale, and its 32-bit accumulator must saturate, so that a long full-scale
-// DC input cannot let the estimate drift. The aligned N1 and N2 below are
-// kept for that update.
+// Codes are carried in quarter LSB of the output word, with FRAC more
+// bits below, so that the correction of stages 2 and 1 is rounded only
+// once, into dout's two fractional bits.
 
 module sibpipe_cal (
     input  logic               clk,
@@ -124,11 +118,9 @@ module sibpipe_cal (
         else        flash_count <= {1'b0, t[0]} + {1'b0, t[1]} + {1'b0, t[2]};
 
     // Swap bits beside their samples
-    /* verilator lint_off UNUSEDSIGNAL */
     logic [4:0] n1_line;
     logic       n2_captured;
     logic [3:0] n2_line;
-    /* verilator lint_on UNUSEDSIGNAL */
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) n1_line <= '0;
@@ -143,19 +135,72 @@ module sibpipe_cal (
         else        n2_line <= {n2_line[2:0], n2_captured};
 
     // --------------------------------------------------------------------
-    // Redundancy sum
+    // Aligned sample
     // --------------------------------------------------------------------
-    logic signed [11:0] sum;
+    logic signed [1:0] decision1;
+    logic signed [1:0] decision2;
+    logic              swap1;
+    logic              swap2;
+
+    assign decision1 = aligned[1:0];
+    assign decision2 = aligned[3:2];
+    assign swap1     = n1_line[4];
+    assign swap2     = n2_line[3];
+
+    // Back end of stage 2
+    logic signed [10:0] back2;
 
     always_comb begin
-        sum = 12'sd4 * $signed({2'b00, flash_count}) - 12'sd6;
-        for (int i = 1; i <= 8; i++)
+        back2 = 11'sd4 * $signed({2'b00, flash_count}) - 11'sd6;
+        for (int i = 3; i <= 8; i++)
             case (aligned[2*i-1 -: 2])
-                2'b01:   sum = sum + (12'sd1 <<< (11 - i));
-                2'b11:   sum = sum - (12'sd1 <<< (11 - i));
+                2'b01:   back2 = back2 + (11'sd1 <<< (11 - i));
+                2'b11:   back2 = back2 - (11'sd1 <<< (11 - i));
                 default: ;
             endcase
     end
+
+    // --------------------------------------------------------------------
+    // Correction
+    // --------------------------------------------------------------------
+    // With a code of weight W in quarter LSB (W = 512 at stage 2, 1024 at
+    // stage 1), Rc = R - N dC (R - D)/2 reads code - N dc (code - D W) 2^-21.
+    // Each product is rounded once to FRAC bits, so the word is within
+    // 2^-6 quarter LSB of the exact correction before dout is rounded.
+    localparam int FRAC = 6;
+
+    // Stage 2
+    logic signed [11:0] distance2;
+    logic signed [27:0] product2;
+    logic signed [12:0] correction2;
+    logic signed [17:0] code2;
+    logic signed [17:0] value2;
+
+    assign distance2   = 12'(back2) - (12'(decision2) <<< 9);
+    assign product2    = 28'(dc2) * 28'(distance2);
+    assign correction2 = 13'((product2 + (28'sd1 <<< (20 - FRAC))) >>> (21 - FRAC));
+    assign code2       = (18'(back2) <<< FRAC) - (swap2 ? 18'(correction2) : -18'(correction2));
+    assign value2      = (18'(decision2) <<< (9 + FRAC)) + code2;
+
+    // Stage 1, whose back-end code is the value of stage 2
+    logic signed [18:0] distance1;
+    logic signed [34:0] product1;
+    logic signed [12:0] correction1;
+    logic signed [18:0] code1;
+    logic signed [19:0] word;
+    logic signed [13:0] rounded;
+    logic signed [11:0] limited;
+
+    assign distance1   = 19'(value2) - (19'(decision1) <<< (10 + FRAC));
+    assign product1    = 35'(dc1) * 35'(distance1);
+    assign correction1 = 13'((product1 + (35'sd1 <<< (20 - FRAC))) >>> (21 - FRAC));
+    assign code1       = 19'(value2) - (swap1 ? 19'(correction1) : -19'(correction1));
+    assign word        = (20'(decision1) <<< (10 + FRAC)) + 20'(code1);
+
+    // Output word, rounded and limited
+    assign rounded = 14'((word + (20'sd1 <<< (FRAC - 1))) >>> FRAC);
+    assign limited = rounded > 14'sd2047  ? 12'sd2047  :
+                     rounded < -14'sd2048 ? -12'sd2048 : 12'(rounded);
 
     logic [LATENCY-1:0] fill;
 
@@ -164,7 +209,7 @@ module sibpipe_cal (
             dout <= '0;
             fill <= '0;
         end else begin
-            dout <= sum;
+            dout <= limited;
             fill <= {fill[LATENCY-2:0], 1'b1};
         end
 
@@ -173,12 +218,64 @@ module sibpipe_cal (
     // --------------------------------------------------------------------
     // Mismatch estimates
     // --------------------------------------------------------------------
-    assign dc1 = '0;
-    assign dc2 = '0;
+    // eps Rc in accumulator LSBs (2^-36) is code1 for stage 1 and twice
+    // code2 for stage 2, since FRAC = 6 and eps = 2^-20.
+    logic signed [31:0] accumulator1;
+    logic signed [31:0] accumulator2;
+    logic signed [19:0] step1;
+    logic signed [19:0] step2;
+    logic               frozen1;
+    logic               frozen2;
+    logic               whole;
 
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic unused_mode;
-    assign unused_mode = cal_en;
-    /* verilator lint_on UNUSEDSIGNAL */
+    assign step1 = 20'(code1) <<< (6 - FRAC);
+    assign step2 = 20'(code2) <<< (7 - FRAC);
+
+    // A stage whose corrected code lies beyond 3/4 of full scale is not
+    // updated. At a full-scale input the restoring term of the update
+    // vanishes and the estimate would wander with N alone.
+    assign frozen1 = code1 >  (19'sd768 <<< FRAC) || code1 < -(19'sd768 <<< FRAC);
+    assign frozen2 = code2 >  (18'sd384 <<< FRAC) || code2 < -(18'sd384 <<< FRAC);
+
+    // Aligned lines hold a sample taken after reset
+    assign whole = fill[LATENCY-2];
+
+    // dC <- dC - eps Rc N D, saturating
+    function automatic logic signed [31:0] updated(
+        input logic signed [31:0] accumulator,
+        input logic signed [19:0] step,
+        input logic               swap,
+        input logic signed [1:0]  decision
+    );
+        logic signed [32:0] next;
+
+        if (decision == 2'sd0)
+            next = 33'(accumulator);
+        else if ((decision == 2'sd1) == swap)
+            next = 33'(accumulator) - 33'(step);
+        else
+            next = 33'(accumulator) + 33'(step);
+
+        if (next[32] != next[31])
+            updated = next[32] ? 32'sh8000_0000 : 32'sh7FFF_FFFF;
+        else
+            updated = next[31:0];
+    endfunction
+
+    // Held at zero while cal_en is low, frozen while swap_en is low
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            accumulator1 <= '0;
+            accumulator2 <= '0;
+        end else if (!cal_en) begin
+            accumulator1 <= '0;
+            accumulator2 <= '0;
+        end else if (swap_en && whole) begin
+            if (!frozen1) accumulator1 <= updated(accumulator1, step1, swap1, decision1);
+            if (!frozen2) accumulator2 <= updated(accumulator2, step2, swap2, decision2);
+        end
+
+    assign dc1 = accumulator1[31:16];
+    assign dc2 = accumulator2[31:16];
 
 endmodule
