@@ -193,7 +193,7 @@ module sibpipe_cal (
 
     assign distance1   = 19'(value2) - (19'(decision1) <<< (10 + FRAC));
     assign product1    = 35'(dc1) * 35'(distance1);
-    assign correction1 = 13'((product1 + (35'sd1 <<< (20 - FRAC))) >>> (21 - FRAC));
+    assign correction1 = 13'((product1 + (35'sd1 <<< 20)) >>> 21);
     assign code1       = 19'(value2) - (swap1 ? 19'(correction1) : -19'(correction1));
     assign word        = (20'(decision1) <<< (10 + FRAC)) + 20'(code1);
 
@@ -231,11 +231,27 @@ module sibpipe_cal (
     assign step1 = 20'(code1) <<< (6 - FRAC);
     assign step2 = 20'(code2) <<< (7 - FRAC);
 
-    // A stage whose corrected code lies beyond 3/4 of full scale is not
-    // updated. At a full-scale input the restoring term of the update
-    // vanishes and the estimate would wander with N alone.
-    assign frozen1 = code1 >  (19'sd768 <<< FRAC) || code1 < -(19'sd768 <<< FRAC);
-    assign frozen2 = code2 >  (18'sd384 <<< FRAC) || code2 < -(18'sd384 <<< FRAC);
+    // A stage is not updated in the conversion after one whose corrected
+    // code lay beyond 3/4 of full scale. At a full-scale input the restoring
+    // term of the update vanishes and the estimate would wander with N
+    // alone. The test is taken from the previous conversion because the
+    // present code depends on the present N: a coherent sine with a sample
+    // at the limit then updates on one N only, which held dc1 near 60 % of
+    // its target.
+    logic high1;
+    logic high2;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            high1 <= 1'b0;
+            high2 <= 1'b0;
+        end else begin
+            high1 <= code1 > (19'sd768 <<< FRAC) || code1 < -(19'sd768 <<< FRAC);
+            high2 <= code2 > (18'sd384 <<< FRAC) || code2 < -(18'sd384 <<< FRAC);
+        end
+
+    assign frozen1 = high1;
+    assign frozen2 = high2;
 
     // Aligned lines hold a sample taken after reset
     assign whole = fill[LATENCY-2];
