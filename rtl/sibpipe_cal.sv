@@ -179,7 +179,7 @@ module sibpipe_cal (
     assign distance2   = 12'(back2) - (12'(decision2) <<< 9);
     assign product2    = 28'(dc2) * 28'(distance2);
     assign correction2 = 13'((product2 + (28'sd1 <<< (20 - FRAC))) >>> (21 - FRAC));
-    assign code2       = (18'(back2) <<< FRAC) - (swap2 ? 18'(correction2) : -18'(correction2));
+    assign code2       = (18'(back2) <<< FRAC) - (swap2 ? 18'(correction2) : -(18'(correction2)));
     assign value2      = (18'(decision2) <<< (9 + FRAC)) + code2;
 
     // Stage 1, whose back-end code is the value of stage 2
@@ -194,7 +194,7 @@ module sibpipe_cal (
     assign distance1   = 19'(value2) - (19'(decision1) <<< (10 + FRAC));
     assign product1    = 35'(dc1) * 35'(distance1);
     assign correction1 = 13'((product1 + (35'sd1 <<< 20)) >>> 21);
-    assign code1       = 19'(value2) - (swap1 ? 19'(correction1) : -19'(correction1));
+    assign code1       = 19'(value2) - (swap1 ? 19'(correction1) : -(19'(correction1)));
     assign word        = (20'(decision1) <<< (10 + FRAC)) + 20'(code1);
 
     // Output word, rounded and limited
