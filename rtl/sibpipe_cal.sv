@@ -21,9 +21,9 @@ module sibpipe_cal (
     input  logic               cal_en,
     output logic               n1,
     output logic               n2,
-    output logic signed [11:0] dout,
-    output logic signed [15:0] dc1,
-    output logic signed [15:0] dc2,
+    output logic [11:0]        dout,
+    output logic [15:0]        dc1,
+    output logic [15:0]        dc2,
     output logic               valid
 );
 
@@ -169,6 +169,9 @@ module sibpipe_cal (
     // 2^-6 quarter LSB of the exact correction before dout is rounded.
     localparam int FRAC = 6;
 
+    logic signed [15:0] estimate1;
+    logic signed [15:0] estimate2;
+
     // Stage 2
     logic signed [11:0] distance2;
     logic signed [27:0] product2;
@@ -177,7 +180,7 @@ module sibpipe_cal (
     logic signed [17:0] value2;
 
     assign distance2   = 12'(back2) - (12'(decision2) <<< 9);
-    assign product2    = 28'(dc2) * 28'(distance2);
+    assign product2    = 28'(estimate2) * 28'(distance2);
     assign correction2 = 13'((product2 + (28'sd1 <<< (20 - FRAC))) >>> (21 - FRAC));
     assign code2       = (18'(back2) <<< FRAC) - (swap2 ? 18'(correction2) : -(18'(correction2)));
     assign value2      = (18'(decision2) <<< (9 + FRAC)) + code2;
@@ -192,7 +195,7 @@ module sibpipe_cal (
     logic signed [11:0] limited;
 
     assign distance1   = 19'(value2) - (19'(decision1) <<< (10 + FRAC));
-    assign product1    = 35'(dc1) * 35'(distance1);
+    assign product1    = 35'(estimate1) * 35'(distance1);
     assign correction1 = 13'((product1 + (35'sd1 <<< 20)) >>> 21);
     assign code1       = 19'(value2) - (swap1 ? 19'(correction1) : -(19'(correction1)));
     assign word        = (20'(decision1) <<< (10 + FRAC)) + 20'(code1);
@@ -291,7 +294,9 @@ module sibpipe_cal (
             if (!frozen2) accumulator2 <= updated(accumulator2, step2, swap2, decision2);
         end
 
-    assign dc1 = accumulator1[31:16];
-    assign dc2 = accumulator2[31:16];
+    assign estimate1 = accumulator1[31:16];
+    assign estimate2 = accumulator2[31:16];
+    assign dc1       = estimate1;
+    assign dc2       = estimate2;
 
 endmodule
