@@ -235,26 +235,18 @@ module sibpipe_cal (
     assign step2 = 20'(code2) <<< (7 - FRAC);
 
     // A stage is not updated in the conversion after one whose corrected
-    // code lay beyond 3/4 of full scale. At a full-scale input the restoring
-    // term of the update vanishes and the estimate would wander with N
-    // alone. The test is taken from the previous conversion because the
-    // present code depends on the present N: a coherent sine with a sample
-    // at the limit then updates on one N only, which held dc1 near 60 % of
-    // its target.
-    logic high1;
-    logic high2;
-
+    // code lay beyond 3/4 of full scale, since at a full-scale input the
+    // restoring term of the update vanishes. The test uses the previous
+    // code because the present one depends on the present N, and a sample
+    // of a coherent sine that sits on the limit then updates on one N only.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            high1 <= 1'b0;
-            high2 <= 1'b0;
+            frozen1 <= 1'b0;
+            frozen2 <= 1'b0;
         end else begin
-            high1 <= code1 > (19'sd768 <<< FRAC) || code1 < -(19'sd768 <<< FRAC);
-            high2 <= code2 > (18'sd384 <<< FRAC) || code2 < -(18'sd384 <<< FRAC);
+            frozen1 <= code1 > (19'sd768 <<< FRAC) || code1 < -(19'sd768 <<< FRAC);
+            frozen2 <= code2 > (18'sd384 <<< FRAC) || code2 < -(18'sd384 <<< FRAC);
         end
-
-    assign frozen1 = high1;
-    assign frozen2 = high2;
 
     // Aligned lines hold a sample taken after reset
     assign whole = fill[LATENCY-2];
