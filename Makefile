@@ -9,7 +9,7 @@ CONFIG    := signoff/sibpipe.toml
 CORNER    ?= tt_1v80_27c
 PYTHON    ?= python3
 
-.PHONY: all netlists cosim test converter ron crossings plots layout layout-plot signoff check clean
+.PHONY: all netlists cosim reset-test flow test converter ron crossings plots layout layout-plot signoff check clean
 
 all: netlists cosim
 
@@ -42,6 +42,16 @@ $(COSIM): rtl/sibpipe_cosim.sv rtl/sibpipe_cal.sv
 	ln -s ../../rtl/sibpipe_cosim.sv build/cosim/sibpipe_cosim.v
 	cd build/cosim && ngspice vlnggen -- -sv sibpipe_cosim.v ../../rtl/sibpipe_cal.sv
 	test -f $@
+
+# ---------------------------------------------------------------- logic tests and flow
+reset-test:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_tb tb/sibpipe_cal_reset_tb.sv rtl/sibpipe_cal.sv
+	vvp build/logic/reset_tb
+
+# The stock OpenROAD flow takes about 30 CPU-minutes.
+flow:
+	tclsh benches/flow.tcl
 
 # ---------------------------------------------------------------- stage-1 layout
 # Magic runs from the project's root and writes only into build/layout.

@@ -268,8 +268,19 @@ route_violations            detailed route                 0
 The slow corner lies below the converter's slow supply of 1.70 V, and the
 fast one above its fast supply of 1.90 V and colder, so both bound the
 converter's corners. The worst setup path runs from rst_n to the recovery
-check of an LFSR2 register on the falling edge. The block holds about 3,200
-cells in a die of 324 by 324 um at 30 % utilisation.
+check of an LFSR2 register on the falling edge. Synthesis gives 3,163 cells,
+and the routed block holds 4,819 with its buffers, hold cells and taps, in
+a die of 327 by 327 um with 37,119 um2 of cells.
+
+The routed netlist, simulated in Icarus with the kit's cell models beside
+the source, gave the same outputs for 1,199 periods of the convergence
+stimulus of Section 1.10 (a sine through ideal stages), with the LMS running. Its activity over 1,000 of
+those periods, read into OpenROAD with the typical Liberty (1.80 V, 25 C)
+and the extracted parasitics, gave 0.227 mW, of which 48 uW is the clock
+tree. The simulation had zero delay, so glitches in the products are not
+counted. OpenROAD's vectorless estimate with its default activity gave
+4.2 mW, because it treats the nets of the products as independent, and is
+not taken as the logic's power.
 
 The run took 18 min 50 s of wall time and 32.1 CPU-minutes with NUM_CORES =
 2, on a machine shared with other jobs. Pin access took about 6 CPU-minutes
