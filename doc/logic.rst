@@ -117,22 +117,22 @@ on the corrected code. With FRAC = 6, eps Rc in accumulator LSBs is code1 for
 stage 1 and twice code2 for stage 2, so the step is a shift of a code already
 formed. The sum saturates at the 32-bit limits. With the raw code R the
 update loses its restoring term and the estimate runs to its limit (Section
-II.A, equation (7)), which the logic fault of Section 1.8 shows.
+II.A, equation (7)), which the logic fault of Section 1.9 shows.
 
 A stage is not updated in the conversion after one whose corrected code
-exceeded 3/4 of full scale (|Rc| above 0.75). At a full-scale input the
+exceeded 3/4 of full scale (Rc beyond +/-0.75). At a full-scale input the
 restoring term (xD - 1) of equation (7) vanishes, and a long full-scale DC
 input would otherwise let the estimate wander with N. The freeze is taken
 from the previous conversion, because the present Rc depends on the present
 N. In a first version that froze on the present code, a sample of the
 coherent test sine that lay on the limit was updated with one value of N
-only, and dc1 stayed near 3,300 against its target of 5,243.
+only, and dc1 stayed near 3,000 against its target of 5,243.
 
 The registers are listed below.
 
-================================ ==== ==================
+================================ ==== ======================
 Register                         Bits Reset value
-================================ ==== ==================
+================================ ==== ======================
 lfsr1, lfsr2                     60   seeds of Section 1.5
 n1, n2                           2    1 (N = +1)
 stage lines and even captures    56   0 (D = 0)
@@ -142,7 +142,7 @@ dout                             12   0
 fill                             6    0 (valid low)
 frozen1, frozen2                 2    0
 accumulator1, accumulator2       64   0
-================================ ==== ==================
+================================ ==== ======================
 
 1.4 Timing
 ~~~~~~~~~~
@@ -342,10 +342,11 @@ each run first within 10 %, conversions        8.8 to 18.9 M  5.4 to 9.4 M
 mean and spread from 8 M to 64 M conversions   4952, 805      -5458, 510
 ============================================== ============== ==============
 
-The restoring factor of equation (7), averaged over this sine with the
-freeze in place, is 0.174 for stage 1, which predicts a time constant of
-2^20/0.174 = 6.0 million conversions. Stage 1 is slower than stage 2 because
-its input dwells near the peaks, where the factor is small.
+The restoring factor 1 - xD of equation (7), averaged over this sine with
+the freeze in place, is 0.174 for stage 1, which predicts a time constant
+of 2^20/0.174 = 6.0 million conversions. Without the freeze it would be
+0.250. The freeze costs stage 1 more than stage 2 (0.244 with it), since
+the sine spends about a quarter of its conversions above 7/8 of full scale.
 
 A 4096-sample record taken after 2^24 conversions gave the ENOB below, with
 the same stimulus.
