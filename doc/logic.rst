@@ -360,7 +360,9 @@ no mismatch, swapping                            9.91 bit 61.43 dB  80.8 dB
 ================================================ ======== ========= =========
 
 A DC input of +0.99 or -0.995 of full scale for 4 million conversions moved
-neither estimate by more than 1 LSB, since both stages stayed frozen. At
+neither estimate by more than 1 LSB, since both stages stayed frozen. The
+sine that followed the +0.99 input brought dc1 to +4895 and dc2 to -5675
+in the next 16.8 million conversions. At
 +0.6 of full scale, where stage 1 is not frozen, dc1 reached +3927 in the
 same time.
 
