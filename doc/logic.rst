@@ -258,34 +258,35 @@ The corners and the figures of one run are listed below.
 =========================== ============================== ===========
 Figure                      Corner (Liberty)               Value
 =========================== ============================== ===========
-setup_slack_slow_ns         ss, 1.60 V, -40 C              57.004 ns
-hold_slack_slow_ns          ss, 1.60 V, -40 C              0.657 ns
-setup_slack_fast_ns         ff, 1.95 V, -40 C              58.833 ns
-hold_slack_fast_ns          ff, 1.95 V, -40 C              0.095 ns
+setup_slack_slow_ns         ss, 1.60 V, -40 C              56.103 ns
+hold_slack_slow_ns          ss, 1.60 V, -40 C              0.821 ns
+setup_slack_fast_ns         ff, 1.95 V, -40 C              58.486 ns
+hold_slack_fast_ns          ff, 1.95 V, -40 C              0.093 ns
 route_violations            detailed route                 0
 =========================== ============================== ===========
 
 The slow corner lies below the converter's slow supply of 1.70 V, and the
 fast one above its fast supply of 1.90 V and colder, so both bound the
 converter's corners. The worst setup path runs from rst_n to the recovery
-check of an LFSR2 register on the falling edge. Synthesis gives 3,163 cells,
-and the routed block holds 4,819 with its buffers, hold cells and taps, in
-a die of 327 by 327 um with 37,119 um2 of cells.
+check of an LFSR2 register on the falling edge. Synthesis gives 2,985 cells,
+and the routed block holds 4,632 with its buffers, hold cells and taps, in
+a die of 323 by 323 um with 36,301 um2 of cells.
 
 The routed netlist, simulated in Icarus with the kit's cell models beside
 the source, gave the same outputs for 1,199 periods of the convergence
 stimulus of Section 1.10 (a sine through ideal stages), with the LMS running. Its activity over 1,000 of
 those periods, read into OpenROAD with the typical Liberty (1.80 V, 25 C)
-and the extracted parasitics, gave 0.227 mW, of which 48 uW is the clock
+and the extracted parasitics, gave 0.223 mW, of which 48 uW is the clock
 tree. The simulation had zero delay, so glitches in the products are not
 counted. OpenROAD's vectorless estimate with its default activity gave
-4.2 mW, because it treats the nets of the products as independent, and is
+4.45 mW, because it treats the nets of the products as independent, and is
 not taken as the logic's power.
 
-The run took 18 min 50 s of wall time and 32.1 CPU-minutes with NUM_CORES =
+The run took 13 min 38 s of wall time and 23.6 CPU-minutes with NUM_CORES =
 2, on a machine shared with other jobs. Pin access took about 6 CPU-minutes
-each time it ran, in global route and twice in detailed route, and the
-router itself about 12.
+each time it ran, in global route and twice in detailed route. An earlier
+run of the same logic took 18 min 50 s and 32.1 CPU-minutes, as its
+synthesis gave 3,163 cells and its router needed more passes.
 
 1.8 Reset test
 ~~~~~~~~~~~~~~
