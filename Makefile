@@ -49,7 +49,7 @@ reset-test:
 	iverilog -g2012 -o build/logic/reset_tb tb/sibpipe_cal_reset_tb.sv rtl/sibpipe_cal.sv
 	vvp build/logic/reset_tb
 
-# The stock OpenROAD flow takes 25 to 30 CPU-minutes.
+# The stock OpenROAD flow takes 24 to 32 CPU-minutes.
 flow:
 	tclsh benches/flow.tcl
 
