@@ -22,9 +22,14 @@ namespace eval model_params {
     variable period        200e-9
     variable max_step      2n
 
+    # Each stage is read this long before the advanced phase falls that
+    # ends its hold (or its sampling), ahead of the 4 mV kick of the next
+    # stage's top-plate switches and comparators.
+    variable read_early    0.5e-9
+
     # Error window of the settling tail, as fractions of the step
     variable tail_high     1e-2
-    variable tail_low      3e-4
+    variable tail_low      1e-3
 
     # ------------------------------------------------------------ noise
     # The .noise sweep starts at 100 kHz. Lower, the servo paths and the
@@ -401,9 +406,10 @@ xdrn refn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=28
 xdcm vcm  0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=28
 
 * ---------------------------------------------------------------- input and clock
-* Each level arrives while stage 1 holds the conversion before.
-vinp vinp_s 0 [steps $inp -50e-9]
-vinn vinn_s 0 [steps $inn -50e-9]
+* Each level arrives once stage 1 samples, since a step while it holds
+* couples into its residue through the open input switches (13 mV at tt).
+vinp vinp_s 0 [steps $inp 10e-9]
+vinn vinn_s 0 [steps $inn 10e-9]
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 vclk clk_s 0 pulse(0 {vddd} 0 1n 1n 99n 200n)
@@ -510,6 +516,7 @@ proc model_params::read_staircase {dir plan} {
     variable period
     variable tail_high
     variable tail_low
+    variable read_early
     global env
 
     set table [read_columns [file join $dir staircase.dat]]
@@ -532,13 +539,13 @@ proc model_params::read_staircase {dir plan} {
         lassign $entry level nbit1 nbit2 kind
         set next [lindex $plan [expr {$k + 1}] 3]
         set t0 [expr {$k * $period}]
-        set sample [crossing_in [dict get $edges p1e,fall] [expr {$t0 + 80e-9}] [expr {$t0 + 105e-9}] p1e]
+        set sample [expr {[crossing_in [dict get $edges p1e,fall] [expr {$t0 + 80e-9}] [expr {$t0 + 105e-9}] p1e] - $read_early}]
         set x [value_at $times [column $table x1] $sample]
         for {set stage 1} {$stage <= 3} {incr stage} {
             set shift [expr {$t0 + ($stage - 1) * $period / 2}]
             set hold [expr {$stage % 2 ? "p2" : "p1"}]
             set start [crossing_in [dict get $edges $hold,rise] [expr {$shift + 95e-9}] [expr {$shift + 115e-9}] $hold]
-            set end [crossing_in [dict get $edges ${hold}e,fall] [expr {$shift + 180e-9}] [expr {$shift + 205e-9}] ${hold}e]
+            set end [expr {[crossing_in [dict get $edges ${hold}e,fall] [expr {$shift + 180e-9}] [expr {$shift + 205e-9}] ${hold}e] - $read_early}]
             set r [value_at $times [column $table r$stage] $end]
             set d [decision [value_at $times [column $table d${stage}h] $end] \
                             [value_at $times [column $table d${stage}l] $end] $logic]
@@ -565,8 +572,8 @@ proc model_params::read_staircase {dir plan} {
         fail "no conversion at 0 V in the staircase"
     }
     set t0 [expr {$k0 * $period}]
-    set low [crossing_in [dict get $edges p2e,fall] [expr {$t0 + 180e-9}] [expr {$t0 + 205e-9}] p2e]
-    set high [crossing_in [dict get $edges p1e,fall] [expr {$t0 + 280e-9}] [expr {$t0 + 305e-9}] p1e]
+    set low [expr {[crossing_in [dict get $edges p2e,fall] [expr {$t0 + 180e-9}] [expr {$t0 + 205e-9}] p2e] - $read_early}]
+    set high [expr {[crossing_in [dict get $edges p1e,fall] [expr {$t0 + 280e-9}] [expr {$t0 + 305e-9}] p1e] - $read_early}]
     foreach {state t} [list low $low high $high] {
         foreach name {o1p o1n o2p o2n s1p s1n m1 s2p s2n m2} {
             dict set result nodes $state $name [value_at $times [column $table $name] $t]
