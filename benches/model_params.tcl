@@ -821,7 +821,7 @@ proc model_params::probed_subckt {text name copy nets} {
             lappend lines ".ends $copy"
             set body [join [lrange $lines 1 end-1] " "]
             foreach net $nets {
-                if {![regexp "\\s$net(\\s|$)" " $body "]} {
+                if {$net ni [regexp -all -inline {\S+} $body]} {
                     fail "no net $net in $name"
                 }
             }
@@ -830,6 +830,18 @@ proc model_params::probed_subckt {text name copy nets} {
         if {$inside} { lappend lines $line }
     }
     fail "no complete .subckt $name"
+}
+
+# Control lines that print the operating point kept by the last .noise,
+# the plot made just before its two noise plots
+proc model_params::state_check {state} {
+    return [join [list \
+        "set last = none" "set second = none" "set third = none" \
+        "foreach name \$plots" "  set third = \$second" "  set second = \$last" "  set last = \$name" "end" \
+        "setplot \$third" \
+        "let m1_op = v(m1)" "let m2_op = v(m2)" "let out1_op = v(r1p) - v(r1n)" "let out2_op = v(r2p) - v(r2n)" \
+        "echo \"state $state \$&m1_op \$&m2_op \$&out1_op \$&out2_op\"" \
+        "setplot \$last"] "\n"]
 }
 
 # Two DC states of the chain, clock high (stage 1 samples, stage 2 holds)
@@ -866,7 +878,8 @@ proc model_params::noise_estimate {dir nodes} {
             set sn [dict get $nodes $state s${stage}n]
             set cm [dict get $nodes $state m${stage}]
             set path [expr {$stage == $hold ? 1 : 1e15}]
-            lappend lines "alter rsp$stage = $path" "alter rsn$stage = $path"
+            lappend lines "alter rsp$stage = $path" "alter rsn$stage = $path" \
+                          "alter rcp$stage = 1" "alter rcn$stage = 1"
             lappend lines [format "alter vsp$stage dc = %.9g" [expr {$op - $sp}]]
             lappend lines [format "alter vsn$stage dc = %.9g" [expr {$on - $sn}]]
             lappend lines [format "alter vcp$stage dc = %.9g" [expr {$op - $cm}]]
@@ -950,8 +963,10 @@ bq1 q1 0 v = (v(b1ap) + v(b1bp))/2 - v(s1p) - (v(b1an) + v(b1bn))/2 + v(s1n)
 bq2 q2 0 v = (v(xs2.xnet.bap) + v(xs2.xnet.bbp))/2 - v(s2p) - (v(xs2.xnet.ban) + v(xs2.xnet.bbn))/2 + v(s2n)
 bq3 q3 0 v = (v(xl3.xnet.bap) + v(xl3.xnet.bbp))/2 - v(xl3.sump) - (v(xl3.xnet.ban) + v(xl3.xnet.bbn))/2 + v(xl3.sumn)
 
-* Node shunts give the nodes that only capacitors reach a DC path.
-.options rshunt=1e12
+* Node shunts give the nodes that only capacitors reach a DC path. Each
+* .noise keeps its operating point as a plot, which the control block
+* reads to check the state against the staircase.
+.options rshunt=1e12 keepopinfo
 .control
 set num_threads=1
 
@@ -960,6 +975,7 @@ set num_threads=1
 noise v(q1) vinp $sweep
 let n = onoise_total
 echo \"noise s1_sampled $&n\"
+[state_check high]
 noise v(r2p, r2n) vinp $sweep
 let n = onoise_total
 echo \"noise s2_hold $&n\"
@@ -972,17 +988,35 @@ echo \"noise s3_sampled $&n\"
 noise v(q2) vinp $sweep
 let n = onoise_total
 echo \"noise s2_sampled $&n\"
+[state_check low]
 noise v(r1p, r1n) vinp $sweep
 let n = onoise_total
 echo \"noise s1_hold $&n\"
-op
-let x = v(r1p) - v(r1n)
-let y = v(m1)
-echo \"state $&x $&y\"
 .endc
 .end
 "
     lassign [ngspice $dir noise.sp] log cpu
+
+    # The CMFB nodes and the held outputs against the staircase
+    foreach state {high low} {
+        set pattern "(?m)^state $state (\\S+) (\\S+) (\\S+) (\\S+)\\s*$"
+        if {![regexp $pattern $log -> m1 m2 out1 out2]} {
+            fail "operating point of state $state missing from [file join $dir noise.log]"
+        }
+        foreach {name value} [list m1 $m1 m2 $m2] {
+            set gap [expr {abs($value - [dict get $nodes $state $name])}]
+            if {$gap > 10e-3} {
+                fail "node $name of state $state is [format %.1f [expr {1e3 * $gap}]] mV from the staircase's"
+            }
+        }
+        foreach {stage value} [list 1 $out1 2 $out2] {
+            set settled [expr {[dict get $nodes $state o${stage}p] - [dict get $nodes $state o${stage}n]}]
+            if {abs($value - $settled) > 10e-3} {
+                fail "stage-$stage output of state $state is [format %.1f [expr {1e3 * ($value - $settled)}]] mV from the staircase's"
+            }
+        }
+    }
+
     set figures [dict create]
     foreach name {s1_sampled s2_hold s3_sampled s2_sampled s1_hold} {
         if {![regexp "(?m)^noise $name (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
