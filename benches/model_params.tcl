@@ -39,7 +39,8 @@ namespace eval model_params {
     variable noise_stop    100g
 
     # Comparator threshold errors, mean +/- 3 sigma of the comparator
-    # mismatch run (Comparator bias, threshold error over ten samples)
+    # mismatch run before any trim (Comparator, Threshold Ladder and Bias,
+    # section 1)
     variable comp_hi       20.1e-3
     variable comp_lo      -26.7e-3
 }
@@ -274,6 +275,9 @@ proc model_params::stage_residue {p x d n} {
 # measured points {x d n r}. The settling error that the model adds is
 # taken back out of each measured residue first, from the previous pass.
 proc model_params::fit_stage {points p with_dc} {
+    if {[llength $points] < 14} {
+        fail "[llength $points] staircase points are too few for the fit"
+    }
     set vref [dict get $p vref]
     dict set p dc 0.0
     dict set p c [lrepeat 6 0.0]
@@ -711,8 +715,9 @@ proc model_params::write_parameters {path values} {
         lappend lines [format "%-12s %+.6e" s${stage}_supply [dict get $p supply]]
     }
     lappend lines "" \
-        "# Estimates from .noise, input-referred rms. Stage 2 is referred back" \
-        "# through stage 1's gain of 2."
+        "# Estimates from .noise, input-referred rms, integrated from 100 kHz" \
+        "# to 100 GHz. Stage 2 is referred back through stage 1's gain of 2," \
+        "# and noise_s2 holds the stages after it too."
     foreach key {noise_in noise_s1 noise_s2} {
         lappend lines [format "%-12s %.6e" $key [dict get $values $key]]
     }
@@ -723,7 +728,8 @@ proc model_params::write_parameters {path values} {
     lappend lines "# from [join $parts {, }]"
     lappend lines "" \
         "# Comparator threshold errors, mean +/- 3 sigma of the comparator" \
-        "# mismatch run (Comparator bias, threshold error over ten samples)"
+        "# mismatch run before any trim (Comparator, Threshold Ladder and Bias," \
+        "# section 1)"
     lappend lines [format "%-12s %+.6e" comp_hi $comp_hi]
     lappend lines [format "%-12s %+.6e" comp_lo $comp_lo]
     write_text $path "[join $lines \n]\n"
@@ -738,17 +744,17 @@ proc model_params::write_parameters {path values} {
 #   s2_hold     stage 2's output in hold, clock high
 #   s3_sampled  stage 3's sampled input, clock high, which holds s2_hold too
 #
-# Stage 2's own sampling noise is what s2_sampled holds beyond s1_hold. The
-# quarter-size stages from stage 3 on are counted as a geometric series of
-# the s3_sampled term, each a further gain of 2 away.
+# The quarter-size stages from stage 3 on are counted as a geometric series
+# of the s3_sampled term, each a further gain of 2 away. Stage 2 samples
+# only the part of s1_hold inside its own bandwidth, so stage 1's hold part
+# is the lower of the two, and stage 2's part is the rest of the total.
 proc model_params::noise_budget {figures} {
     foreach name {s1_sampled s1_hold s2_sampled s2_hold s3_sampled} {
         set $name [dict get $figures $name]
     }
-    set s2_own [expr {max($s2_sampled ** 2 - $s1_hold ** 2, 0.0)}]
-    set stage1 [expr {sqrt($s1_sampled ** 2 + $s1_hold ** 2 / 4.0)}]
-    set stage2 [expr {sqrt($s2_own / 4.0 + $s2_hold ** 2 / 16.0)}]
     set total [expr {sqrt($s1_sampled ** 2 + $s2_sampled ** 2 / 4.0 + $s3_sampled ** 2 / 16.0 * 4.0 / 3.0)}]
+    set stage1 [expr {sqrt($s1_sampled ** 2 + min($s1_hold, $s2_sampled) ** 2 / 4.0)}]
+    set stage2 [expr {sqrt($total ** 2 - $stage1 ** 2)}]
     return [dict create noise_in $total noise_s1 $stage1 noise_s2 $stage2 noise_parts $figures]
 }
 

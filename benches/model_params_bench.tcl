@@ -24,6 +24,9 @@ for {set stage 1} {$stage <= 3} {incr stage} {
 foreach key {noise_in noise_s1 noise_s2} {
     puts [format "${key}_uv = %.2f" [expr {1e6 * [dict get $values $key]}]]
 }
+dict for {name value} [dict get $values noise_parts] {
+    puts [format "noise_${name}_uv = %.2f" [expr {1e6 * $value}]]
+}
 puts [format "cpu_staircase_s = %.1f" [dict get $result cpu_staircase_s]]
 puts [format "cpu_noise_s = %.1f" [dict get $result cpu_noise_s]]
 puts [format "cpu_s = %.1f" [expr {[dict get $result cpu_staircase_s] + [dict get $result cpu_noise_s]}]]
