@@ -551,11 +551,11 @@ proc model_params::read_staircase {dir plan} {
             set start [crossing_in [dict get $edges $hold,rise] [expr {$shift + 95e-9}] [expr {$shift + 115e-9}] $hold]
             set end [expr {[crossing_in [dict get $edges ${hold}e,fall] [expr {$shift + 180e-9}] [expr {$shift + 205e-9}] ${hold}e] - $read_early}]
             set r [value_at $times [column $table r$stage] $end]
-            set d [decision [value_at $times [column $table d${stage}h] $end] \
-                            [value_at $times [column $table d${stage}l] $end] $logic]
             set n [expr {$stage == 1 ? $nbit1 : $stage == 2 ? $nbit2 : 1}]
             set read [expr {$kind in {stair supply} && !($stage > 1 && $next eq "step")}]
             if {$read} {
+                set d [decision [value_at $times [column $table d${stage}h] $end] \
+                                [value_at $times [column $table d${stage}l] $end] $logic]
                 if {$stage == 1} {
                     dict lappend result vref [value_at $times [column $table vref] $end]
                 }
