@@ -13,8 +13,8 @@ namespace eval model_params {
 
     # ------------------------------------------------------------ staircase
     # Differential input levels, each held for two conversions (N = +1, -1).
-    # Every stage input of the chain stays 30 mV or more from the +/-0.15 V
-    # thresholds, so no decision rests on a comparator's offset.
+    # Every stage input of an ideal chain stays 30 mV or more from the
+    # +/-0.15 V thresholds, so no decision rests on a comparator's offset.
     variable levels {-0.555 -0.45 -0.36 -0.27 -0.18 -0.09 0 0.09 0.18 0.27 0.36 0.45 0.555}
     variable warmup        2
     variable supply_levels {-0.45 0 0.45}
@@ -32,9 +32,8 @@ namespace eval model_params {
     variable tail_low      1e-3
 
     # ------------------------------------------------------------ noise
-    # The .noise sweep starts at 100 kHz. Lower, the servo paths and the
-    # node shunts that hold the hold state's charge dominate, and a hold
-    # lasts under 100 ns.
+    # The .noise sweep starts at 100 kHz, far above the servo paths
+    # (1e12 H) that hold the charge of a hold state.
     variable noise_start   100k
     variable noise_stop    100g
 
@@ -345,7 +344,7 @@ proc model_params::steps {values offset} {
         set value [lindex $values $k]
         if {$value != $previous} {
             set t [expr {$k * $period + $offset}]
-            lappend points [format %.4g $t] $previous [format %.4g [expr {$t + 1e-9}]] $value
+            lappend points [format %.6g $t] $previous [format %.6g [expr {$t + 1e-9}]] $value
         }
     }
     return "pwl([join $points " "])"
