@@ -16,7 +16,7 @@ namespace eval model_params {
     # Every stage input of an ideal chain stays 30 mV or more from the
     # +/-0.15 V thresholds, so no decision rests on a comparator's offset.
     variable levels {-0.555 -0.45 -0.36 -0.27 -0.18 -0.09 0 0.09 0.18 0.27 0.36 0.45 0.555}
-    variable warmup        2
+    variable warmup        3
     variable supply_levels {-0.45 0 0.45}
     variable supply_step   0.02
     variable period        200e-9
@@ -270,14 +270,25 @@ proc model_params::stage_residue {p x d n} {
     return [expr {$target - [settle_error $target $p]}]
 }
 
-# Fits err(u), and the stage's own mismatch when with_dc is set, to the
-# measured points {x d n r}. The settling error that the model adds is
-# taken back out of each measured residue first, from the previous pass.
-proc model_params::fit_stage {points p with_dc} {
+# Fits err(u) and the stage's own capacitor mismatch to the measured
+# points {x d n r}. The settling error that the model adds is taken back
+# out of each measured residue first, from the previous pass.
+#
+# A stage that never swaps still has its own mismatch, which splits its
+# gain between x and D, so stage 3 gets one too. Stage 3's inputs reach
+# only |u| < 0.45 in the chain, while its polynomial also serves stages 4
+# to 8 up to |u| = 1, so points that span under 0.7 get degree 3.
+proc model_params::fit_stage {points p} {
     if {[llength $points] < 14} {
         fail "[llength $points] staircase points are too few for the fit"
     }
     set vref [dict get $p vref]
+    set span 0.0
+    foreach point $points {
+        lassign $point x d
+        set span [expr {max($span, abs((2.0 * $x - $d * $vref) / $vref))}]
+    }
+    set degree [expr {$span < 0.7 ? 3 : 5}]
     dict set p dc 0.0
     dict set p c [lrepeat 6 0.0]
     for {set pass 0} {$pass < 20} {incr pass} {
@@ -290,18 +301,17 @@ proc model_params::fit_stage {points p with_dc} {
             set u [expr {$ideal / $vref}]
             set target [expr {$ideal + [polynomial [dict get $p c] $u]}]
             set measured [expr {$r + [settle_error $target $p]}]
-            set row [list 1.0 $u [expr {$u ** 2}] [expr {$u ** 3}] [expr {$u ** 4}] [expr {$u ** 5}]]
-            if {$with_dc} {
-                lappend row [expr {$n * ($x - $d * $vref)}]
+            set row {}
+            for {set j 0} {$j <= $degree} {incr j} {
+                lappend row [expr {$u ** $j}]
             }
+            lappend row [expr {$n * ($x - $d * $vref)}]
             lappend rows $row
             lappend targets [expr {$measured - (2.0 * $x - $d * $vref)}]
         }
         set solution [least_squares $rows $targets]
-        dict set p c [lrange $solution 0 5]
-        if {$with_dc} {
-            dict set p dc [lindex $solution 6]
-        }
+        dict set p c [concat [lrange $solution 0 $degree] [lrepeat [expr {5 - $degree}] 0.0]]
+        dict set p dc [lindex $solution end]
     }
     set worst 0.0
     foreach point $points {
@@ -793,7 +803,7 @@ proc model_params::run {dir} {
             lassign $point s level x d n r raised
             if {$s == $stage && !$raised} { lappend stage_points [list $x $d $n $r] }
         }
-        set p [fit_stage $stage_points $p [expr {$stage < 3}]]
+        set p [fit_stage $stage_points $p]
         dict set p supply [supply_coupling $points $stage $p]
         dict set values s$stage $p
         if {$stage < 3 && [dict get $p fit_residual] > $worst} {
