@@ -17,7 +17,8 @@ namespace eval model_params {
     # +/-0.15 V thresholds, so no decision rests on a comparator's offset.
     variable levels {-0.555 -0.45 -0.36 -0.27 -0.18 -0.09 0 0.09 0.18 0.27 0.36 0.45 0.555}
     variable warmup        3
-    variable supply_levels {-0.45 0 0.45}
+    variable pair_levels   {-0.18 0.18 0.36}
+    variable supply_levels {-0.45 0.45}
     variable supply_step   0.02
     variable period        200e-9
     variable max_step      2n
@@ -266,18 +267,19 @@ proc model_params::stage_residue {p x d n} {
     set vref [dict get $p vref]
     set dc [dict get $p dc]
     set ideal [expr {2.0 * $x * (1.0 + $n * $dc / 2.0) - $d * $vref * (1.0 + $n * $dc)}]
-    set target [expr {$ideal + [polynomial [dict get $p c] [expr {$ideal / $vref}]]}]
+    set target [expr {$ideal + [polynomial [dict get $p c] [expr {$ideal / $vref}]] + $d * [dict get $p ref]}]
     return [expr {$target - [settle_error $target $p]}]
 }
 
-# Fits err(u) and the stage's own capacitor mismatch to the measured
-# points {x d n r}. The settling error that the model adds is taken back
-# out of each measured residue first, from the previous pass.
+# Fits err(u), the stage's own capacitor mismatch and its reference error
+# (a term in D, which stage 1 shows at about 150 uV) to the measured points
+# {x d n r}. The settling error that the model adds is taken back out of
+# each measured residue first, from the previous pass.
 #
-# A stage that never swaps still has its own mismatch, which splits its
-# gain between x and D, so stage 3 gets one too. Stage 3's inputs reach
-# only |u| < 0.45 in the chain, while its polynomial also serves stages 4
-# to 8 up to |u| = 1, so points that span under 0.7 get degree 3.
+# Stage 3's inputs reach only |u| < 0.45 in the chain, while its transfer
+# also serves stages 4 to 8 up to |u| = 1. A cubic fitted there reached
+# 1.1 mV at |u| = 0.9 (about -66 dBc at the input), so points that span
+# under 0.7 get a straight line.
 proc model_params::fit_stage {points p} {
     if {[llength $points] < 14} {
         fail "[llength $points] staircase points are too few for the fit"
@@ -288,8 +290,16 @@ proc model_params::fit_stage {points p} {
         lassign $point x d
         set span [expr {max($span, abs((2.0 * $x - $d * $vref) / $vref))}]
     }
-    set degree [expr {$span < 0.7 ? 3 : 5}]
+    set degree [expr {$span < 0.7 ? 1 : 5}]
+
+    # A stage that never swaps has its mismatch inside its gain and
+    # reference terms, and a column of its own would make the fit singular.
+    set swapped 0
+    foreach point $points {
+        if {[lindex $point 2] < 0} { set swapped 1 }
+    }
     dict set p dc 0.0
+    dict set p ref 0.0
     dict set p c [lrepeat 6 0.0]
     for {set pass 0} {$pass < 20} {incr pass} {
         set rows {}
@@ -299,19 +309,23 @@ proc model_params::fit_stage {points p} {
             set dc [dict get $p dc]
             set ideal [expr {2.0 * $x - $d * $vref + $n * $dc * ($x - $d * $vref)}]
             set u [expr {$ideal / $vref}]
-            set target [expr {$ideal + [polynomial [dict get $p c] $u]}]
+            set target [expr {$ideal + [polynomial [dict get $p c] $u] + $d * [dict get $p ref]}]
             set measured [expr {$r + [settle_error $target $p]}]
             set row {}
             for {set j 0} {$j <= $degree} {incr j} {
                 lappend row [expr {$u ** $j}]
             }
-            lappend row [expr {$n * ($x - $d * $vref)}]
+            if {$swapped} {
+                lappend row [expr {$n * ($x - $d * $vref)}]
+            }
+            lappend row $d
             lappend rows $row
             lappend targets [expr {$measured - (2.0 * $x - $d * $vref)}]
         }
         set solution [least_squares $rows $targets]
         dict set p c [concat [lrange $solution 0 $degree] [lrepeat [expr {5 - $degree}] 0.0]]
-        dict set p dc [lindex $solution end]
+        dict set p dc [expr {$swapped ? [lindex $solution end-1] : 0.0}]
+        dict set p ref [lindex $solution end]
     }
     set worst 0.0
     foreach point $points {
@@ -330,13 +344,17 @@ proc model_params::fit_stage {points p} {
 proc model_params::schedule {} {
     variable levels
     variable warmup
+    variable pair_levels
     variable supply_levels
     set plan {}
     for {set k 0} {$k < $warmup} {incr k} {
         lappend plan [list [lindex $levels 0] 1 1 warmup]
     }
     foreach level $levels {
-        lappend plan [list $level 1 1 stair] [list $level -1 -1 stair]
+        lappend plan [list $level 1 1 stair]
+        if {$level in $pair_levels} {
+            lappend plan [list $level -1 -1 stair]
+        }
     }
     lappend plan [list [lindex $supply_levels 0] 1 1 step]
     foreach level $supply_levels {
@@ -361,7 +379,7 @@ proc model_params::steps {values offset} {
 }
 
 # ---------------------------------------------------------------- staircase deck
-proc model_params::staircase_deck {dir plan} {
+proc model_params::staircase_deck {dir plan reltol} {
     variable root
     variable period
     variable max_step
@@ -470,11 +488,12 @@ cw3n r3n 0 10f
 * ---------------------------------------------------------------- settled start
 [join $settled_start "\n"]
 
-* reltol 1e-5 keeps the solver's error on the residues under 10 uV. The
+* reltol 1e-5 keeps the solver's error on the residues under 10 uV, and
+* 1e-4 moved them by 10 to 60 uV at half the cost. The
 * clock generator's delay cells then force picosecond steps after every
 * edge, and trtol=50 lets the step grow again sooner, as in the stage-1
 * settling bench.
-.options klu method=gear bypass=1 reltol=1e-5 trtol=50
+.options klu method=gear bypass=1 reltol=$reltol trtol=50
 .control
 set num_threads=1
 op
@@ -663,6 +682,7 @@ proc model_params::read_staircase {dir plan} {
 # state. The fitted model takes out the change of the stage's input.
 proc model_params::supply_coupling {points stage p} {
     variable supply_step
+    variable supply_levels
     set sum 0.0
     set count 0
     foreach raised $points {
@@ -677,8 +697,8 @@ proc model_params::supply_coupling {points stage p} {
             break
         }
     }
-    if {$count < 3} {
-        fail "stage $stage: $count supply pairs found, 3 expected"
+    if {$count < [llength $supply_levels]} {
+        fail "stage $stage: $count supply pairs found, [llength $supply_levels] expected"
     }
     return [expr {$sum / $count}]
 }
@@ -718,6 +738,7 @@ proc model_params::write_parameters {path values} {
             incr j
         }
         lappend lines [format "%-12s %+.6e" s${stage}_dc [dict get $p dc]]
+        lappend lines [format "%-12s %+.6e" s${stage}_ref [dict get $p ref]]
         lappend lines [format "%-12s %.6e" s${stage}_tau [dict get $p tau]]
         lappend lines [format "%-12s %.6e" s${stage}_slew [dict get $p slew]]
         lappend lines [format "%-12s %.6e" s${stage}_thold [dict get $p thold]]
@@ -770,7 +791,7 @@ proc model_params::noise_budget {figures} {
 # ---------------------------------------------------------------- run
 # Returns a dict of the figures that a bench may print: the largest fit
 # residual of stages 1 and 2, and the CPU seconds of the runs.
-proc model_params::run {dir} {
+proc model_params::run {dir {reltol 1e-5}} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP SIGNOFF_CORNER} {
         if {![info exists env($name)]} {
@@ -781,7 +802,7 @@ proc model_params::run {dir} {
 
     # staircase transient
     set plan [schedule]
-    staircase_deck $dir $plan
+    staircase_deck $dir $plan $reltol
     lassign [ngspice $dir staircase.sp] log cpu_staircase
     if {![regexp {(?m)^staircase done} $log]} {
         fail "the staircase run did not finish, see [file join $dir staircase.log]"
