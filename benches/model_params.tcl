@@ -488,8 +488,9 @@ cw3n r3n 0 10f
 * ---------------------------------------------------------------- settled start
 [join $settled_start "\n"]
 
-* reltol 1e-5 keeps the solver's error on the residues under 10 uV, and
-* 1e-4 moved them by 10 to 60 uV at half the cost. The
+* reltol 1e-5 keeps the solver's error on the residues under 10 uV and
+* 1e-4 moves them by 10 to 60 uV, at half the cost. The benches take 1e-4,
+* since the staircase runs in twelve bench runs of CI. The
 * clock generator's delay cells then force picosecond steps after every
 * edge, and trtol=50 lets the step grow again sooner, as in the stage-1
 * settling bench.
@@ -791,7 +792,7 @@ proc model_params::noise_budget {figures} {
 # ---------------------------------------------------------------- run
 # Returns a dict of the figures that a bench may print: the largest fit
 # residual of stages 1 and 2, and the CPU seconds of the runs.
-proc model_params::run {dir {reltol 1e-5}} {
+proc model_params::run {dir {reltol 1e-4}} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP SIGNOFF_CORNER} {
         if {![info exists env($name)]} {
