@@ -9,7 +9,7 @@ CONFIG    := signoff/sibpipe.toml
 CORNER    ?= tt_1v80_27c
 PYTHON    ?= python3
 
-.PHONY: all netlists cosim test converter ron crossings plots layout layout-plot signoff check clean
+.PHONY: all netlists cosim model logic-bench test converter ron crossings plots layout layout-plot signoff check clean
 
 all: netlists cosim
 
@@ -42,6 +42,33 @@ $(COSIM): rtl/sibpipe_cosim.sv rtl/sibpipe_cal.sv
 	ln -s ../../rtl/sibpipe_cosim.sv build/cosim/sibpipe_cosim.v
 	cd build/cosim && ngspice vlnggen -- -sv sibpipe_cosim.v ../../rtl/sibpipe_cal.sv
 	test -f $@
+
+# ---------------------------------------------------------------- model and logic bench
+# The real-number model runs around the calibration logic in Verilator. The
+# driver and the self-checking bench share the model's run class, and each
+# is built in its own folder.
+MODEL_RTL   := model/sibpipe_analog.sv model/sibpipe_model.sv rtl/sibpipe_cal.sv
+MODEL_RUN   := model/sibpipe_model_run.cpp model/sibpipe_model_run.h
+MODEL_FLAGS := --cc --exe --build -j 2 --top-module sibpipe_model -Wno-fatal -Wno-lint \
+               --x-assign fast --x-initial fast -O3 -CFLAGS "-O2 -I$(CURDIR)/model"
+
+model: build/model/sibpipe_model
+
+build/model/sibpipe_model: $(MODEL_RTL) $(MODEL_RUN) model/sibpipe_model_main.cpp
+	@mkdir -p build/model
+	verilator $(MODEL_FLAGS) --Mdir build/model/driver $(MODEL_RTL) \
+	    $(CURDIR)/model/sibpipe_model_main.cpp $(CURDIR)/model/sibpipe_model_run.cpp -o sibpipe_model \
+	    > build/model/driver.log 2>&1 || { tail -30 build/model/driver.log; exit 1; }
+	cp build/model/driver/sibpipe_model $@
+
+logic-bench: build/model/sibpipe_model_tb
+
+build/model/sibpipe_model_tb: $(MODEL_RTL) $(MODEL_RUN) tb/sibpipe_model_tb.cpp
+	@mkdir -p build/model
+	verilator $(MODEL_FLAGS) --Mdir build/model/tb $(MODEL_RTL) \
+	    $(CURDIR)/tb/sibpipe_model_tb.cpp $(CURDIR)/model/sibpipe_model_run.cpp -o sibpipe_model_tb \
+	    > build/model/tb.log 2>&1 || { tail -30 build/model/tb.log; exit 1; }
+	cp build/model/tb/sibpipe_model_tb $@
 
 # ---------------------------------------------------------------- stage-1 layout
 # Magic runs from the project's root and writes only into build/layout.
