@@ -11,7 +11,7 @@ PYTHON    ?= python3
 
 .PHONY: all netlists cosim model logic-bench test converter ron crossings plots layout layout-plot signoff check clean
 
-all: netlists cosim
+all: netlists cosim model
 
 # ---------------------------------------------------------------- netlists
 # Each cell is netlisted as an instance of its symbol, so that the .subckt
