@@ -24,9 +24,10 @@ constexpr int      LATENCY         = 6;
 constexpr double   MISMATCH        = 0.005;
 constexpr double   HALF_LSB        = 2.0;
 
-// The final estimates wander with the swap sequence. Over six input bins,
-// both mismatch signs and three pairs of LFSR seeds their error was 0.10 %
-// rms and 0.30 % at worst, and 0.11 % at worst for this bench's bin 829.
+// The final estimates wander with the swap sequence. Over twenty runs
+// (six input bins, both mismatch signs, three pairs of LFSR seeds) their
+// error was 0.10 % rms and 0.30 % at worst, and 0.11 % at worst for this
+// bench's bin 829 with the logic's own seeds.
 constexpr double   CONVERGED       = 0.002;
 
 // Without the freeze, N alone would walk an estimate about 0.1 % rms over
