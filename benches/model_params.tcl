@@ -22,9 +22,14 @@ namespace eval model_params {
     variable period        200e-9
     variable max_step      2n
 
+    # Each stage is read this long before the advanced phase falls that
+    # ends its hold (or its sampling), ahead of the 4 mV kick of the next
+    # stage's top-plate switches and comparators.
+    variable read_early    0.5e-9
+
     # Error window of the settling tail, as fractions of the step
     variable tail_high     1e-2
-    variable tail_low      3e-4
+    variable tail_low      1e-3
 
     # ------------------------------------------------------------ noise
     # The .noise sweep starts at 100 kHz. Lower, the servo paths and the
@@ -401,9 +406,10 @@ xdrn refn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=28
 xdcm vcm  0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=28
 
 * ---------------------------------------------------------------- input and clock
-* Each level arrives while stage 1 holds the conversion before.
-vinp vinp_s 0 [steps $inp -50e-9]
-vinn vinn_s 0 [steps $inn -50e-9]
+* Each level arrives once stage 1 samples, since a step while it holds
+* couples into its residue through the open input switches (13 mV at tt).
+vinp vinp_s 0 [steps $inp 10e-9]
+vinn vinn_s 0 [steps $inn 10e-9]
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 vclk clk_s 0 pulse(0 {vddd} 0 1n 1n 99n 200n)
@@ -510,6 +516,7 @@ proc model_params::read_staircase {dir plan} {
     variable period
     variable tail_high
     variable tail_low
+    variable read_early
     global env
 
     set table [read_columns [file join $dir staircase.dat]]
@@ -532,13 +539,13 @@ proc model_params::read_staircase {dir plan} {
         lassign $entry level nbit1 nbit2 kind
         set next [lindex $plan [expr {$k + 1}] 3]
         set t0 [expr {$k * $period}]
-        set sample [crossing_in [dict get $edges p1e,fall] [expr {$t0 + 80e-9}] [expr {$t0 + 105e-9}] p1e]
+        set sample [expr {[crossing_in [dict get $edges p1e,fall] [expr {$t0 + 80e-9}] [expr {$t0 + 105e-9}] p1e] - $read_early}]
         set x [value_at $times [column $table x1] $sample]
         for {set stage 1} {$stage <= 3} {incr stage} {
             set shift [expr {$t0 + ($stage - 1) * $period / 2}]
             set hold [expr {$stage % 2 ? "p2" : "p1"}]
             set start [crossing_in [dict get $edges $hold,rise] [expr {$shift + 95e-9}] [expr {$shift + 115e-9}] $hold]
-            set end [crossing_in [dict get $edges ${hold}e,fall] [expr {$shift + 180e-9}] [expr {$shift + 205e-9}] ${hold}e]
+            set end [expr {[crossing_in [dict get $edges ${hold}e,fall] [expr {$shift + 180e-9}] [expr {$shift + 205e-9}] ${hold}e] - $read_early}]
             set r [value_at $times [column $table r$stage] $end]
             set d [decision [value_at $times [column $table d${stage}h] $end] \
                             [value_at $times [column $table d${stage}l] $end] $logic]
@@ -565,8 +572,8 @@ proc model_params::read_staircase {dir plan} {
         fail "no conversion at 0 V in the staircase"
     }
     set t0 [expr {$k0 * $period}]
-    set low [crossing_in [dict get $edges p2e,fall] [expr {$t0 + 180e-9}] [expr {$t0 + 205e-9}] p2e]
-    set high [crossing_in [dict get $edges p1e,fall] [expr {$t0 + 280e-9}] [expr {$t0 + 305e-9}] p1e]
+    set low [expr {[crossing_in [dict get $edges p2e,fall] [expr {$t0 + 180e-9}] [expr {$t0 + 205e-9}] p2e] - $read_early}]
+    set high [expr {[crossing_in [dict get $edges p1e,fall] [expr {$t0 + 280e-9}] [expr {$t0 + 305e-9}] p1e] - $read_early}]
     foreach {state t} [list low $low high $high] {
         foreach name {o1p o1n o2p o2n s1p s1n m1 s2p s2n m2} {
             dict set result nodes $state $name [value_at $times [column $table $name] $t]
@@ -814,7 +821,7 @@ proc model_params::probed_subckt {text name copy nets} {
             lappend lines ".ends $copy"
             set body [join [lrange $lines 1 end-1] " "]
             foreach net $nets {
-                if {![regexp "\\s$net(\\s|$)" " $body "]} {
+                if {$net ni [regexp -all -inline {\S+} $body]} {
                     fail "no net $net in $name"
                 }
             }
@@ -823,6 +830,18 @@ proc model_params::probed_subckt {text name copy nets} {
         if {$inside} { lappend lines $line }
     }
     fail "no complete .subckt $name"
+}
+
+# Control lines that print the operating point kept by the last .noise,
+# the plot made just before its two noise plots
+proc model_params::state_check {state} {
+    return [join [list \
+        "set last = none" "set second = none" "set third = none" \
+        "foreach name \$plots" "  set third = \$second" "  set second = \$last" "  set last = \$name" "end" \
+        "setplot \$third" \
+        "let m1_op = v(m1)" "let m2_op = v(m2)" "let out1_op = v(r1p) - v(r1n)" "let out2_op = v(r2p) - v(r2n)" \
+        "echo \"state $state \$&m1_op \$&m2_op \$&out1_op \$&out2_op\"" \
+        "setplot \$last"] "\n"]
 }
 
 # Two DC states of the chain, clock high (stage 1 samples, stage 2 holds)
@@ -859,7 +878,8 @@ proc model_params::noise_estimate {dir nodes} {
             set sn [dict get $nodes $state s${stage}n]
             set cm [dict get $nodes $state m${stage}]
             set path [expr {$stage == $hold ? 1 : 1e15}]
-            lappend lines "alter rsp$stage = $path" "alter rsn$stage = $path"
+            lappend lines "alter rsp$stage = $path" "alter rsn$stage = $path" \
+                          "alter rcp$stage = 1" "alter rcn$stage = 1"
             lappend lines [format "alter vsp$stage dc = %.9g" [expr {$op - $sp}]]
             lappend lines [format "alter vsn$stage dc = %.9g" [expr {$on - $sn}]]
             lappend lines [format "alter vcp$stage dc = %.9g" [expr {$op - $cm}]]
@@ -943,8 +963,10 @@ bq1 q1 0 v = (v(b1ap) + v(b1bp))/2 - v(s1p) - (v(b1an) + v(b1bn))/2 + v(s1n)
 bq2 q2 0 v = (v(xs2.xnet.bap) + v(xs2.xnet.bbp))/2 - v(s2p) - (v(xs2.xnet.ban) + v(xs2.xnet.bbn))/2 + v(s2n)
 bq3 q3 0 v = (v(xl3.xnet.bap) + v(xl3.xnet.bbp))/2 - v(xl3.sump) - (v(xl3.xnet.ban) + v(xl3.xnet.bbn))/2 + v(xl3.sumn)
 
-* Node shunts give the nodes that only capacitors reach a DC path.
-.options rshunt=1e12
+* Node shunts give the nodes that only capacitors reach a DC path. Each
+* .noise keeps its operating point as a plot, which the control block
+* reads to check the state against the staircase.
+.options rshunt=1e12 keepopinfo
 .control
 set num_threads=1
 
@@ -953,6 +975,7 @@ set num_threads=1
 noise v(q1) vinp $sweep
 let n = onoise_total
 echo \"noise s1_sampled $&n\"
+[state_check high]
 noise v(r2p, r2n) vinp $sweep
 let n = onoise_total
 echo \"noise s2_hold $&n\"
@@ -965,17 +988,35 @@ echo \"noise s3_sampled $&n\"
 noise v(q2) vinp $sweep
 let n = onoise_total
 echo \"noise s2_sampled $&n\"
+[state_check low]
 noise v(r1p, r1n) vinp $sweep
 let n = onoise_total
 echo \"noise s1_hold $&n\"
-op
-let x = v(r1p) - v(r1n)
-let y = v(m1)
-echo \"state $&x $&y\"
 .endc
 .end
 "
     lassign [ngspice $dir noise.sp] log cpu
+
+    # The CMFB nodes and the held outputs against the staircase
+    foreach state {high low} {
+        set pattern "(?m)^state $state (\\S+) (\\S+) (\\S+) (\\S+)\\s*$"
+        if {![regexp $pattern $log -> m1 m2 out1 out2]} {
+            fail "operating point of state $state missing from [file join $dir noise.log]"
+        }
+        foreach {name value} [list m1 $m1 m2 $m2] {
+            set gap [expr {abs($value - [dict get $nodes $state $name])}]
+            if {$gap > 10e-3} {
+                fail "node $name of state $state is [format %.1f [expr {1e3 * $gap}]] mV from the staircase's"
+            }
+        }
+        foreach {stage value} [list 1 $out1 2 $out2] {
+            set settled [expr {[dict get $nodes $state o${stage}p] - [dict get $nodes $state o${stage}n]}]
+            if {abs($value - $settled) > 10e-3} {
+                fail "stage-$stage output of state $state is [format %.1f [expr {1e3 * ($value - $settled)}]] mV from the staircase's"
+            }
+        }
+    }
+
     set figures [dict create]
     foreach name {s1_sampled s2_hold s3_sampled s2_sampled s1_hold} {
         if {![regexp "(?m)^noise $name (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
