@@ -232,3 +232,39 @@ bench uses, gave 0.11 % at worst with the logic's own seeds, so the 0.2 %
 limit holds with margin there. Without the freeze, N alone
 would walk an estimate by about 0.1 % rms over the 2^20-conversion DC
 input, so the drift limit is set well below that.
+
+4. Results with the example parameters
+======================================
+
+The calibration bench was run on its own with the example parameters in
+place of the block runs (``SIGNOFF_DIR=DIR tclsh benches/cal.tcl plus`` and
+``minus`` in a copy of the project without benches/model_params.tcl). These
+are model figures from an example set, not from the circuit, and are listed
+below.
+
+========================== ============ ============
+Figure                     plus         minus
+========================== ============ ============
+sndr_db                    60.10        60.26
+sfdr_db                    83.75        82.67
+sndr_neither_db            55.96        55.90
+sfdr_neither_db            64.34        63.90
+sndr_swap_db               55.57        55.56
+sfdr_swap_db               79.47        79.14
+sfdr_swap_rise_db          15.12        15.24
+sndr_swap_drop_db          0.39         0.34
+sndr_cal_rise_db           4.54         4.71
+sfdr_cal_rise_db           4.28         3.52
+dc1_after_pct              0.3915       -0.5355
+dc2_after_pct              -0.5799      0.3882
+model_cpu_s                16.4         16.4
+========================== ============ ============
+
+With neither mode the largest spur is the third harmonic (-64.3 dBc), which
+the mismatch of stages 1 and 2 makes. Swapping spreads it into the noise,
+and in both the swapped and the calibrated records the largest bin other
+than the signal is a noise bin (-79.5 and -83.7 dBc for plus), while the
+third harmonic stays below -92 dBc. SFDR then follows the noise floor, so
+its rise from calibration tracks the SNDR rise less the scatter of the
+largest of 2047 noise bins, which is why the minus run gives 3.5 dB where
+SNDR gains 4.7 dB.
