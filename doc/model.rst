@@ -264,7 +264,7 @@ With neither mode the largest spur is the third harmonic (-64.3 dBc), which
 the mismatch of stages 1 and 2 makes. Swapping spreads it into the noise,
 and in both the swapped and the calibrated records the largest bin other
 than the signal is a noise bin (-79.5 and -83.7 dBc for plus), while the
-third harmonic stays below -92 dBc. SFDR then follows the noise floor, so
+third harmonic is at -92 dBc or lower. SFDR then follows the noise floor, so
 its rise from calibration tracks the SNDR rise less the scatter of the
 largest of 2047 noise bins, which is why the minus run gives 3.5 dB where
 SNDR gains 4.7 dB.
