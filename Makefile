@@ -9,7 +9,8 @@ CONFIG    := signoff/sibpipe.toml
 CORNER    ?= tt_1v80_27c
 PYTHON    ?= python3
 
-.PHONY: all netlists cosim model logic-bench test converter ron crossings plots layout layout-plot signoff check clean
+.PHONY: all netlists cosim model logic-bench reset-test flow test converter ron crossings plots layout layout-plot \
+        signoff check clean
 
 all: netlists cosim model
 
@@ -69,6 +70,16 @@ build/model/sibpipe_model_tb: $(MODEL_RTL) $(MODEL_RUN) tb/sibpipe_model_tb.cpp
 	    $(CURDIR)/tb/sibpipe_model_tb.cpp $(CURDIR)/model/sibpipe_model_run.cpp -o sibpipe_model_tb \
 	    > build/model/tb.log 2>&1 || { tail -30 build/model/tb.log; exit 1; }
 	cp build/model/tb/sibpipe_model_tb $@
+
+# ---------------------------------------------------------------- logic tests and flow
+reset-test:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_tb tb/sibpipe_cal_reset_tb.sv rtl/sibpipe_cal.sv
+	vvp build/logic/reset_tb
+
+# The stock OpenROAD flow takes about 30 CPU-minutes.
+flow:
+	tclsh benches/flow.tcl
 
 # ---------------------------------------------------------------- stage-1 layout
 # Magic runs from the project's root and writes only into build/layout.
