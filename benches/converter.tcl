@@ -302,7 +302,10 @@ set f [open $input_file w]
 puts $f [join $inputs "\n"]
 close $f
 set model_record [file join $work model.rec]
-if {[catch {exec $model --params $params_file --input $input_file --bin $signal_bin --record $model_record} message]} {
+# The noise is already in the inputs, and the swap runs with the estimates
+# at zero, as in the transistor run.
+if {[catch {exec $model --params $params_file --input $input_file --mode swap --learn 0 --noise 0 \
+        --bin $signal_bin --record $model_record} message]} {
     puts stderr "converter: model run failed: $message"
     exit 1
 }
