@@ -16,7 +16,6 @@ set mismatch    0.005
 set root        [pwd]
 set python      [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 set driver      [file join $root build model sibpipe_model]
-set example     [file join $root tests cases model_params_example.txt]
 
 proc fail {message} {
     puts stderr "cal: $message"
@@ -42,27 +41,19 @@ if {![file executable $driver]} {
 
 # ---------------------------------------------------------------- parameters
 # The block runs at this corner write model_params.txt and staircase.txt
-# into the run's folder. Until their procedure exists, the example file
-# stands in, and the residue comparison is left out.
+# into the run's folder.
 set params    [file join $work model_params.txt]
 set staircase [file join $work staircase.txt]
-set procedure [file join $root benches model_params.tcl]
-if {[file exists $procedure]} {
-    source $procedure
-    if {[catch {model_params::run $work} message]} {
-        fail "block runs failed: $message"
-    }
-    foreach path [list $params $staircase] {
-        if {![file exists $path]} {
-            fail "the block runs wrote no [file tail $path]"
-        }
-    }
-} else {
-    puts stderr "cal: benches/model_params.tcl is missing, so the example parameters\
-        ([file tail $example]) stand in and residue_gap_uv is not measured"
-    file copy -force $example $params
-    set staircase {}
+source [file join $root benches model_params.tcl]
+if {[catch {model_params::run $work} blocks]} {
+    fail "block runs failed: $blocks"
 }
+foreach path [list $params $staircase] {
+    if {![file exists $path]} {
+        fail "the block runs wrote no [file tail $path]"
+    }
+}
+set block_cpu [expr {[dict get $blocks cpu_staircase_s] + [dict get $blocks cpu_noise_s]}]
 
 proc read_parameters {path} {
     set values [dict create]
@@ -135,11 +126,9 @@ foreach mode {neither swap cal} {
     set spectrum($mode) [measure $record]
 }
 
-if {$staircase ne {}} {
-    set static [model [list --static $staircase]]
-    if {![dict exists $static residue_gap_uv]} {
-        fail "the static comparison printed no residue_gap_uv"
-    }
+set static [model [list --static $staircase]]
+if {![dict exists $static residue_gap_uv]} {
+    fail "the static comparison printed no residue_gap_uv"
 }
 
 # ---------------------------------------------------------------- figures
@@ -173,11 +162,11 @@ figure dc1_after_pct     $after1
 figure dc2_after_pct     $after2
 figure dc1_error_pct     [expr {abs($after1 - $before1)}]
 figure dc2_error_pct     [expr {abs($after2 - $before2)}]
-if {$staircase ne {}} {
-    figure residue_gap_uv [dict get $static residue_gap_uv]
-}
+figure residue_gap_uv    [dict get $static residue_gap_uv]
 
 # The input noise is the block runs' estimate from .noise, since a
 # transient in ngspice makes no device noise
 figure noise_in_uv       [expr {1e6 * [dict get $values noise_in]}]
 figure model_cpu_s       $cpu
+figure block_cpu_s       $block_cpu
+figure cpu_min           [expr {($block_cpu + $cpu) / 60.0}]

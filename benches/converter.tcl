@@ -53,10 +53,11 @@ set fin         [expr {double($signal_bin) / $samples / $period}]
 source [file join $root benches model_params.tcl]
 set params_dir [file join $work params]
 file mkdir $params_dir
-if {[catch {model_params::run $params_dir} message]} {
-    puts stderr "converter: block runs failed: $message"
+if {[catch {model_params::run $params_dir} blocks]} {
+    puts stderr "converter: block runs failed: $blocks"
     exit 1
 }
+set block_cpu_s [expr {[dict get $blocks cpu_staircase_s] + [dict get $blocks cpu_noise_s]}]
 set params_file [file join $params_dir model_params.txt]
 set noise_in {}
 foreach line [split [read [set f [open $params_file]]][close $f] "\n"] {
@@ -334,7 +335,9 @@ puts [format "enob_gap_bits = %.4f" [expr {abs($model_fig(enob_bits) - $transist
 puts [format "noise_in_uv = %.1f" [expr {1e6 * $noise_in}]]
 set power_mw [expr {-1000.0 * ($vdda * $ia + $vddd * $id)}]
 puts [format "power_mw = %.4f" $power_mw]
-puts [format "cpu_min = %.2f" [expr {$cpu_s / 60.0}]]
+puts [format "cpu_min = %.2f" [expr {($cpu_s + $block_cpu_s) / 60.0}]]
+puts [format "transient_cpu_min = %.2f" [expr {$cpu_s / 60.0}]]
+puts [format "block_cpu_min = %.2f" [expr {$block_cpu_s / 60.0}]]
 puts [format "cpu_s_per_conversion = %.3f" [expr {$cpu_s / $conversions}]]
 puts [format "points_per_conversion = %.1f" [expr {double([dict get $counts accepted]) / $conversions}]]
 puts [format "rejected_per_conversion = %.1f" [expr {double([dict get $counts rejected]) / $conversions}]]
