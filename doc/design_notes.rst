@@ -658,3 +658,95 @@ CPU-minutes and 71 minutes on 8 cores (s1_psrr 176.6, the converter
 123.9, the loop benches 79), so the 150 CPU-minutes stay missed and are
 listed in signoff/pending.
 
+
+10. Calibration, model and block runs
+=====================================
+
+10.1 Stage-1 correction 64 times too large
+------------------------------------------
+
+The first calibration logic shifted the stage-1 correction as if the
+distance R - D carried no fractional bits, so the correction was 64 times
+too large and the stage-1 estimate settled at 1/64 of the mismatch. A
+floating-point check of the correction against the logic found errors of
+about 2 quarter LSB. The shift now counts the six fractional bits, and the
+correction is within 2^-6 quarter LSB of exact before the final rounding.
+
+10.2 Freeze judged on the present sample
+----------------------------------------
+
+With the update frozen while the present |Rc| exceeds 3/4 of full scale,
+whether a sample is frozen depends on its own N, and a sample of the
+coherent sine that sat on the limit was updated for one value of N only.
+Both estimates then held at 55 to 70 % of their target, in the logic and
+in a floating-point model of the algorithm alike. The freeze is now taken
+from the previous conversion's |Rc|, which does not depend on the present
+N and still covers a long full-scale DC input. It slows stage 1's
+convergence (a time constant of about 6 M conversions at eps = 2^-20).
+
+10.3 Netlist readers of the flow
+--------------------------------
+
+Yosys read `-18'(x)` as a cast of negative size, so the logic writes
+`-(18'(x))`. OpenSTA's netlist reader stopped on `output signed` ports in
+the routed netlist (STA-0171), so dout, dc1 and dc2 are declared unsigned
+and remain two's complement.
+
+10.4 Staircase readings
+-----------------------
+
+A level change while stage 1 held coupled 13 mV into its residue through
+the open input switches at tt, so the levels now change 10 ns after stage
+1 starts sampling. Reading a stage at the midpoint of its closing phase
+caught a 4 mV kick from the next stage's top-plate switches and
+comparators, so each stage is read 0.5 ns before that edge. At ff the
+first conversion after two warm-up conversions was still 1.5 mV off its
+swapped pair, so three warm-up conversions are run. In the noise deck the
+CMFB node drifted to 0.22 V until it was given a servo path like the
+summing nodes, and each noise operating point is now checked against the
+staircase within 10 mV.
+
+10.5 Stage-1 error that follows the decision
+--------------------------------------------
+
+The stage-1 staircase points differed from the fitted model by up to
+267 uV, positive for D = +1 and negative for D = -1, which a polynomial in
+the ideal residue cannot follow. The fit compensated with large cubic and
+quintic terms (about -2.2 and +2.2 mV at full scale). A reference term,
+added as D e_ref, takes this error (about -150 uV in stage 1), and the
+stage-1 gap fell to 78 uV with cubic and quintic terms near 0.4 mV. The
+rest still follows neither form (terms in x, x^2 and x^3 gave 88 uV), so
+the project's residue rows stay open.
+
+10.6 Calibrated SFDR held by the fitted harmonics
+-------------------------------------------------
+
+With the first fits the calibration bench at tt gave an SFDR rise of
+-0.09 dB against 3 dB. In both the swapped and the calibrated records the
+largest spur was a third harmonic at -73 dBc, made by the stage-1 fit of
+section 10.5 and by stage 3's quintic, which was fitted over |u| < 0.42
+and reached -36 mV at |u| = 0.9 where stages 4 to 8 work. Stage 3's points
+span too little for a curve, so stages 3 to 8 now take a straight line
+(gain and reference error, 24 uV from their points against 15 uV for a
+cubic that reached 1.1 mV at |u| = 0.9). With the reference term and the
+straight line, the same tt staircase gave a calibrated SFDR of 82.0 dB
+against 78.2 dB with swapping alone.
+
+10.7 Cost of the block runs
+---------------------------
+
+The first staircase (33 conversions of stages 1 to 3 at reltol 1e-5, the
+extracted stage-1 core included) took 36 to 39 CPU-minutes a corner
+against the 3 planned. Loading the deck costs about 78 CPU-s, the first
+operating point needs true gmin stepping (about 97 CPU-s), and each
+conversion about 48 to 60 CPU-s. Over eight conversions at tt, reltol 1e-4
+moved the residues by 10 to 60 uV and halved the cost. The staircase now
+runs 22 conversions (13 levels, three of them also swapped, and two
+levels with vdda raised) at reltol 1e-4, which is listed in
+signoff/pending as a departure from the planned precision.
+
+10.8 Run limit of the calibration benches
+-----------------------------------------
+
+The first calibration run passed sign-off's default 30-minute limit in
+its block runs, so the calibration benches set 90 minutes.

@@ -12,10 +12,10 @@ Design Review
 The plan was read against the specification by reviewers who had no part
 in it, working concrete cases by hand. A second reading of the plan added
 three cases. The first cut was then reviewed against its own runs, and a
-third reading of the remaining plan against the first cut added four
-findings, of which three concern the stages, the benches and the layout.
-Each is listed below with the test or run that now covers it. A finding
-that concerns a part not built yet is open, and its part is named.
+third reading of the remaining plan against the first cut added five
+findings (20 to 24), on the stage gains, the bench cost, the model's
+transfer, the put-back of the layout and the calibration's worst point.
+Each is listed below with the test or run that now covers it.
 
 2. Findings
 ===========
@@ -113,10 +113,20 @@ the benches and the layout.
 21 Removing the event-driven doubling alone    medium   As case 17. The 5 ns step of a missed code As case 17.
    leaves the converter over its budget.                was not used again, and 2 ns gave the same
                                                         codes.
+22 A0 read at three points cannot pin the      high     Each calibrated stage's static transfer    Rows model_residue_plus and
+   third harmonic that the ordering rows turn           comes from a transistor staircase of       model_residue_minus (30 uV, open at 78 uV
+   on, and the 64-sample agreement row cannot           stages 1 to 3 with their real loads (13    for stage 1, design notes, section 10.5)
+   see it.                                              levels, three also swapped, two with vdda  and the calibration rows at every corner.
+                                                        raised), fitted with a polynomial, the
+                                                        stage's own mismatch and a reference term.
 23 mdac_net lived in the stage-1 file, so a    medium   mdac_net is a cell of its own, and s1_core ``signoff run signoff/s1_core.toml`` (DRC,
    flat extracted s1_core would take it from            is simulated extracted in every bench that LVS, residue row). In sibpipe.toml the
    stages 2 to 8, and a fault planted in a              holds it. s1_loop opens the loops inside   stage-1 rows and the converter run on the
    stage-1 leaf would no longer reach it.               the extracted netlist. The CMFB fault now  extracted core, and the CMFB fault is
                                                         reaches stages 2 to 8 only and aims at     caught by row s2_ota_gain.
                                                         s2_ota_gain.
+24 Stage-1 A0 is lowest at ss, 1.7 V, 85 C, a  medium   The calibration benches also run at ss     Rows cal_*_ss_hot, swap_*_ss_hot (cal_plus
+   point that no locked corner reaches, so the          with an at temperature of 85 C, and the    and cal_minus at ss_1v70_m40c, 85 C).
+   calibration rows never see it.                       project's rows repeat every calibration
+                                                        figure there.
 == =========================================== ======== ========================================== ==========================================
