@@ -112,12 +112,21 @@ ron: netlists
 crossings: netlists
 	tclsh benches/crossings.tcl
 
-# The spectrum plot needs matplotlib and a converter run at tt first.
+# The plots need matplotlib and the runs of a whole sign-off first (RUN
+# names its folder). The model's plots take the typical corner.
+RUN ?= build/signoff/sibpipe
+CAL := spec/cal_plus/tt_1v80_27c
+
 plots:
-	$(PYTHON) python/plot_spectrum.py \
-	    build/signoff/sibpipe.sim.converter/spec/converter/tt_1v80_27c/converter.rec \
+	$(PYTHON) python/plot_spectrum.py $(RUN)/spec/converter/tt_1v80_27c/converter.rec \
 	    doc/plots/converter_spectrum_tt.png \
-	    --title "converter, tt_1v80_27c, schematic, 64 samples"
+	    --title "converter, tt_1v80_27c, extracted stage 1, 64 samples"
+	$(PYTHON) python/plot_cal.py spectra $(RUN)/$(CAL)/neither.rec $(RUN)/$(CAL)/swap.rec \
+	    $(RUN)/$(CAL)/cal.rec doc/plots/cal_spectra_tt.png \
+	    --title "model, tt_1v80_27c, stage 1 +0.5 %, stage 2 -0.5 %, 4096 samples"
+	$(PYTHON) python/plot_cal.py convergence $(RUN)/$(CAL)/cal.trace \
+	    $(RUN)/spec/cal_minus/tt_1v80_27c/cal.trace doc/plots/cal_convergence_tt.png \
+	    --title "model, tt_1v80_27c, mismatch estimates over 2^24 conversions"
 
 signoff: all layout
 	signoff run $(CONFIG)
