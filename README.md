@@ -14,8 +14,12 @@ Every block is at transistor level, and the stage OTAs use gain-boosted
 cascodes. Stage 1 (s1_core) is drawn in Magic from a Tcl script, passes
 DRC, LVS and its own residue row, and is simulated from its extracted
 netlist (capacitance only) in every bench that holds it, the converter
-included. The calibration update, the real-number model and the logic's
-flow are not built. What is not met or not built is listed in
+included. The calibration logic corrects stages 2 and 1 and estimates
+their capacitor mismatch with the LMS update of the reference, and a
+real-number SystemVerilog model of the analog part, run in Verilator
+around the same logic, carries the 2^24-conversion calibration runs. The
+model takes its parameters from block runs of the stages at the corner
+of each bench. What is not met or not built is listed in
 `signoff/pending`.
 
 ## Block diagram
@@ -29,8 +33,8 @@ flow are not built. What is not met or not built is listed in
  clk --> [clkgen] d1|        d2 |         d3    ...     d8        t1..t3
  (50 ohm)   p1 p2 p1e p2e    |  |          |             |          |
             +------------------------------------------------------------+
-            | sibpipe_cal: capture, alignment, LFSR x2, redundancy sum   |
-            |                                        --> dout[11:0]      |
+            | sibpipe_cal: capture, alignment, LFSR x2, LMS x2,          |
+            | correction and redundancy sum          --> dout[11:0]      |
             +------------------------------------------------------------+
        bias_beta: beta multiplier with start-up --> every OTA, vcmi
        refladder: comparator thresholds at +/-vref/4 and +/-vref/2
@@ -82,8 +86,10 @@ coefficients at zero.
 
 ## Set-up
 
-The machine needs ngspice 45, xschem, Verilator, Magic, Tcl, Python 3
-with numpy and pytest, and the SKY130A PDK under `$PDK_ROOT`. Sign-off uses `signoff`,
+The machine needs ngspice 45, xschem, Verilator, Icarus Verilog, Magic,
+OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`,
+Tcl, Python 3 with numpy and pytest (matplotlib for the plots), and the
+SKY130A PDK under `$PDK_ROOT`. Sign-off uses `signoff`,
 the project's sign-off tool, which must be on the PATH. Only a run that ends
 in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failure on the pending list, `signoff/pending`, which CI prints.
@@ -98,7 +104,11 @@ Pass the tests (build from source, the ENOB measurement's pytest cases, and
     make check
 
 Other targets: `make netlists` (xschem netlists into `build/xschem`),
-`make cosim` (the logic as a d_cosim library), `make layout` (the stage-1
+`make cosim` (the logic as a d_cosim library), `make model` (the model's
+Verilator driver into `build/model`), `make logic-bench` and `make
+reset-test` (the logic's benches), `make flow` (the logic through the
+OpenROAD flow), `make plots` (the spectra and convergence plots from a
+whole sign-off run), `make layout` (the stage-1
 layout into `build/layout`), `make layout-plot` (the
 layout picture in `doc/plots`, which needs KLayout), `make test` (pytest
 only), `make ron` (the switch Ron sweep at ss, 1.7 V, -40 C), `make
@@ -119,8 +129,11 @@ bench and of the whole run at its end.
 | spice/ | upper levels: mdac_net, s1_core, mdac_core, mdac_stage, flash2, refladder, sibpipe |
 | layout/ | Magic script of the stage-1 core and its plot script |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | ngspice decks and the converter's command bench |
-| python/ | ENOB measurement and its pytest cases |
+| model/ | real-number model of the analog part, its Verilator top and driver |
+| tb/ | logic benches: Verilator around the model, Icarus reset test |
+| flow/ | OpenROAD flow settings and constraints of the calibration logic |
+| benches/ | ngspice decks, the command benches (converter, calibration, model block runs, logic, flow) |
+| python/ | ENOB measurement, its pytest cases, plot scripts |
 | tests/ | cases/ (written here), fixtures/, faults/ (planted patches) |
 | signoff/ | sibpipe.toml, the copy of the locked limits, pending |
 | doc/ | datasheet, design review, design notes, block notes |
