@@ -102,3 +102,8 @@ lappend figures route_violations [lindex $violations end]
 foreach name {setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns route_violations} {
     puts "$name = [dict get $figures $name]"
 }
+
+
+# ---------------------------------------------------------------- CPU
+source [file join [file dirname [info script]] cpu_self.tcl]
+puts [format "cpu_s = %.1f" [cpu_self_seconds]]

@@ -51,3 +51,8 @@ set unknown [figure $output unknown_outputs]
 
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
+
+
+# ---------------------------------------------------------------- CPU
+source [file join [file dirname [info script]] cpu_self.tcl]
+puts [format "cpu_s = %.1f" [cpu_self_seconds]]
