@@ -39,8 +39,9 @@ namespace eval model_params {
     variable noise_stop    100g
 
     # Comparator threshold errors, mean +/- 3 sigma of the comparator
-    # mismatch run before any trim (Comparator, Threshold Ladder and Bias,
-    # section 1)
+    # mismatch run before any trim, as first recorded once the comparator
+    # bench set its own reltol. The table of Comparator, Threshold Ladder
+    # and Bias, section 1, holds a later run's +20.2 and -27.0 mV.
     variable comp_hi       20.1e-3
     variable comp_lo      -26.7e-3
 }
