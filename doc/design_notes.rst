@@ -714,9 +714,10 @@ The stage-1 staircase points differed from the fitted model by up to
 the ideal residue cannot follow. The fit compensated with large cubic and
 quintic terms (about -2.2 and +2.2 mV at full scale). A reference term,
 added as D e_ref, takes this error (about -150 uV in stage 1), and the
-stage-1 gap fell to 78 uV with cubic and quintic terms near 0.4 mV. The
-rest still follows neither form (terms in x, x^2 and x^3 gave 88 uV), so
-the project's residue rows stay open.
+stage-1 gap fell to 78 uV with cubic and quintic terms near 0.4 mV (the
+tt staircase at reltol 1e-5). The rest still follows neither form (terms
+in x, x^2 and x^3 gave 88 uV), and the staircases of the CI run at reltol
+1e-4 left 65 to 120 uV, so the project's residue rows stay open.
 
 10.6 Calibrated SFDR held by the fitted harmonics
 -------------------------------------------------
@@ -730,7 +731,15 @@ span too little for a curve, so stages 3 to 8 now take a straight line
 (gain and reference error, 24 uV from their points against 15 uV for a
 cubic that reached 1.1 mV at |u| = 0.9). With the reference term and the
 straight line, the same tt staircase gave a calibrated SFDR of 82.0 dB
-against 78.2 dB with swapping alone.
+against 78.2 dB with swapping alone. At ss and 85 C the rise was -0.34 dB
+(calibrated 73.8 dB, swapping alone 74.1 dB), and a cubic in place of the
+quintic for stages 1 and 2 gave 1.5 dB there and at tt, so the quintic was
+kept. In the CI run the rise was 0.34 to 1.08 dB at the three corners and
+-0.89 dB at ss and 85 C (cal_minus), with every other calibration figure
+met (calibrated SNDR 59.18 dB and SFDR 72.15 dB at worst). The third
+harmonic of the fitted stage nonlinearity then sits near -74 to -80 dBc,
+above the largest noise bin of the swapped record, as the architecture's
+gain budget warns for summed harmonics above -84 dBc. The row stays open.
 
 10.7 Cost of the block runs
 ---------------------------
@@ -750,3 +759,15 @@ signoff/pending as a departure from the planned precision.
 
 The first calibration run passed sign-off's default 30-minute limit in
 its block runs, so the calibration benches set 90 minutes.
+
+10.9 Whole CI run with the calibration
+--------------------------------------
+
+The whole CI run of a clean clone with the calibration, the model and the
+logic's flow took 594 CPU-minutes and 87 minutes on 8 cores. It ended in
+SIGNOFF OPEN for sibpipe.toml (55 of 59 spec items passed, the four
+failures being the open rows cal_raises_sfdr, cal_raises_sfdr_ss_hot,
+model_residue_plus and model_residue_minus; faults 3 of 3 caught) and
+SIGNOFF PASS for s1_core.toml. The converter bench took 52.6 to 55.8
+CPU-minutes a corner, of which 12.6 to 13.4 went to the model's block runs,
+and each calibration bench 12 to 13.4 CPU-minutes a run.

@@ -114,9 +114,9 @@ the benches and the layout.
    leaves the converter over its budget.                was not used again, and 2 ns gave the same
                                                         codes.
 22 A0 read at three points cannot pin the      high     Each calibrated stage's static transfer    Rows model_residue_plus and
-   third harmonic that the ordering rows turn           comes from a transistor staircase of       model_residue_minus (30 uV, open at 78 uV
-   on, and the 64-sample agreement row cannot           stages 1 to 3 with their real loads (13    for stage 1, design notes, section 10.5)
-   see it.                                              levels, three also swapped, two with vdda  and the calibration rows at every corner.
+   third harmonic that the ordering rows turn           comes from a transistor staircase of       model_residue_minus (30 uV, open at 65 to
+   on, and the 64-sample agreement row cannot           stages 1 to 3 with their real loads (13    120 uV in stage 1, design notes, section
+   see it.                                              levels, three also swapped, two with vdda  10.5) and the calibration rows.
                                                         raised), fitted with a polynomial, the
                                                         stage's own mismatch and a reference term.
 23 mdac_net lived in the stage-1 file, so a    medium   mdac_net is a cell of its own, and s1_core ``signoff run signoff/s1_core.toml`` (DRC,
