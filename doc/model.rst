@@ -270,41 +270,24 @@ its rise from calibration tracks the SNDR rise less the scatter of the
 largest of 2047 noise bins, which is why the minus run gives 3.5 dB where
 SNDR gains 4.7 dB.
 
-5. Result at the typical corner
-===============================
+5. Results
+==========
 
-``signoff sim signoff/sibpipe.toml cal_plus --corner tt_1v80_27c`` (block
-runs at 27 C, schematic cells with the extracted stage-1 core) gave the
-figures below, from the model.
+The first calibration run at tt (``signoff sim signoff/sibpipe.toml
+cal_plus --corner tt_1v80_27c``, block runs of 33 conversions at reltol
+1e-5, no reference term, a quintic for stage 3) gave a calibrated SNDR of
+59.19 dB and SFDR of 71.12 dB, with an SFDR rise of 0.09 dB over swapping
+alone. In both records the largest spur was the third harmonic at -71 dBc.
+Removing the higher-order terms (c2 to c5) of stage 1 alone or of stages 3
+to 8 alone lowered it to about -75.5 dBc, and removing both to -84.7 dBc.
+Stage 3's points spanned only |u| <= 0.42, where its quintic reached -36 mV
+at |u| = 0.9, and the stage-1 points differed from the model by up to
+267 uV with a sign that follows D. The block runs now fit a reference term
+and give stages 3 to 8 a straight line (design notes, sections 10.5 and
+10.6).
 
-=========================== =========== ==========================
-Figure                      Value       Limit
-=========================== =========== ==========================
-sndr_db                     59.19       57, met (stretch 60 missed)
-sfdr_db                     71.12       68, met
-sfdr_swap_rise_db           3.97        3, met
-sndr_swap_drop_db           1.07        -1, met
-sndr_cal_rise_db            3.81        3, met
-sfdr_cal_rise_db            0.09        3, missed
-dc1_before_pct / after      0.4859 / 0.3712
-dc2_before_pct / after      -0.4995 / -0.5779
-residue_gap_uv              267.3
-noise_in_uv                 190.3
-model_cpu_s                 15.3
-=========================== =========== ==========================
-
-The bench took 39 minutes, of which the staircase took 35 CPU-minutes and
-the noise decks 3. In both the swapped and the calibrated records the
-largest spur is the third harmonic at -71 dBc, so calibration cannot raise
-SFDR. Removing the higher-order terms (c2 to c5) of stage 1 alone or of
-stages 3 to 8 alone lowers it to about -75.5 dBc, and removing both to
--84.7 dBc. With every higher-order term removed, the calibrated SFDR rises
-by 2.7 dB over swapping alone, against a third harmonic of -83.1 dBc.
-
-Two things in the parameters deserve a look before the figure is taken as
-the circuit's. Stage 3's staircase points span only |u| <= 0.42, while
-stages 3 to 8 work over |u| up to about 0.9, where the fitted polynomial
-(c3 = +7.8 mV, c5 = -70 mV) reaches -36 mV. The stage-1 points differ from
-the model by up to 267 uV with a sign that follows D (positive for
-D = +1, negative for D = -1), which a polynomial in u cannot follow, so the
-stage-1 fit is a compromise between the two.
+The figures of the whole CI run with the present block runs are listed in
+the datasheet, section 5. Every calibration figure is met there except
+the SFDR rise from calibration (0.34 to 1.08 dB at the corners) and the
+project's residue rows (65 to 120 uV against 30 uV). The driver takes 13
+to 17 CPU-s for 2^24 conversions.
