@@ -491,7 +491,7 @@ cw3n r3n 0 10f
 
 * reltol 1e-5 keeps the solver's error on the residues under 10 uV and
 * 1e-4 moves them by 10 to 60 uV, at half the cost. The benches take 1e-4,
-* since the staircase runs in twelve bench runs of CI. The
+* since the staircase runs in eleven bench runs of CI. The
 * clock generator's delay cells then force picosecond steps after every
 * edge, and trtol=50 lets the step grow again sooner, as in the stage-1
 * settling bench.
