@@ -102,14 +102,16 @@ layout-plot: layout
 test:
 	$(PYTHON) -m pytest -q python/tests
 
-converter: all
+# sibpipe.toml holds the drawn stage-1 core, so every bench run through it
+# needs the layout, even one that never instantiates stage 1.
+converter: all layout
 	signoff sim $(CONFIG) converter --corner $(CORNER)
 
-ron: netlists
+ron: netlists layout
 	signoff sim $(CONFIG) ron --corner ss_1v70_m40c
 
 # Block benches at crossed corners, outside CI; figures in build/crossings.
-crossings: netlists
+crossings: netlists layout
 	tclsh benches/crossings.tcl
 
 # The plots need matplotlib and the runs of a whole sign-off first (RUN
