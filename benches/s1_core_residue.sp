@@ -36,6 +36,11 @@ rvcmi  vcmi_src  vcmi  1k
 xdvcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 iib    ibias vss 10u
 
+* Gmin stepping alone can settle the bias diode stack with ibias at
+* megavolts, which stops the transient at its first point, so the
+* operating point starts from a guess near the diode's voltage.
+.nodeset v(ibias)=0.8
+
 * ---------------------------------------------------------------- phases
 vps  ps_src  0 pulse(0 {vlogic} 2n 1n 1n 93n {tconv})
 vpsb psb_src 0 pulse({vlogic} 0 2n 1n 1n 93n {tconv})

@@ -7,9 +7,10 @@
 # at the differential output.
 
 set cf_af 500000.0
+#        sum   own   other  own a      own b      cross a    cross b
 set sides {
-    p  sump  outp  outn
-    n  sumn  outn  outp
+    p  sump  outp  outn   xnet_bap  xnet_bbp  xnet_ban  xnet_bbn
+    n  sumn  outn  outp   xnet_ban  xnet_bbn  xnet_bap  xnet_bbp
 }
 set controls {a_fb a_fbb a_p a_pb a_z a_zb a_m a_mb b_fb b_fbb b_p b_pb b_z b_zb b_m b_mb}
 set phases   {ps psb pse ph phb}
@@ -75,7 +76,7 @@ foreach line [split $text "\n"] {
 }
 if {!$found || !$inside} { fail "no complete .subckt s1_core in $env(SIGNOFF_NETLIST)" }
 if {$devices == 0 || [dict size $coupling] == 0} { fail "s1_core holds no devices or no capacitors" }
-foreach net [concat sump sumn outp outn] {
+foreach net {sump sumn outp outn xnet_bap xnet_bbp xnet_ban xnet_bbn} {
     if {![dict exists $nets $net]} { fail "no capacitor on net $net" }
 }
 
@@ -90,7 +91,7 @@ proc show {name value} {
 
 # ---------------------------------------------------------------- outputs
 set net_max 0.0
-foreach {side sum own other} $sides {
+foreach {side sum own other own_a own_b cross_a cross_b} $sides {
     set to_own [between $sum $own]
     set to_other [between $sum $other]
     set net_of($side) [expr {$to_own - $to_other}]
@@ -102,6 +103,22 @@ foreach {side sum own other} $sides {
 show output_diff_af [expr {$net_of(p) - $net_of(n)}]
 show net_output_max_af $net_max
 show gain_loss_ppm [expr {1e6 * $net_max / $cf_af}]
+
+# ---------------------------------------------------------------- capacitor plates
+# Wiring between a summing node and a bottom plate belongs to that
+# capacitor, and the other side's plate counts against it. A difference
+# between a and b is a drawn mismatch, which swapping turns into noise.
+set mismatch_max 0.0
+foreach {side sum own other own_a own_b cross_a cross_b} $sides {
+    foreach net [list $own_a $own_b $cross_a $cross_b] {
+        show ${sum}_[string map {xnet_ ""} $net]_af [between $sum $net]
+    }
+    set cap_a [expr {[between $sum $own_a] - [between $sum $cross_a]}]
+    set cap_b [expr {[between $sum $own_b] - [between $sum $cross_b]}]
+    show ${sum}_ab_diff_af [expr {$cap_a - $cap_b}]
+    set mismatch_max [expr {max($mismatch_max, abs($cap_a - $cap_b))}]
+}
+show cap_mismatch_ppm [expr {1e6 * $mismatch_max / $cf_af}]
 
 # ---------------------------------------------------------------- controls and phases
 foreach group {controls phases} {

@@ -71,19 +71,25 @@ set ota_caps {
 # halves of the OTA see mirrored tracks, and the output short sits on the
 # axis. Rows of one slot sit side by side and share their tracks, and a
 # booster's own nets stay inside its slot.
+#
+# The input pair rows hold nothing else. Their slots sit on the capacitor
+# arrays, so the summing-node spines end below every switch row and no
+# control, output or port track crosses them.
 #        slot zone  type body     tokens
-set ota_rows {
+set input_rows {
     o1   full  p    tail     {[ ~P1 P1 P2 ~P1 ]}
-    o1   left  p    vdda     {PB PBC PGD}
-    o1   right p    vdda     {PGS PL1}
     o2   full  p    tail     {[ ~P1 P2 P1 ~P1 ]}
-    o2   left  n    vss      {NGS NGD CBN}
-    o2   right n    vss      {CBP NR NRC}
+}
+set ota_rows {
     o3   full  n    vss      {~N3C N3C N4C ~N3 N3 N4 N4 N3 [ ~N5 N5 N6 sh.n N6 N5 ~N5 ] N3 N4 N4 N3 ~N3 N4C N3C ~N3C}
     o4   full  p    vdda     {~P3 P3 P4 P4 P3 P3 P4 [ ~P5 P5 P6 P6 P5 sh.p P5 P6 P6 P5 ~P5 ] P4 P3 P3 P4 P4 P3 ~P3}
     o5   full  p    vdda     {[ ~P0 P0 ~P0 ]}
     o5   left  n    vss      {bn2.c1 bn2.c2 bp2.c1 bp2.c2}
     o5   right n    vss      {bp1.c2 bp1.c1 bn1.c2 bn1.c1}
+    o6   left  p    vdda     {PB PBC PGD}
+    o6   right p    vdda     {PGS PL1}
+    o7   left  n    vss      {NGS NGD CBN}
+    o7   right n    vss      {CBP NR NRC}
     b1   left  p    bn2_tail {~bn2.a bn2.a bn2.b bn2.b bn2.a ~bn2.a}
     b1   left  p    vdda     {bn2.t bn2.pd bn2.po}
     b1   left  n    vss      {bn2.d1 bn2.d2 bn2.m bn2.no}
@@ -272,13 +278,17 @@ proc tgate_row {side type} {
     foreach token [side_tokens $side] {
         lappend row $token.$type
     }
-    if {$type eq "n"} {
-        lappend row [expr {$side eq "p" ? "TOPP" : "TOPN"}]
-    }
     return $row
 }
 
-set rows {}
+# The top-plate switches have a slot of their own against the band, just
+# above the input pair, so each summing node reaches its switch on one
+# short track that only vss and vcmi run beside.
+set inner_slots {z0}
+
+set rows $input_rows
+lappend rows z0 left  n vss  {TOPP}
+lappend rows z0 right n vss  {TOPN}
 lappend rows z1 left  n vss  [tgate_row p n]
 lappend rows z1 right n vss  [lreverse [tgate_row n n]]
 lappend rows z2 left  p vdda [tgate_row p p]
@@ -727,8 +737,14 @@ proc canon {net} {
 
 # Right rows are the mirror images of left rows. Full rows are centred, on
 # their bracketed group where they have one.
-proc row_x0 {zone pieces centre offset} {
+proc row_x0 {zone pieces centre offset slot} {
     lassign [place_row_x $pieces 0.0 ""] xs width
+    if {$slot in $::inner_slots} {
+        switch $zone {
+            left  { return [expr {$::band_left - 1.5 - $offset - $width}] }
+            right { return [expr {2.0 * $::axis - $::band_left + 1.5 + $offset}] }
+        }
+    }
     switch $zone {
         left  { return [expr {1.5 + $offset}] }
         right { return [expr {2.0 * $::axis - 1.5 - $offset - $width}] }
@@ -746,7 +762,7 @@ proc row_x0 {zone pieces centre offset} {
 
 proc row_layout {plan} {
     lassign $plan zone type body pieces centre slot offset
-    set x0 [row_x0 $zone $pieces $centre $offset]
+    set x0 [row_x0 $zone $pieces $centre $offset $slot]
     set band [expr {$zone eq "full" ? [list $::band_left $::band_right] : ""}]
     lassign [place_row_x $pieces $x0 $band] xs x1
     set down_all {}
@@ -1003,6 +1019,15 @@ foreach slot $slots {
 }
 set y_full $y_row
 
+# Any port spine, control or output that reached down beside the summing
+# nodes would couple to them, so such a floorplan is refused.
+set sum_top [expr {max($spine_high(sump), $spine_high(sumn))}]
+foreach net [lsort -unique [concat $ports $digital_nets]] {
+    if {$net ne "vss" && [info exists spine_low($net)] && $spine_low($net) < $sum_top + 1.0} {
+        error "the $net spine reaches down beside the summing nodes"
+    }
+}
+
 # ---------------------------------------------------------------- spines and labels
 set label_y [expr {$y_full + 1.0}]
 set strap_y -1.5
@@ -1026,6 +1051,25 @@ via via2 $spine_x(vss) $strap_y
 set strap_ends [concat $shield_x $spine_x(vss)]
 rect metal2 [expr {[tcl::mathfunc::min {*}$strap_ends] - 0.2}] [expr {$strap_y - 0.2}] \
     [expr {[tcl::mathfunc::max {*}$strap_ends] + 0.2}] [expr {$strap_y + 0.2}]
+
+# ---------------------------------------------------------------- summing-node planes
+# A metal4 vss plane covers each summing-node spine and both its shields,
+# from clear of the array's via stack up to the top-plate switch track,
+# stitched to the shields.
+foreach net {sump sumn} {
+    set x $spine_x($net)
+    set y0 [expr {$spine_low($net) + 1.5}]
+    set y1 $spine_high($net)
+    rect metal4 [expr {$x - $spine_pitch - 0.3}] $y0 [expr {$x + $spine_pitch + 0.3}] $y1
+    foreach shield [list [expr {$x - $spine_pitch}] [expr {$x + $spine_pitch}]] {
+        if {![llength [lmap other $shield_x {expr {abs($other - $shield) < 0.01 ? 1 : [continue]}}]]} {
+            error "no shield beside the $net spine"
+        }
+        for {set y [expr {$y0 + 0.5}]} {$y < $y1 - 0.5} {set y [expr {$y + 8.0}]} {
+            via via3 $shield $y
+        }
+    }
+}
 
 set index 1
 foreach net [concat $ports $probes] {
