@@ -535,6 +535,88 @@ vdda and ibias is gone, and the core grew to 69,687 um2. s1_psrr at ss
 then read 50.8 dB on the extracted core (``signoff sim``), and
 ``signoff run signoff/s1_core.toml`` ended in SIGNOFF PASS.
 
+7.8 Summing nodes beside the outputs and controls
+-------------------------------------------------
+
+The staircase of CI gave the extracted stage 1 a residue gain of
+2 x (1 - 627 to 781 ppm) within each decision segment at tt, against 88 to
+147 ppm for the schematic core, and decision- and swap-dependent errors of
+up to 218 uV. Every net had one metal3 spine in the band on the core's
+axis, and the summing-node spines ran about 300 um from the capacitor
+arrays past the four switch rows up to the input pair. The outputs, the
+capacitor controls and the phases ran beside them, their tracks crossed
+them, and every port spine ran on up to the label row across the input
+pair's gate tracks. Each summing node was coupled to its own output by
+0.29 to 0.30 fF and to each control by up to 0.31 fF, unequally between
+the two sides. A gain loss does not follow N, so calibration leaves it in
+the record.
+
+The input pair rows now hold the pair alone and sit on the capacitor
+arrays, and the top-plate switches have a slot of their own (z0) against
+the band just above them. The bias devices of the OTA moved to two rows of
+their own above the output stage (o6 and o7). Each summing-node spine runs
+from its array to its top-plate switch, about 60 um, between two vss
+shields under a metal4 vss plane stitched to them. Its tracks share their
+channels with vss, vcmi and the input pair's own nets only. The layout
+script refuses a floorplan in which a port, control or output spine
+reaches down beside the summing nodes.
+
+The couplings of the extracted netlist before and after the change are
+listed below. Both columns come from ``signoff sim signoff/s1_core.toml
+s1_coupling --corner tt_1v80_27c``, the first on the layout that the
+previous script drew. The netlist is the same at every corner. The gain
+and control errors take Cf = 0.5 pF and a 1.8 V swing.
+
+=====================================  =============  =============
+Figure (extracted)                     Before         After
+=====================================  =============  =============
+sump to outp, sumn to outn             294, 304 aF    0, 0 aF
+sump to outn, sumn to outp             0, 0 aF       0, 0 aF
+gain loss, larger side                 608 ppm        0 ppm
+largest control side difference        108 aF         0 aF
+error of that control                  389 uV         0 uV
+pse side difference                    108 aF         3.7 aF
+a and b plate mismatch, larger side    154 ppm        91 ppm
+summing-node wiring, sump and sumn     129.5, 127.8   98.9, 97.3 fF
+core size                              194.74 x       194.74 x
+                                       357.85 um      384.69 um
+core area                              69,687 um2     74,916 um2
+=====================================  =============  =============
+
+The rows s1_core_gain_coupling (50 ppm), s1_core_control_coupling (20 uV)
+and s1_core_plate_coupling (500 ppm) of signoff/s1_core.toml now hold
+these figures at every corner. The pse difference is a fixed offset of
+13 uV, since pse switches the same way in every conversion.
+
+The residue row moved toward the schematic's, as the table below lists
+(``signoff run signoff/s1_core.toml`` after the change, ``signoff sim``
+on the previous layout and with ``--schematic``).
+
+==============  ===========  ===========  ===========
+Corner          Before       After        Schematic
+==============  ===========  ===========  ===========
+tt_1v80_27c     0.599093 V   0.599833 V   0.599997 V
+ss_1v70_m40c    0.599247 V   0.599884 V   0.600002 V
+ff_1v90_85c     0.599006 V   0.599862 V   not run
+==============  ===========  ===========  ===========
+
+The residue still sits 118 to 164 uV under the schematic's. Diagnostic
+reruns of the tt deck with groups of wiring capacitors taken out gave
+0.599998 V with none, 0.599851 V without those on the summing nodes and
+0.599973 V without those on pse (20.7 fF of which go to psb). The rest of
+the gap therefore lies outside the summing-node wiring and was not mended.
+
+7.9 False operating point of the residue deck
+---------------------------------------------
+
+With the new floorplan the residue deck stopped at its first time point at
+ss_1v70_m40c ("Timestep too small", ibias at -4.4 MV). Gmin stepping had
+settled the bias diode stack on a false solution, which the order of the
+extracted devices decides. The layout of the previous script reached
+0.83 V on the same deck. The deck now gives ibias a nodeset of 0.8 V, and
+the transient starts from the bias point at every corner (ibias 1.10, 0.83
+and 1.36 V at tt, ss and ff in ``signoff run signoff/s1_core.toml``).
+
 8. Supply rejection under mismatch
 ==================================
 
