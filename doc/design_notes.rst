@@ -555,7 +555,7 @@ The input pair rows now hold the pair alone and sit on the capacitor
 arrays, and the top-plate switches have a slot of their own (z0) against
 the band just above them. The bias devices of the OTA moved to two rows of
 their own above the output stage (o6 and o7). Each summing-node spine runs
-from its array to its top-plate switch, about 60 um, between two vss
+from its array to its top-plate switch, about 70 um, between two vss
 shields under a metal4 vss plane stitched to them. Its tracks share their
 channels with vss, vcmi and the input pair's own nets only. The layout
 script refuses a floorplan in which a port, control or output spine
