@@ -617,6 +617,24 @@ extracted devices decides. The layout of the previous script reached
 the transient starts from the bias point at every corner (ibias 1.10, 0.83
 and 1.36 V at tt, ss and ff in ``signoff run signoff/s1_core.toml``).
 
+7.10 Loop bench on the new floorplan at -40 C
+---------------------------------------------
+
+On the layout of section 7.8, s1_loop stopped at the first time point of
+its transient at -40 C at all three corners ("Timestep too small" at
+ssp_c1, ``signoff sim signoff/sibpipe.toml s1_loop`` at each corner). At
+85 C it read A0 over the residue of 90.3, 89.7 and 84.8 dB and phase
+margins of 84.6, 84.8 and 84.7 deg at tt, ss and ff, within 0.1 dB and
+0.1 deg of the previous layout at ff. The layout of the previous script
+passes the same deck at ff, -40 C. During the transient the servo path of
+each summing node holds the node between 1e15 ohm and 1e12 H, so the
+node is held by almost nothing but its capacitors. A diagnostic rerun of
+the failing ss deck with 0.29 and 0.30 fF put back between each summing
+node and its own output, the coupling that section 7.8 removed, passed
+the first time points, as did one with no wiring capacitance at all. The
+start of the loop deck therefore rested on the coupling that cost the
+gain. It was not mended, since the deck belongs to the loop bench.
+
 8. Supply rejection under mismatch
 ==================================
 
