@@ -624,8 +624,8 @@ On the layout of section 7.8, s1_loop stopped at the first time point of
 its transient at -40 C at all three corners ("Timestep too small" at
 ssp_c1, ``signoff sim signoff/sibpipe.toml s1_loop`` at each corner). At
 85 C it read A0 over the residue of 90.3, 89.7 and 84.8 dB and phase
-margins of 84.6, 84.8 and 84.7 deg at tt, ss and ff, within 0.1 dB and
-0.1 deg of the previous layout at ff. The layout of the previous script
+margins of 84.6, 84.8 and 84.7 deg at tt, ss and ff, against the 84.9 dB
+at ff that section 7.6 records. The layout of the previous script
 passes the same deck at ff, -40 C. During the transient the servo path of
 each summing node holds the node between 1e15 ohm and 1e12 H, so the
 node is held by almost nothing but its capacitors. A diagnostic rerun of
