@@ -489,6 +489,7 @@ end
 def deck(bench, title, banner, copies, extra, twin_lines, figures):
     tstop = max(int(timing['tstop'][:-1]) for (_, _, timing, _, _, _) in copies)
     sized = [c for (c, _, _, _, _, _) in copies]
+    drawn = [c for (c, size, _, _, _, _) in copies if size == 1]
     lines = []
     lines.append(f'{bench} {title}')
     lines.append('* ' + '-' * 72)
@@ -523,6 +524,8 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
     lines.append('.param clkdc  = 0')
     lines.append('.param rservo = 1e15')
     lines.append('.param cmic   = 0.65')
+    if drawn:
+        lines.append('.param sumic  = 0.5')
     for c in sized:
         lines.append(f'.param dhdc_{c} = 0 dldc_{c} = {{vddd}}')
         lines.append(f'.param osp_{c} = 0 osn_{c} = 0 ocp_{c} = 0 ocn_{c} = 0 olp_{c} = 0 oln_{c} = 0')
@@ -622,12 +625,24 @@ def deck(bench, title, banner, copies, extra, twin_lines, figures):
         ics.append('.ic v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)={cmic}')
         ics.append('.ic v(rlp)=0.9 v(rln)=0.9 v(xtl.cmfb)={cmic}')
     lines += ics
+    if drawn:
+        lines.append('')
+        lines.append('* ' + '-' * 64 + ' summing-node start')
+        lines.append('* The transient starts in hold, where the summing nodes of the extracted')
+        lines.append('* core float. At -40 C their top-plate switches leak so little that')
+        lines.append('* rshunt pulled them to 0 V in the first operating point, and the first')
+        lines.append('* time step failed. They start at vcmi, where sampling leaves them,')
+        lines.append('* and the control block reads vcmi from an operating point first.')
+        lines += [f'.ic v(sp_{c})={{sumic}} v(sn_{c})={{sumic}}' for c in drawn]
     lines.append('')
     lines.append('.control')
     lines.append('set num_threads=1')
     lines.append('op')
     lines.append(f'let x = v(vbn_{sized[0]})')
     lines.append('alterparam cmic = $&x')
+    if drawn:
+        lines.append('let x = v(vcmi)')
+        lines.append('alterparam sumic = $&x')
     lines.append('reset')
     save = []
     for (c, _, _, _, kind, _) in copies:

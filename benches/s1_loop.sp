@@ -32,6 +32,7 @@ s1_loop stage-1 differential and common-mode loop gain in hold
 .param clkdc  = 0
 .param rservo = 1e15
 .param cmic   = 0.65
+.param sumic  = 0.5
 .param dhdc_c1 = 0 dldc_c1 = {vddd}
 .param osp_c1 = 0 osn_c1 = 0 ocp_c1 = 0 ocn_c1 = 0 olp_c1 = 0 oln_c1 = 0
 .csparam tstop  = {tstop}
@@ -165,11 +166,21 @@ vln_c1 tln_c1 lm_c1 {oln_c1}
 .ic v(op_c1)=0.9 v(on_c1)=0.9 v(cm_c1)={cmic}
 .ic v(lp_c1)=0.9 v(ln_c1)=0.9 v(lm_c1)={cmic}
 
+* ---------------------------------------------------------------- summing-node start
+* The transient starts in hold, where the summing nodes of the extracted
+* core float. At -40 C their top-plate switches leak so little that
+* rshunt pulled them to 0 V in the first operating point, and the first
+* time step failed. They start at vcmi, where sampling leaves them,
+* and the control block reads vcmi from an operating point first.
+.ic v(sp_c1)={sumic} v(sn_c1)={sumic}
+
 .control
 set num_threads=1
 op
 let x = v(vbn_c1)
 alterparam cmic = $&x
+let x = v(vcmi)
+alterparam sumic = $&x
 reset
 save v(op_c1) v(on_c1) v(sp_c1) v(sn_c1) v(cm_c1) v(lp_c1) v(ln_c1) v(lm_c1)
 tran 0.1n $&tstop 0 5n
