@@ -631,9 +631,68 @@ each summing node holds the node between 1e15 ohm and 1e12 H, so the
 node is held by almost nothing but its capacitors. A diagnostic rerun of
 the failing ss deck with 0.29 and 0.30 fF put back between each summing
 node and its own output, the coupling that section 7.8 removed, passed
-the first time points, as did one with no wiring capacitance at all. The
-start of the loop deck therefore rested on the coupling that cost the
-gain. It was not mended, since the deck belongs to the loop bench.
+the first time points, as did one with no wiring capacitance at all.
+
+The fault lay in the start of the transient. The deck starts in hold,
+with the clock low, where the summing nodes of stage 1 float, and in the
+operating point that starts the transient only rshunt and the open
+top-plate switches reach them. At -40 C these standard-Vt switches leak
+so little that rshunt wins, and the operating point left sump and sumn
+at 0.13 mV at ss, with the input pair off. The first time step then
+failed. At 85 C the leakage held the nodes higher (0.108 V at ff), still
+far from vcmi, and the run got through. Capacitors carry no current in an
+operating point, so the diagnostic reruns above started from the same
+false point and only happened to get past it.
+
+The deck now holds sump and sumn at vcmi in that operating point with an
+.ic, which is where the top-plate switches leave them at the end of
+sampling. The control block reads vcmi from its first operating point,
+as it already reads vbn for the CMFB node. An .ic acts on the operating
+point of the transient alone, so the operating points of the AC runs and
+their servo paths are unchanged. The bias needed no nodeset, since ib3
+started at 0.87 to 1.30 V at every corner and end. gen_loop.py writes the
+new start for the extracted stage 1 only, and the loop decks of the other
+stages came out byte-identical.
+
+The transient now starts at every corner and end. Each inner state
+settled within 0.22 mV of its nominal residue, the full-scale states at
+0.5975 to 0.5982 V in magnitude, and the CMFB node of each AC operating
+point lies within 0.62 mV of the transient's. The figures of the
+extracted core are listed below (``signoff sim signoff/sibpipe.toml
+s1_loop --corner C`` at each corner, both temperature ends).
+
+=============  ======  =======  ==========  =====  =====  =========  ========  ========
+Corner         Temp    A0 min   A0 full     PM     CM PM  Crossover  Booster   CMFB gap
+                       (dB)     scale (dB)  (deg)  (deg)  (MHz)      PM (deg)  (mV)
+=============  ======  =======  ==========  =====  =====  =========  ========  ========
+tt_1v80_27c    -40 C   97.54    97.28       84.09  88.08  20.34      62.03     0.237
+tt_1v80_27c    85 C    90.29    88.93       84.59  88.00  18.49      58.54     0.157
+ss_1v70_m40c   -40 C   96.63    96.19       84.46  88.26  17.97      67.52     0.621
+ss_1v70_m40c   85 C    89.73    87.84       84.86  88.16  16.18      63.52     0.389
+ff_1v90_85c    -40 C   97.15    96.88       83.95  88.03  24.04      55.78     0.053
+ff_1v90_85c    85 C    84.79    81.62       84.69  88.12  21.53      52.93     0.288
+=============  ======  =======  ==========  =====  =====  =========  ========  ========
+
+The start moved the 85 C figures as the table below lists. The ss and ff
+columns before the change come from the same command on the previous
+deck (ff at 85 C alone, with ``--at temp=85``), and the tt column is the
+figure given above. Every move is under a tenth of its row's margin. The
+largest, the CMFB gap at ff, grew by 0.26 mV against a margin of 10 mV.
+It comes from the AC operating point of one state (+0.3 V), whose
+transient value moved by under 1 uV.
+
+=====================  ===========  ===========  ===========
+Figure at 85 C         tt           ss           ff
+=====================  ===========  ===========  ===========
+A0 min, before         90.3 dB      89.735 dB    84.789 dB
+A0 min, after          90.290 dB    89.734 dB    84.788 dB
+PM, before             84.6 deg     84.842 deg   84.682 deg
+PM, after              84.594 deg   84.855 deg   84.685 deg
+CM PM, before          not rerun    88.159 deg   88.122 deg
+CM PM, after           88.002 deg   88.161 deg   88.123 deg
+CMFB gap, before       not rerun    0.249 mV     0.025 mV
+CMFB gap, after        0.157 mV     0.389 mV     0.288 mV
+=====================  ===========  ===========  ===========
 
 8. Supply rejection under mismatch
 ==================================
