@@ -571,7 +571,7 @@ and control errors take Cf = 0.5 pF and a 1.8 V swing.
 Figure (extracted)                     Before         After
 =====================================  =============  =============
 sump to outp, sumn to outn             294, 304 aF    0, 0 aF
-sump to outn, sumn to outp             0, 0 aF       0, 0 aF
+sump to outn, sumn to outp             0, 0 aF        0, 0 aF
 gain loss, larger side                 608 ppm        0 ppm
 largest control side difference        108 aF         0 aF
 error of that control                  389 uV         0 uV
@@ -693,6 +693,36 @@ CM PM, after           88.002 deg   88.161 deg   88.123 deg
 CMFB gap, before       not rerun    0.249 mV     0.025 mV
 CMFB gap, after        0.157 mV     0.389 mV     0.288 mV
 =====================  ===========  ===========  ===========
+
+s1_settle and s1_psrr start in hold too, and their first operating point
+at ss_1v70_m40c, -40 C, also left sump and sumn at 63 uV (38 mV in
+s1_settle at 85 C). Both passed their first time steps, and the first
+sampling phase resets the summing nodes long before either deck reads a
+residue, so their starts were left as they are. The figures on the
+extracted core are listed below (``signoff sim signoff/sibpipe.toml
+BENCH --corner ss_1v70_m40c``, s1_psrr with ``--samples 0``).
+
+========================  ==============  ==============  ==========
+Figure                    -40 C           85 C            Limit
+========================  ==============  ==============  ==========
+s1_settle error_mv        0.0151 mV       0.0095 mV       0.6 mV
+s1_settle residues        +/-0.60179 V    +0.60166 V,     none
+                                          -0.60169 V
+s1_psrr rejection_db      49.87 dB        not run         50 dB
+s1_psrr ripple_uv         32.1 uV         not run         none
+s1_psrr zero_ripple_db    72.5 dB         not run         none
+========================  ==============  ==============  ==========
+
+s1_psrr misses its row at ss on the layout of section 7.8, against the
+50.8 dB that section 7.7 records for the layout before it. The
+ripple-free record repeats to 72.5 dB, so the loss is not the CMFB
+start-up. The couplings of the CMFB node that section 7.7 removed are not
+back, since the node sees 0.61 fF to vdda and none to ibias in the
+netlist that signoff assembles. The largest side differences to the
+supply in that netlist are outp and outn to vdda (9.78 and 11.73 fF) and
+the PMOS cascode gates xota_gpp and xota_gpn to vdda (19.8 and 21.9 fF).
+These were read from the netlist, not tested by a rerun, and the loss is
+left open for the layout.
 
 8. Supply rejection under mismatch
 ==================================
