@@ -572,8 +572,12 @@ foreach net $moving {
 foreach net $quiet {
     lappend middle_spines $net
 }
+# The top-plate phase pse must stay low while the bottom plates open. Its
+# spine ran beside psb, whose rising edge kicked it up by 20.7 fF and let
+# the top-plate switches conduct again, so pse runs between vss lines.
 lappend middle_spines |
 foreach net $all_nets {
+    if {$net eq "pse"} { lappend middle_spines | }
     if {$net in $digital_nets} { lappend middle_spines $net }
 }
 set spine_order [concat $left_spines $middle_spines $right_spines]
