@@ -14,7 +14,10 @@ in it, working concrete cases by hand. A second reading of the plan added
 three cases. The first cut was then reviewed against its own runs, and a
 third reading of the remaining plan against the first cut added five
 findings (20 to 24), on the stage gains, the bench cost, the model's
-transfer, the put-back of the layout and the calibration's worst point.
+transfer, the put-back of the layout and the calibration's worst point. A
+fourth reading after the calibration landed added seven (25 to 31), on
+the drawn core's summing nodes, the model's fits and records, the spur
+budgets, the CPU budgets and the input network.
 Each is listed below with the test or run that now covers it.
 
 2. Findings
@@ -29,16 +32,15 @@ The findings of the first review are listed in the table below.
    conducting near 0.9 V at ss, 1.7 V,                  vref or vcm uses lvt devices. Summing      recorded in the Ron table), s1_loop and
    -40 C.                                               nodes sit at vcmi (about 0.5 V) behind     the converter bench at ss_1v70_m40c.
                                                         single NMOS switches.
-2  The third harmonic of the uncalibrated      high     A0 budgets of 76/70/66 dB set by the       Open. cal_plus and cal_minus at ss and
-   gain error masks the SFDR rise from                  third harmonic. The A0 printed by the      ff, which need the model. The loop
-   calibration.                                         loop benches is still 63 to 65 dB at the   benches print A0 meanwhile.
-                                                        ends of the output range.
-3  Swapping alone lowers SNDR by 1 to 2 dB,    medium   The row bounds only the rise and takes     Open. swap_keeps_sndr, which needs the
-   so a bound of -2 dB would fail a correct             the drop with a minimum of -1 dB. N is     model.
+2  The third harmonic of the uncalibrated      high     A0 budgets of 76/70/66 dB set by the       Row cal_raises_sfdr (bench cal at every
+   gain error masks the SFDR rise from                  third harmonic, raised to 84/78/72 dB      corner and at ss, 85 C), which prints
+   calibration.                                         (case 20).                                 the third harmonic of each mode.
+3  Swapping alone lowers SNDR by 1 to 2 dB,    medium   The row bounds only the rise and takes     Row swap_keeps_sndr (bench cal, worse
+   so a bound of -2 dB would fail a correct             the drop with a minimum of -1 dB. N is     of the two signs).
    design.                                              held at +1 in the first mode.
-4  An LMS update on the raw back-end code      medium   The update must use the corrected code     Open. The logic bench from +/-0.5 % and a
-   drives the estimate to its limit.                    Rc. The rule is written in the logic's     planted raw-code update, which need the
-                                                        source.                                    LMS.
+4  An LMS update on the raw back-end code      medium   The update must use the corrected code     Row logic_bench (the model's bench from
+   drives the estimate to its limit.                    Rc. The rule is written in the logic's     +/-0.5 %) and the planted fault
+                                                        source.                                    lms_raw_code, which it catches.
 5  Stage 8 carries only the flash, so its      medium   The flash carries q_stage_load, a dummy    s3_loop, which prints the lower margin
    loop crosses over 2.5 times higher than              quarter-size stage input.                  of stages 3 and 8.
    stage 3's.
@@ -68,9 +70,9 @@ The cases of the second reading are listed in the table below.
 13 Supply rejection read at one ripple phase   high     Residue differences of five consecutive    s1_psrr at every corner and in the
    can fall near a zero of the coupling and             conversions, with the 1 MHz amplitude      mismatch run.
    read high.                                           fitted to them.
-14 A long full-scale DC input lets the         medium   A stage's update freezes while abs(Rc)     Open. A logic test with a long
-   mismatch estimates drift, since the                  exceeds 3/4 of full scale, and the         full-scale DC input followed by a sine,
-   restoring term vanishes.                             accumulator saturates. Written in the      which needs the LMS.
+14 A long full-scale DC input lets the         medium   A stage's update freezes while abs(Rc)     Row logic_bench, whose bench holds a long
+   mismatch estimates drift, since the                  exceeds 3/4 of full scale, and the         full-scale DC input followed by a sine.
+   restoring term vanishes.                             accumulator saturates. Written in the
                                                         logic's source.
 == =========================================== ======== ========================================== ==========================================
 
@@ -125,8 +127,48 @@ the benches and the layout.
    stage-1 leaf would no longer reach it.               the extracted netlist. The CMFB fault now  extracted core, and the CMFB fault is
                                                         reaches stages 2 to 8 only and aims at     caught by row s2_ota_gain.
                                                         s2_ota_gain.
-24 Stage-1 A0 is lowest at ss, 1.7 V, 85 C, a  medium   The calibration benches also run at ss     Rows cal_*_ss_hot, swap_*_ss_hot (cal_plus
-   point that no locked corner reaches, so the          with an at temperature of 85 C, and the    and cal_minus at ss_1v70_m40c, 85 C).
+24 Stage-1 A0 is lowest at ss, 1.7 V, 85 C, a  medium   The calibration benches also run at ss     Rows cal_*_ss_hot, swap_*_ss_hot (bench
+   point that no locked corner reaches, so the          with an at temperature of 85 C, and the    cal at ss_1v70_m40c, 85 C).
    calibration rows never see it.                       project's rows repeat every calibration
                                                         figure there.
+== =========================================== ======== ========================================== ==========================================
+
+A fourth reading followed the calibration's first landing. The calibration
+rows were read against the landed design, the model's block runs were run
+again on the staircase of CI, and the stage-1 staircase was simulated with
+the schematic core in place of the extracted one. Its findings are listed
+in the table below.
+
+== =========================================== ======== ========================================== ==========================================
+#  Failing case                                Severity Fix                                        Covered by
+== =========================================== ======== ========================================== ==========================================
+25 The drawn stage 1 lost 627 to 781 ppm of    high     The summing nodes run 70 um from the       Rows s1_core_gain_coupling,
+   residue gain against 88 to 147 ppm for its           arrays to the input pair between vss       s1_core_control_coupling and
+   schematic, and its swapped pairs differed            lines under a vss plane, with no output,   s1_core_plate_coupling (bench
+   by up to 218 uV, which no single mismatch            control or port spine beside them, and     s1_coupling on the extracted netlist),
+   fits. A gain loss does not follow N, so              the top-plate phase runs between vss       the planted fault
+   calibration cannot remove it.                        lines away from psb (design notes,         layout_sum_shield_short, and rows
+                                                        sections 7.8 and 7.11).                    s1_gain_loss and s1_pair_residual on the
+                                                                                                   staircase of the cal bench at every
+                                                                                                   corner and at ss, 85 C.
+26 Stage 2's quintic was fitted over u =       high     The staircase fixes linear terms only,     The cal bench, whose model stops on a
+   -0.71 to +0.41 and used to about +/-0.9,             its levels reach the sine's span, and the  line used outside its span (model notes).
+   where it reached -7.8 mV.                            model refuses an input outside the span
+                                                        that fixed a stage's line.
+27 One record's SFDR rise scatters by about    medium   Each mode's figures are the mean of 16     The cal bench prints the mean, the worst
+   1 dB.                                                consecutive 4096-point records.            record, the third harmonic and the
+                                                                                                   largest noise bin of each mode.
+28 An added spur at -85 dBc fails the SFDR     medium   Every harmonic that the circuit adds is    Row s1_gain_loss (200 ppm) and the
+   rise in 40 % of records.                             budgeted at -90 dBc in total, and stage    ordering rows. The sampling budget is
+                                                        1's residue gain within 150 ppm.           open (case 31).
+29 A table of the OTA's gain would drop the    high     The source of each error is found before   Open. The model's residue row
+   errors that the drawing adds.                        the model takes a form for it, and the     (model_residue, 30 uV) compares the
+                                                        model is compared with a precise           model with the CI staircase. The precise
+                                                        staircase within 20 uV.                    staircase is not built yet.
+30 The CPU budgets did not add up, and the     medium   One calibration bench runs both signs of   Bench cal. The whole run's budget is
+   two calibration benches each ran the                 mismatch on one set of block runs.         open (signoff/pending, ci_cpu_budget).
+   same block runs.
+31 The input network's tracking distortion     medium   The input network alone at ss, -40 C,      Open, not built yet.
+   cannot be carried by a static term.                  64 conversions at 13/64 fs, and a term in
+                                                        the input's slope if it reaches -95 dBc.
 == =========================================== ======== ========================================== ==========================================
