@@ -724,6 +724,24 @@ the PMOS cascode gates xota_gpp and xota_gpn to vdda (19.8 and 21.9 fF).
 These were read from the netlist, not tested by a rerun, and the loss is
 left open for the layout.
 
+7.11 Top-plate phase beside psb
+------------------------------
+
+With the summing nodes of section 7.8 in place the residue row still sat
+118 to 164 uV under the schematic's, and diagnostic reruns pinned the rest
+of the gap on the wiring of pse (section 7.8). The digital spines ran side
+by side in the band, and pse, the advanced phase that opens the top-plate
+switches, lay beside psb for the whole height of the core (20.7 fF). As
+the bottom-plate switches open, psb rises and kicked pse up, so the
+top-plate switches conducted again while the bottom plates took their
+signal-dependent charge, which the residue showed as a gain loss. The
+layout script now puts a vss line on each side of pse. The extracted
+netlist keeps no coupling from pse to psb, and the residue row reads
+0.599971 V at tt (``signoff sim signoff/s1_core.toml s1_core_residue
+--corner tt_1v80_27c``) against 0.599833 V before and 0.599997 V for the
+schematic. ``signoff run signoff/s1_core.toml`` ended in SIGNOFF PASS
+(75,223 um2).
+
 8. Supply rejection under mismatch
 ==================================
 
