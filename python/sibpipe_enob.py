@@ -17,6 +17,9 @@ converter. ``bin`` is the input frequency bin of the coherent record.
 
 The spectrum is taken with no window. DC is left out of noise and
 distortion, and SFDR is taken against the largest bin other than the signal.
+The third harmonic is read at its aliased bin, and the largest noise bin is
+the largest bin that is neither DC, the signal nor one of its harmonics 2
+to 9.
 """
 
 import argparse
@@ -28,6 +31,7 @@ from pathlib import Path
 import numpy as np
 
 FORMAT = "sibpipe-record"
+HARMONICS = range(2, 10)
 FIELDS = ("width", "fraction", "order", "samples", "bin")
 ORDERS = ("msb-first", "lsb-first")
 
@@ -62,6 +66,9 @@ class Figures:
     enob_bits: float
     signal_dbfs: float
     spur_bin: int
+    hd3_dbc: float
+    noise_bin_dbc: float
+    noise_bin: int
 
 
 # ------------------------------------------------------------------------
@@ -188,9 +195,20 @@ def signal_share(values, signal_bin):
     return power[signal_bin - 1] / total if total > 0 else 0.0
 
 
+def harmonic_bin(signal_bin, order, samples):
+    """Bin that harmonic `order` of `signal_bin` aliases to, 0 to samples/2."""
+    folded = (order * signal_bin) % samples
+    return samples - folded if folded > samples // 2 else folded
+
+
+def dbc(power, signal):
+    return float(10 * np.log10(power / signal)) if power > 0 else -np.inf
+
+
 def measure(record):
     power = power_spectrum(record.values)
     signal = power[record.signal_bin]
+    samples = len(record.values)
 
     # A reversed bit order puts the sine into the other reading
     reversed_codes = np.array([bits_to_code(code_to_bits(int(c), record.width)[::-1])
@@ -211,6 +229,14 @@ def measure(record):
         raise RecordError(f"signal bin {record.signal_bin} is not the largest bin "
                           f"(bin {spur_bin} is at least as large)")
 
+    third = harmonic_bin(record.signal_bin, 3, samples)
+    if third in (0, record.signal_bin):
+        raise RecordError(f"the third harmonic of bin {record.signal_bin} falls on bin {third}")
+    plain = others.copy()
+    for order in HARMONICS:
+        plain[harmonic_bin(record.signal_bin, order, samples)] = 0.0
+    noise_bin = int(np.argmax(plain))
+
     noise = others.sum()
     sndr = 10 * np.log10(signal / noise) if noise > 0 else np.inf
     sfdr = 10 * np.log10(signal / others[spur_bin]) if others[spur_bin] > 0 else np.inf
@@ -219,7 +245,10 @@ def measure(record):
                    sfdr_db=float(sfdr),
                    enob_bits=float((sndr - 1.76) / 6.02),
                    signal_dbfs=float(20 * np.log10(amplitude / record.full_scale)),
-                   spur_bin=spur_bin)
+                   spur_bin=spur_bin,
+                   hd3_dbc=dbc(power[third], signal),
+                   noise_bin_dbc=dbc(plain[noise_bin], signal),
+                   noise_bin=noise_bin)
 
 
 # ------------------------------------------------------------------------
@@ -229,8 +258,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="SNDR, SFDR and ENOB of a coherent code record")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    measure_command = commands.add_parser("measure", help="print the figures of a record")
-    measure_command.add_argument("record")
+    measure_command = commands.add_parser(
+        "measure", help="print the figures of each record, a blank line between records")
+    measure_command.add_argument("records", nargs="+", metavar="record")
 
     write_command = commands.add_parser("write", help="write integer codes from stdin as a record")
     write_command.add_argument("record")
@@ -252,19 +282,30 @@ def main(argv=None):
                          arguments.fraction, arguments.order, arguments.comment)
             return 0
 
-        record = read_record(arguments.record)
-        try:
-            figures = measure(record)
-        except RecordError as error:
-            raise RecordError(f"{arguments.record}: {error}") from None
+        # Every record is measured before anything is printed, so a bad
+        # record leaves no figure of the others either
+        results = []
+        for path in arguments.records:
+            try:
+                results.append(measure(read_record(path)))
+            except RecordError as error:
+                if str(error).startswith(str(path)):
+                    raise
+                raise RecordError(f"{path}: {error}") from None
     except RecordError as error:
         print(f"sibpipe_enob: error: {error}", file=sys.stderr)
         return 2
 
-    print(f"sndr_db = {figures.sndr_db:.4f}")
-    print(f"sfdr_db = {figures.sfdr_db:.4f}")
-    print(f"enob_bits = {figures.enob_bits:.4f}")
-    print(f"signal_dbfs = {figures.signal_dbfs:.4f}")
+    blocks = []
+    for figures in results:
+        blocks.append("\n".join([f"sndr_db = {figures.sndr_db:.4f}",
+                                 f"sfdr_db = {figures.sfdr_db:.4f}",
+                                 f"enob_bits = {figures.enob_bits:.4f}",
+                                 f"signal_dbfs = {figures.signal_dbfs:.4f}",
+                                 f"hd3_dbc = {figures.hd3_dbc:.4f}",
+                                 f"noise_bin_dbc = {figures.noise_bin_dbc:.4f}",
+                                 f"noise_bin = {figures.noise_bin}"]))
+    print("\n\n".join(blocks))
     return 0
 
 

@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 import enob_cases
-from sibpipe_enob import (RecordError, bits_to_code, code_to_bits, main, measure, read_record,
-                          write_record)
+from sibpipe_enob import (Record, RecordError, bits_to_code, code_to_bits, harmonic_bin, main, measure,
+                          read_record, write_record)
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -121,6 +121,50 @@ def test_sfdr_meets_design(name, design):
 def test_signal_must_be_the_largest_bin():
     with pytest.raises(RecordError, match="signal bin 13 is not the largest bin"):
         figures("enob_not_largest")
+
+
+# ------------------------------------------------------------------------
+# Third harmonic and largest noise bin
+# ------------------------------------------------------------------------
+# 3 x 829 = 2487 aliases to bin 4096 - 2487 = 1609, and the second
+# harmonic to 1658. Codes are kept as real values in the record's
+# dout units, so the tones are exact.
+def tone_record(tones, samples=4096, signal_bin=829):
+    codes = np.array(enob_cases.sine_with_tones(tones, samples, signal_bin))
+    return Record(12, 2, "msb-first", signal_bin, codes)
+
+
+@pytest.mark.parametrize("samples, signal_bin, third", [(4096, 829, 1609), (4096, 411, 1233),
+                                                        (64, 13, 25), (64, 5, 15)])
+def test_third_harmonic_bin_aliases(samples, signal_bin, third):
+    assert harmonic_bin(signal_bin, 3, samples) == third
+
+
+def test_third_harmonic_known_answer():
+    result = measure(tone_record([(1609, -60.0), (1608, -70.0), (1658, -50.0), (100, -75.0)]))
+    assert result.hd3_dbc == pytest.approx(-60.0, abs=0.01)
+    assert result.spur_bin == 1658
+    assert result.sfdr_db == pytest.approx(50.0, abs=0.01)
+
+
+def test_noise_bin_leaves_out_the_harmonics():
+    result = measure(tone_record([(1609, -60.0), (1658, -50.0), (1608, -70.0), (100, -75.0)]))
+    assert result.noise_bin == 1608
+    assert result.noise_bin_dbc == pytest.approx(-70.0, abs=0.01)
+
+
+@pytest.mark.parametrize("tones, largest", [([(100, -70.0), (2000, -76.0)], 100),
+                                            ([(100, -76.0), (2000, -70.0)], 2000)])
+def test_noise_bin_takes_the_largest(tones, largest):
+    result = measure(tone_record([(1609, -65.0)] + tones))
+    assert result.noise_bin == largest
+    assert result.noise_bin_dbc == pytest.approx(-70.0, abs=0.01)
+    assert result.hd3_dbc == pytest.approx(-65.0, abs=0.01)
+
+
+def test_third_harmonic_on_the_signal_fails():
+    with pytest.raises(RecordError, match="third harmonic of bin 16 falls on bin 16"):
+        measure(tone_record([], samples=64, signal_bin=16))
 
 
 # ------------------------------------------------------------------------
@@ -241,8 +285,28 @@ def test_command_prints_figures():
     run = run_script("measure", str(case("enob_sine_noise")))
     assert run.returncode == 0
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert set(printed) == {"sndr_db", "sfdr_db", "enob_bits", "signal_dbfs"}
+    assert set(printed) == {"sndr_db", "sfdr_db", "enob_bits", "signal_dbfs", "hd3_dbc", "noise_bin_dbc",
+                            "noise_bin"}
     assert float(printed["enob_bits"]) == pytest.approx(figures("enob_sine_noise").enob_bits, abs=1e-4)
+
+
+def test_command_measures_several_records():
+    names = ["enob_sine_noise", "enob_spur_high_larger", "enob_sine_q10"]
+    run = run_script("measure", *(str(case(name)) for name in names))
+    assert run.returncode == 0
+    blocks = run.stdout.strip().split("\n\n")
+    assert len(blocks) == 3
+    for name, block in zip(names, blocks):
+        printed = dict(line.split(" = ") for line in block.splitlines())
+        assert float(printed["sndr_db"]) == pytest.approx(figures(name).sndr_db, abs=1e-4)
+        assert int(printed["noise_bin"]) == figures(name).noise_bin
+
+
+def test_command_fails_whole_on_one_bad_record():
+    run = run_script("measure", str(case("enob_sine_noise")), str(case("enob_truncated")))
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert "enob_truncated.rec" in run.stderr
 
 
 @pytest.mark.parametrize("name", ["enob_truncated", "enob_garbled", "enob_swapped", "enob_not_largest"])

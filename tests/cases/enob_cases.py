@@ -72,6 +72,15 @@ def sine_with_spurs(spurs, amplitude=1800.0):
     return [round(x) for x in wave]
 
 
+def sine_with_tones(tones, samples=LONG, signal_bin=LONG_BIN, amplitude=1800.0):
+    """A tone plus (bin, dBc) tones in dout codes, unrounded."""
+    wave = tone(samples, signal_bin, amplitude, 0.2)
+    for tone_bin, level in tones:
+        size = amplitude * 10 ** (level / 20)
+        wave = [a + b for a, b in zip(wave, tone(samples, tone_bin, size, 0.9 + tone_bin))]
+    return wave
+
+
 def reverse_bits(code, width=12):
     text = sibpipe_enob.code_to_bits(code, width)
     return sibpipe_enob.bits_to_code(text[::-1])
