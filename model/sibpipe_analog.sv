@@ -31,7 +31,10 @@ module sibpipe_analog (
     input  real         probe_x,
     input  int          probe_d,
     input  int          probe_n,
-    output real         probe_r
+    output real         probe_r,
+    output real         span_excess,
+    output int          span_stage,
+    output real         span_u
 );
 
     localparam real PI = 3.14159265358979323846;
@@ -41,7 +44,10 @@ module sibpipe_analog (
     // --------------------------------------------------------------------
     // Index 1 and 2 are stages 1 and 2, index 3 serves stages 3 to 8.
     real vref;
-    real coefficient [1:3][0:5];
+    real offset      [1:3];
+    real gain_error  [1:3];
+    real u_low       [1:3];
+    real u_high      [1:3];
     real dc_own      [1:3];
     real ref_error   [1:3];
     real tau         [1:3];
@@ -76,8 +82,10 @@ module sibpipe_analog (
             return 0;
         field = key.substr(3, key.len() - 1);
         case (field)
-            "c0", "c1", "c2", "c3", "c4", "c5":
-                coefficient[index][field[1] - "0"] = value;
+            "c0":     offset[index] = value;
+            "c1":     gain_error[index] = value;
+            "u_low":  u_low[index] = value;
+            "u_high": u_high[index] = value;
             "dc":     dc_own[index] = value;
             "ref":    ref_error[index] = value;
             "tau":    tau[index]    = value;
@@ -107,8 +115,10 @@ module sibpipe_analog (
 
         required = {"vref", "comp_hi", "comp_lo", "noise_in"};
         for (int s = 1; s <= 3; s++) begin
-            for (int j = 0; j <= 5; j++)
-                required.push_back($sformatf("s%0d_c%0d", s, j));
+            required.push_back($sformatf("s%0d_c0", s));
+            required.push_back($sformatf("s%0d_c1", s));
+            required.push_back($sformatf("s%0d_u_low", s));
+            required.push_back($sformatf("s%0d_u_high", s));
             required.push_back($sformatf("s%0d_dc", s));
             required.push_back($sformatf("s%0d_ref", s));
             required.push_back($sformatf("s%0d_tau", s));
@@ -189,6 +199,12 @@ module sibpipe_analog (
                         path, s);
                 ok = 0;
             end
+        for (int s = 1; ok && s <= 3; s++)
+            if (u_low[s] >= u_high[s]) begin
+                $fwrite(32'h8000_0002, "sibpipe_analog: %s: stage %0d u_low must lie below u_high\n",
+                        path, s);
+                ok = 0;
+            end
         if (ok && vref <= 0.0) begin
             $fwrite(32'h8000_0002, "sibpipe_analog: %s: vref must be positive\n", path);
             ok = 0;
@@ -221,27 +237,28 @@ module sibpipe_analog (
         endcase
     endfunction
 
+    function automatic real ideal_residue(int index, real x, int decision, int swap, real dc_run);
+        real dc;
+        dc = dc_run + dc_own[index];
+        return 2.0 * x * (1.0 + swap * dc / 2.0) - decision * vref * (1.0 + swap * dc);
+    endfunction
+
     // Swapped residue with the static error, supply coupling and the
     // settling left at the end of hold. The interface defines no case where
     // slewing outlasts the hold, so the output then stops at slew * thold.
     function automatic real residue(int index, real x, int decision, int swap, real dc_run);
-        real dc;
         real ideal;
         real u;
-        real error;
         real target;
         real step;
         real slewing;
         real left;
         real size;
 
-        dc     = dc_run + dc_own[index];
-        ideal  = 2.0 * x * (1.0 + swap * dc / 2.0) - decision * vref * (1.0 + swap * dc);
+        ideal  = ideal_residue(index, x, decision, swap, dc_run);
         u      = ideal / vref;
-        error  = coefficient[index][0] + u * (coefficient[index][1] + u * (coefficient[index][2]
-                 + u * (coefficient[index][3] + u * (coefficient[index][4]
-                 + u * coefficient[index][5]))));
-        target = ideal + error + decision * ref_error[index] + supply[index] * (vdda - vdd);
+        target = ideal + offset[index] + gain_error[index] * u + decision * ref_error[index]
+                 + supply[index] * (vdda - vdd);
 
         step = target;
         size = step < 0.0 ? -step : step;
@@ -260,6 +277,32 @@ module sibpipe_analog (
 
     function automatic int params_of(int stage);
         return stage < 3 ? stage : 3;
+    endfunction
+
+    // How far u lies outside the span of the points that fixed the line
+    function automatic real outside(int index, real u);
+        if (u > u_high[index])
+            return u - u_high[index];
+        if (u < u_low[index])
+            return u_low[index] - u;
+        return 0.0;
+    endfunction
+
+    // The largest excursion of the run, kept for the driver to refuse
+    initial begin
+        span_excess = 0.0;
+        span_stage  = 0;
+        span_u      = 0.0;
+    end
+
+    function automatic void note_span(int stage, real u);
+        real beyond;
+        beyond = outside(params_of(stage), u);
+        if (beyond > span_excess) begin
+            span_excess = beyond;
+            span_stage  = stage;
+            span_u      = u;
+        end
     endfunction
 
     // One stage at a given input, decision and swap bit, for the static
@@ -318,10 +361,14 @@ module sibpipe_analog (
         r8 = r[8];
         for (int k = 7; k >= 1; k -= 2) begin
             real input_k;
+            int  swap_k;
+            real dc_k;
             input_k     = k == 1 ? x : r[k - 1];
+            swap_k      = k == 1 ? (n1 ? 1 : -1) : 1;
+            dc_k        = k == 1 ? dc1_run : 0.0;
             decision[k] = sub_adc(input_k);
-            r[k]        = residue(params_of(k), input_k, decision[k],
-                                  k == 1 ? (n1 ? 1 : -1) : 1, k == 1 ? dc1_run : 0.0);
+            r[k]        = residue(params_of(k), input_k, decision[k], swap_k, dc_k);
+            note_span(k, ideal_residue(params_of(k), input_k, decision[k], swap_k, dc_k) / vref);
         end
 
         d1 <= pair(decision[1]);
@@ -334,9 +381,13 @@ module sibpipe_analog (
     // Even stages sample as clk rises, stage 2 with N2
     always @(posedge clk) begin
         for (int k = 8; k >= 2; k -= 2) begin
+            int  swap_k;
+            real dc_k;
+            swap_k      = k == 2 ? (n2 ? 1 : -1) : 1;
+            dc_k        = k == 2 ? dc2_run : 0.0;
             decision[k] = sub_adc(r[k - 1]);
-            r[k]        = residue(params_of(k), r[k - 1], decision[k],
-                                  k == 2 ? (n2 ? 1 : -1) : 1, k == 2 ? dc2_run : 0.0);
+            r[k]        = residue(params_of(k), r[k - 1], decision[k], swap_k, dc_k);
+            note_span(k, ideal_residue(params_of(k), r[k - 1], decision[k], swap_k, dc_k) / vref);
         end
 
         d2 <= pair(decision[2]);

@@ -26,7 +26,10 @@ module sibpipe_model (
     input  real                probe_x,
     input  int                 probe_d,
     input  int                 probe_n,
-    output real                probe_r
+    output real                probe_r,
+    output real                span_excess,
+    output int                 span_stage,
+    output real                span_u
 );
 
     logic [1:0] d1, d2, d3, d4, d5, d6, d7, d8;

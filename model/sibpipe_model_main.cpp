@@ -21,7 +21,8 @@ void usage(FILE* out)
 {
     std::fprintf(out,
         "usage: sibpipe_model --params FILE --mode neither|swap|cal [--learn N] [--samples N]\n"
-        "                     [--bin B] [--dc1 F] [--dc2 F] [--seed S] --record FILE [--trace FILE]\n"
+        "                     [--records N] [--bin B] [--dc1 F] [--dc2 F] [--seed S] --record FILE\n"
+        "                     [--trace FILE]\n"
         "       sibpipe_model --params FILE --input FILE --record FILE [--mode M] [--learn N] [--bin B] ...\n"
         "       sibpipe_model --params FILE --static STAIRCASE\n"
         "options: --amplitude V (differential peak, default -0.5 dBFS), --noise V (rms, default the\n"
@@ -123,6 +124,18 @@ int run_static(ModelRun& model, const std::string& path)
     return 0;
 }
 
+// NAME.rec becomes NAME_01.rec and so on
+std::string numbered(const std::string& path, uint64_t index)
+{
+    char suffix[8];
+    std::snprintf(suffix, sizeof suffix, "_%02llu", static_cast<unsigned long long>(index));
+    size_t slash = path.find_last_of('/');
+    size_t dot = path.find_last_of('.');
+    if (dot == std::string::npos || (slash != std::string::npos && dot < slash))
+        return path + suffix;
+    return path.substr(0, dot) + suffix + path.substr(dot);
+}
+
 } // namespace
 
 // ------------------------------------------------------------------------
@@ -166,6 +179,8 @@ int main(int argc, char** argv)
             learn_given = true;
         } else if (option == "--samples")
             ok = parse_count(value, settings.samples);
+        else if (option == "--records")
+            ok = parse_count(value, settings.records) && settings.records >= 1 && settings.records <= 99;
         else if (option == "--bin")
             ok = parse_count(value, settings.signal_bin);
         else if (option == "--seed")
@@ -248,6 +263,10 @@ int main(int argc, char** argv)
             return 2;
         }
         settings.samples = settings.inputs.size();
+        if (settings.records != 1) {
+            std::fprintf(stderr, "sibpipe_model: --records takes a sine, not --input\n");
+            return 2;
+        }
         if (amplitude_given)
             std::fprintf(stderr, "sibpipe_model: --amplitude has no effect with --input\n");
     }
@@ -269,8 +288,19 @@ int main(int argc, char** argv)
         "learn " + std::to_string(settings.learn) + ", dc1 " + std::to_string(settings.dc1) + ", dc2 "
             + std::to_string(settings.dc2) + ", seed " + std::to_string(settings.seed),
     };
-    if (!write_record(record, result.codes, settings.signal_bin, comments))
-        return 1;
+    if (settings.records == 1) {
+        if (!write_record(record, result.codes, settings.signal_bin, comments))
+            return 1;
+    } else {
+        for (uint64_t index = 0; index < settings.records; ++index) {
+            auto first = result.codes.begin() + index * settings.samples;
+            std::vector<int> codes(first, first + settings.samples);
+            auto extra = comments;
+            extra.push_back("record " + std::to_string(index + 1) + " of " + std::to_string(settings.records));
+            if (!write_record(numbered(record, index + 1), codes, settings.signal_bin, extra))
+                return 1;
+        }
+    }
 
     std::printf("dc1_applied = %.6g\n", settings.dc1);
     std::printf("dc2_applied = %.6g\n", settings.dc2);

@@ -128,6 +128,10 @@ int ModelRun::dc2_code() const { return static_cast<int16_t>(top_->dc2); }
 double ModelRun::dc1() const { return dc1_code() * ESTIMATE_LSB; }
 double ModelRun::dc2() const { return dc2_code() * ESTIMATE_LSB; }
 
+double ModelRun::span_excess() const { return top_->span_excess; }
+int ModelRun::span_stage() const { return top_->span_stage; }
+double ModelRun::span_u() const { return top_->span_u; }
+
 // ------------------------------------------------------------------------
 // Record run
 // ------------------------------------------------------------------------
@@ -150,8 +154,10 @@ bool ModelRun::run(const RunSettings& settings, const std::string& trace, RunRes
                      settings.dc2);
     }
 
-    // Input of conversion k; a given input list repeats before the record
-    const uint64_t last = settings.learn + settings.samples;
+    // Input of conversion k; a given input list repeats before the record.
+    // Consecutive records follow each other with the same coherent sine.
+    const uint64_t length = settings.samples * settings.records;
+    const uint64_t last = settings.learn + length;
     const double   omega = 2.0 * M_PI * double(settings.signal_bin) / double(settings.samples);
     auto value = [&](uint64_t k) {
         if (!settings.inputs.empty()) {
@@ -162,11 +168,10 @@ bool ModelRun::run(const RunSettings& settings, const std::string& trace, RunRes
         return settings.amplitude * std::sin(omega * double(k));
     };
 
-    result.codes.assign(settings.samples, 0);
-    std::vector<bool> seen(settings.samples, false);
+    result.codes.assign(length, 0);
     uint64_t got = 0;
     uint64_t k = 0;
-    for (; got < settings.samples; ++k) {
+    for (; got < length; ++k) {
         if (k > last + 64) {
             std::fprintf(stderr, "sibpipe_model: valid never rose within %llu conversions\n",
                          static_cast<unsigned long long>(k));
@@ -179,7 +184,6 @@ bool ModelRun::run(const RunSettings& settings, const std::string& trace, RunRes
         if (convert(value(k), code, sample) && uint64_t(sample) >= settings.learn
             && uint64_t(sample) < last) {
             result.codes[sample - settings.learn] = code;
-            seen[sample - settings.learn] = true;
             ++got;
         }
         if (trace_file && (k + 1) % settings.trace_every == 0)
@@ -187,6 +191,13 @@ bool ModelRun::run(const RunSettings& settings, const std::string& trace, RunRes
     }
     if (trace_file)
         std::fclose(trace_file);
+
+    // A fitted line holds only over the points that fixed it
+    if (span_excess() > 0.0) {
+        std::fprintf(stderr, "sibpipe_model: stage %d reached u = %.4f, %.4f outside the span of its fitted "
+                     "points\n", span_stage(), span_u(), span_excess());
+        return false;
+    }
 
     result.dc1_final = dc1();
     result.dc2_final = dc2();

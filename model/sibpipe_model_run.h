@@ -21,6 +21,7 @@ struct RunSettings {
     bool                cal_en      = true;
     uint64_t            learn       = 0;
     uint64_t            samples     = 4096;
+    uint64_t            records     = 1;
     uint64_t            signal_bin  = 829;
     uint64_t            seed        = 1;
     uint64_t            trace_every = 65536;
@@ -71,6 +72,12 @@ public:
     double dc2() const;
     int    dc1_code() const;
     int    dc2_code() const;
+
+    // Largest excursion of u outside a stage's fitted span so far, the
+    // stage (1 to 8) and the u where it happened
+    double span_excess() const;
+    int    span_stage() const;
+    double span_u() const;
 
     // Whole record run of the driver
     bool run(const RunSettings& settings, const std::string& trace, RunResult& result);
