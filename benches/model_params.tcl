@@ -8,20 +8,30 @@
 #   ota_fc_s1 ota_fc_s2 ota_fc_s3 booster_n booster_p cmfb_sc tgate
 #   strongarm bias_beta clkgen mdac_ctrl mdac_ctrl_fixed mdac_net s1_core
 
+package require math::linearalgebra
+
 namespace eval model_params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # ------------------------------------------------------------ staircase
-    # Differential input levels, each held for two conversions (N = +1, -1).
-    # Every stage input of an ideal chain stays 30 mV or more from the
-    # +/-0.15 V thresholds, so no decision rests on a comparator's offset.
-    variable levels {-0.555 -0.45 -0.36 -0.27 -0.18 -0.09 0 0.09 0.18 0.27 0.36 0.45 0.555}
+    # Differential input levels of stage 1, four, three and four in its
+    # decision segments. The end levels carry stage 1 to |u| = 0.92, stage
+    # 2 to 0.83 and stage 3 to 0.67, past what a -0.5 dBFS sine reaches in
+    # each, so that no fitted line is used outside its points. Every stage
+    # input of an ideal chain stays 30 mV or more from the +/-0.15 V
+    # thresholds.
+    variable levels {-0.575 -0.45 -0.33 -0.21 -0.1 0 0.1 0.21 0.33 0.45 0.575}
     variable warmup        3
-    variable pair_levels   {-0.18 0.18 0.36}
+    variable pair_levels   {-0.21 0 0.21 0.45}
     variable supply_levels {-0.45 0.45}
     variable supply_step   0.02
     variable period        200e-9
     variable max_step      2n
+
+    # Solver settings of the staircase, chosen from the comparison in the
+    # design notes, section 10.10
+    variable reltol        1e-4
+    variable bypass        1
 
     # Each stage is read this long before the advanced phase falls that
     # ends its hold (or its sampling), ahead of the 4 mV kick of the next
@@ -185,59 +195,12 @@ proc model_params::decision {high low threshold} {
     fail "decision pair H = 1, L = 0 read"
 }
 
-# Solves A x = b by Gaussian elimination with partial pivoting
-proc model_params::solve {a b} {
-    set n [llength $b]
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            if {abs([lindex $a $i $k]) > abs([lindex $a $pivot $k])} { set pivot $i }
-        }
-        if {[lindex $a $pivot $k] == 0.0} {
-            fail "singular fit"
-        }
-        if {$pivot != $k} {
-            set row [lindex $a $k]
-            lset a $k [lindex $a $pivot]
-            lset a $pivot $row
-            set value [lindex $b $k]
-            lset b $k [lindex $b $pivot]
-            lset b $pivot $value
-        }
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set factor [expr {[lindex $a $i $k] / [lindex $a $k $k]}]
-            for {set j $k} {$j < $n} {incr j} {
-                lset a $i $j [expr {[lindex $a $i $j] - $factor * [lindex $a $k $j]}]
-            }
-            lset b $i [expr {[lindex $b $i] - $factor * [lindex $b $k]}]
-        }
-    }
-    set x [lrepeat $n 0.0]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $b $i]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set sum [expr {$sum - [lindex $a $i $j] * [lindex $x $j]}]
-        }
-        lset x $i [expr {$sum / [lindex $a $i $i]}]
-    }
-    return $x
-}
-
-# Least squares through the normal equations; rows are lists of regressors
+# Least squares; rows are lists of regressors
 proc model_params::least_squares {rows targets} {
-    set n [llength [lindex $rows 0]]
-    set a [lrepeat $n [lrepeat $n 0.0]]
-    set b [lrepeat $n 0.0]
-    foreach row $rows y $targets {
-        for {set i 0} {$i < $n} {incr i} {
-            set ri [lindex $row $i]
-            lset b $i [expr {[lindex $b $i] + $ri * $y}]
-            for {set j 0} {$j < $n} {incr j} {
-                lset a $i $j [expr {[lindex $a $i $j] + $ri * [lindex $row $j]}]
-            }
-        }
+    if {[llength $rows] < [llength [lindex $rows 0]]} {
+        fail "[llength $rows] points for [llength [lindex $rows 0]] terms"
     }
-    return [solve $a $b]
+    return [math::linearalgebra::leastSquaresSVD $rows $targets]
 }
 
 # ---------------------------------------------------------------- stage model
@@ -254,54 +217,44 @@ proc model_params::settle_error {step p} {
     return [expr {$sign * $slew * $tau * exp(-($thold - $ts) / $tau)}]
 }
 
-proc model_params::polynomial {coefficients u} {
-    set sum 0.0
-    set power 1.0
-    foreach c $coefficients {
-        set sum [expr {$sum + $c * $power}]
-        set power [expr {$power * $u}]
-    }
-    return $sum
-}
-
 proc model_params::stage_residue {p x d n} {
     set vref [dict get $p vref]
     set dc [dict get $p dc]
     set ideal [expr {2.0 * $x * (1.0 + $n * $dc / 2.0) - $d * $vref * (1.0 + $n * $dc)}]
-    set target [expr {$ideal + [polynomial [dict get $p c] [expr {$ideal / $vref}]] + $d * [dict get $p ref]}]
+    set u [expr {$ideal / $vref}]
+    set target [expr {$ideal + [dict get $p c0] + [dict get $p c1] * $u + $d * [dict get $p ref]}]
     return [expr {$target - [settle_error $target $p]}]
 }
 
-# Fits err(u), the stage's own capacitor mismatch and its reference error
-# (a term in D, which stage 1 shows at about 150 uV) to the measured points
-# {x d n r}. The settling error that the model adds is taken back out of
-# each measured residue first, from the previous pass.
-#
-# Stage 3's inputs reach only |u| < 0.45 in the chain, while its transfer
-# also serves stages 4 to 8 up to |u| = 1. A cubic fitted there reached
-# 1.1 mV at |u| = 0.9 (about -66 dBc at the input), so points that span
-# under 0.7 get a straight line.
+# Fits the linear terms that a short staircase resolves to the measured
+# points {x d n r}: offset c0, gain error c1 (a term in u), the stage's own
+# capacitor mismatch and its reference error (a term in D). The settling
+# error that the model adds is taken back out of each measured residue
+# first, from the previous pass. The span of u over the points is kept,
+# since the model must not use the line outside it.
 proc model_params::fit_stage {points p} {
-    if {[llength $points] < 14} {
+    if {[llength $points] < 8} {
         fail "[llength $points] staircase points are too few for the fit"
     }
     set vref [dict get $p vref]
-    set span 0.0
-    foreach point $points {
-        lassign $point x d
-        set span [expr {max($span, abs((2.0 * $x - $d * $vref) / $vref))}]
-    }
-    set degree [expr {$span < 0.7 ? 1 : 5}]
 
     # A stage that never swaps has its mismatch inside its gain and
     # reference terms, and a column of its own would make the fit singular.
     set swapped 0
+    set decisions {}
     foreach point $points {
-        if {[lindex $point 2] < 0} { set swapped 1 }
+        lassign $point x d n
+        if {$n < 0} { set swapped 1 }
+        if {$d ni $decisions} { lappend decisions $d }
     }
+    if {[llength $decisions] < 2} {
+        fail "the points reach one decision only, so no reference term can be fitted"
+    }
+
+    dict set p c0 0.0
+    dict set p c1 0.0
     dict set p dc 0.0
     dict set p ref 0.0
-    dict set p c [lrepeat 6 0.0]
     for {set pass 0} {$pass < 20} {incr pass} {
         set rows {}
         set targets {}
@@ -310,12 +263,9 @@ proc model_params::fit_stage {points p} {
             set dc [dict get $p dc]
             set ideal [expr {2.0 * $x - $d * $vref + $n * $dc * ($x - $d * $vref)}]
             set u [expr {$ideal / $vref}]
-            set target [expr {$ideal + [polynomial [dict get $p c] $u] + $d * [dict get $p ref]}]
+            set target [expr {$ideal + [dict get $p c0] + [dict get $p c1] * $u + $d * [dict get $p ref]}]
             set measured [expr {$r + [settle_error $target $p]}]
-            set row {}
-            for {set j 0} {$j <= $degree} {incr j} {
-                lappend row [expr {$u ** $j}]
-            }
+            set row [list 1.0 $u]
             if {$swapped} {
                 lappend row [expr {$n * ($x - $d * $vref)}]
             }
@@ -324,18 +274,90 @@ proc model_params::fit_stage {points p} {
             lappend targets [expr {$measured - (2.0 * $x - $d * $vref)}]
         }
         set solution [least_squares $rows $targets]
-        dict set p c [concat [lrange $solution 0 $degree] [lrepeat [expr {5 - $degree}] 0.0]]
-        dict set p dc [expr {$swapped ? [lindex $solution end-1] : 0.0}]
+        dict set p c0 [lindex $solution 0]
+        dict set p c1 [lindex $solution 1]
+        dict set p dc [expr {$swapped ? [lindex $solution 2] : 0.0}]
         dict set p ref [lindex $solution end]
     }
+
     set worst 0.0
+    set low Inf
+    set high -Inf
     foreach point $points {
         lassign $point x d n r
         set gap [expr {abs([stage_residue $p $x $d $n] - $r)}]
         if {$gap > $worst} { set worst $gap }
+        set dc [dict get $p dc]
+        set u [expr {(2.0 * $x * (1.0 + $n * $dc / 2.0) - $d * $vref * (1.0 + $n * $dc)) / $vref}]
+        set low [expr {min($low, $u)}]
+        set high [expr {max($high, $u)}]
     }
     dict set p fit_residual $worst
+    dict set p u_low $low
+    dict set p u_high $high
     return $p
+}
+
+# ---------------------------------------------------------------- segment figures
+# A straight line through the N = +1 points of each decision segment,
+# residue against the sampled input: its gain loss 1 - slope/2 and its
+# value at x = 0. The D = 0 line gives the offset and each outer line a
+# DAC level, which the reference term of the fit must match.
+proc model_params::segment_lines {points} {
+    set lines [dict create]
+    foreach d {-1 0 1} {
+        set rows {}
+        set targets {}
+        foreach point $points {
+            lassign $point x dp n r
+            if {$dp == $d && $n > 0} {
+                lappend rows [list 1.0 $x]
+                lappend targets $r
+            }
+        }
+        if {[llength $rows] < 3} {
+            fail "[llength $rows] points with N = +1 in the D = $d segment, at least 3 are needed"
+        }
+        lassign [least_squares $rows $targets] intercept slope
+        dict set lines $d [dict create intercept $intercept slope $slope \
+            gain_loss [expr {1.0 - $slope / 2.0}] count [llength $rows]]
+    }
+    set zero [dict get $lines 0 intercept]
+    return [dict create lines $lines offset $zero \
+        dac_plus [expr {$zero - [dict get $lines 1 intercept]}] \
+        dac_minus [expr {[dict get $lines -1 intercept] - $zero}] \
+        gain_loss [tcl::mathfunc::max {*}[lmap d {-1 0 1} {expr {abs([dict get $lines $d gain_loss])}}]]]
+}
+
+# Differences of the swapped pairs, each N = +1 point less its N = -1
+# point at the same level, against one mismatch dC:
+#   r(+1) - r(-1) - 2 (x(+1) - x(-1)) = dC (x(+1) + x(-1) - 2 D vref)
+# Returns the fitted dC and the largest residual, V.
+proc model_params::pair_fit {points vref} {
+    set rows {}
+    set targets {}
+    foreach plus $points {
+        lassign $plus level x d n r
+        if {$n < 0} continue
+        foreach minus $points {
+            lassign $minus level_m x_m d_m n_m r_m
+            if {$n_m > 0 || $level_m != $level} continue
+            if {$d_m != $d} {
+                fail "the swapped pair at $level V decided $d and $d_m"
+            }
+            lappend rows [list [expr {$x + $x_m - 2.0 * $d * $vref}]]
+            lappend targets [expr {$r - $r_m - 2.0 * ($x - $x_m)}]
+        }
+    }
+    if {[llength $rows] < 2} {
+        fail "[llength $rows] swapped pairs found, at least 2 are needed"
+    }
+    set dc [lindex [least_squares $rows $targets] 0]
+    set worst 0.0
+    foreach row $rows target $targets {
+        set worst [expr {max($worst, abs($target - $dc * [lindex $row 0]))}]
+    }
+    return [dict create dc $dc residual $worst count [llength $rows]]
 }
 
 # ---------------------------------------------------------------- schedule
@@ -380,11 +402,13 @@ proc model_params::steps {values offset} {
 }
 
 # ---------------------------------------------------------------- staircase deck
-proc model_params::staircase_deck {dir plan reltol} {
+proc model_params::staircase_deck {dir plan} {
     variable root
     variable period
     variable max_step
     variable supply_step
+    variable reltol
+    variable bypass
     global env
 
     set inp {}
@@ -489,13 +513,10 @@ cw3n r3n 0 10f
 * ---------------------------------------------------------------- settled start
 [join $settled_start "\n"]
 
-* reltol 1e-5 keeps the solver's error on the residues under 10 uV and
-* 1e-4 moves them by 10 to 60 uV, at half the cost. The benches take 1e-4,
-* since the staircase runs in eleven bench runs of CI. The
-* clock generator's delay cells then force picosecond steps after every
+* The clock generator's delay cells force picosecond steps after every
 * edge, and trtol=50 lets the step grow again sooner, as in the stage-1
 * settling bench.
-.options klu method=gear bypass=1 reltol=$reltol trtol=50
+.options klu method=gear bypass=$bypass reltol=$reltol trtol=50
 .control
 set num_threads=1
 op
@@ -655,7 +676,7 @@ proc model_params::read_staircase {dir plan} {
         for {set i [expr {$from + 1}]} {$i < [llength $samples] / 2} {incr i} {
             set error [expr {abs($r - [lindex $samples [expr {2 * $i + 1}]])}]
             if {$error < $low} break
-            lappend tail [list 1.0 [lindex $samples [expr {2 * $i}]]] [expr {log($error)}]
+            lappend tail [list 1.0 [expr {1e9 * ([lindex $samples [expr {2 * $i}]] - $start)}]] [expr {log($error)}]
         }
         if {$from < 0 || [llength $tail] < 20} {
             fail "stage $stage: no settling tail in the hold of conversion $k"
@@ -672,7 +693,7 @@ proc model_params::read_staircase {dir plan} {
         }
         set sum 0.0
         foreach t $thold { set sum [expr {$sum + $t}] }
-        dict set settling $stage [dict create tau [expr {-1.0 / [lindex $line 1]}] slew $slew \
+        dict set settling $stage [dict create tau [expr {-1e-9 / [lindex $line 1]}] slew $slew \
             thold [expr {$sum / [llength $thold]}] step $r conversion $k]
     }
     dict set result settling $settling
@@ -717,7 +738,7 @@ proc model_params::write_staircase {path points} {
     write_text $path "[join $lines \n]\n"
 }
 
-proc model_params::write_parameters {path values} {
+proc model_params::write_parameters {path values segments} {
     variable comp_hi
     variable comp_lo
     global env
@@ -733,14 +754,20 @@ proc model_params::write_parameters {path values} {
     lappend lines [format "%-12s %.6f" vref [dict get $values vref]]
     for {set stage 1} {$stage <= 3} {incr stage} {
         set p [dict get $values s$stage]
+        set segment [dict get $segments $stage]
         lappend lines "" "# stage $stage, fit residual [format %.2f [expr {1e6 * [dict get $p fit_residual]}]] uV"
-        set j 0
-        foreach c [dict get $p c] {
-            lappend lines [format "%-12s %+.6e" s${stage}_c$j $c]
-            incr j
-        }
+        lappend lines [format "# segment lines: offset %+.1f uV, DAC levels %+.1f and %+.1f uV from vref" \
+            [expr {1e6 * [dict get $segment offset]}] \
+            [expr {1e6 * ([dict get $segment dac_plus] - [dict get $values vref])}] \
+            [expr {1e6 * ([dict get $segment dac_minus] - [dict get $values vref])}]]
+        lappend lines [format "# gain loss of the segments D = -1, 0, +1: %.0f, %.0f and %.0f ppm" \
+            {*}[lmap d {-1 0 1} {expr {1e6 * [dict get $segment lines $d gain_loss]}}]]
+        lappend lines [format "%-12s %+.6e" s${stage}_c0 [dict get $p c0]]
+        lappend lines [format "%-12s %+.6e" s${stage}_c1 [dict get $p c1]]
         lappend lines [format "%-12s %+.6e" s${stage}_dc [dict get $p dc]]
         lappend lines [format "%-12s %+.6e" s${stage}_ref [dict get $p ref]]
+        lappend lines [format "%-12s %+.6f" s${stage}_u_low [dict get $p u_low]]
+        lappend lines [format "%-12s %+.6f" s${stage}_u_high [dict get $p u_high]]
         lappend lines [format "%-12s %.6e" s${stage}_tau [dict get $p tau]]
         lappend lines [format "%-12s %.6e" s${stage}_slew [dict get $p slew]]
         lappend lines [format "%-12s %.6e" s${stage}_thold [dict get $p thold]]
@@ -790,10 +817,47 @@ proc model_params::noise_budget {figures} {
     return [dict create noise_in $total noise_s1 $stage1 noise_s2 $stage2 noise_parts $figures]
 }
 
+# ---------------------------------------------------------------- fits
+# Reads staircase.dat in DIR and fits each stage. Returns the model's
+# values, the points, the settled nodes of the noise states, and the
+# segment lines of each stage and the pair fit of stage 1.
+proc model_params::fit_staircase {dir plan} {
+    set measured [read_staircase $dir $plan]
+    set points [dict get $measured points]
+
+    set sum 0.0
+    foreach v [dict get $measured vref] { set sum [expr {$sum + $v}] }
+    set vref [expr {$sum / [llength [dict get $measured vref]]}]
+    set values [dict create vref $vref]
+
+    set segments [dict create]
+    for {set stage 1} {$stage <= 3} {incr stage} {
+        set p [dict merge [dict create vref $vref] [dict get $measured settling $stage]]
+        set stage_points {}
+        set level_points {}
+        foreach point $points {
+            lassign $point s level x d n r raised
+            if {$s != $stage || $raised} continue
+            lappend stage_points [list $x $d $n $r]
+            lappend level_points [list $level $x $d $n $r]
+        }
+        set p [fit_stage $stage_points $p]
+        dict set p supply [supply_coupling $points $stage $p]
+        dict set values s$stage $p
+        dict set segments $stage [segment_lines $stage_points]
+        if {$stage == 1} {
+            set pairs [pair_fit $level_points $vref]
+        }
+    }
+    return [dict create values $values points $points nodes [dict get $measured nodes] \
+        segments $segments pairs $pairs]
+}
+
 # ---------------------------------------------------------------- run
-# Returns a dict of the figures that a bench may print: the largest fit
-# residual of stages 1 and 2, and the CPU seconds of the runs.
-proc model_params::run {dir {reltol 1e-4}} {
+# Returns a dict of what a bench may print: the largest fit residual of
+# stages 1 and 2, stage 1's gain loss and pair residual, the segment lines
+# and fitted values of every stage, and the CPU seconds of the runs.
+proc model_params::run {dir} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP SIGNOFF_CORNER} {
         if {![info exists env($name)]} {
@@ -804,43 +868,25 @@ proc model_params::run {dir {reltol 1e-4}} {
 
     # staircase transient
     set plan [schedule]
-    staircase_deck $dir $plan $reltol
+    staircase_deck $dir $plan
     lassign [ngspice $dir staircase.sp] log cpu_staircase
     if {![regexp {(?m)^staircase done} $log]} {
         fail "the staircase run did not finish, see [file join $dir staircase.log]"
     }
-    set measured [read_staircase $dir $plan]
-    set points [dict get $measured points]
-
-    set sum 0.0
-    foreach v [dict get $measured vref] { set sum [expr {$sum + $v}] }
-    set vref [expr {$sum / [llength [dict get $measured vref]]}]
-    set values [dict create vref $vref]
-
-    # transfer fits and supply coupling
-    set worst 0.0
-    for {set stage 1} {$stage <= 3} {incr stage} {
-        set p [dict merge [dict create vref $vref] [dict get $measured settling $stage]]
-        set stage_points {}
-        foreach point $points {
-            lassign $point s level x d n r raised
-            if {$s == $stage && !$raised} { lappend stage_points [list $x $d $n $r] }
-        }
-        set p [fit_stage $stage_points $p]
-        dict set p supply [supply_coupling $points $stage $p]
-        dict set values s$stage $p
-        if {$stage < 3 && [dict get $p fit_residual] > $worst} {
-            set worst [dict get $p fit_residual]
-        }
-    }
+    set fitted [fit_staircase $dir $plan]
+    set values [dict get $fitted values]
+    set worst [expr {max([dict get $values s1 fit_residual], [dict get $values s2 fit_residual])}]
 
     # noise
-    set noise [noise_estimate $dir [dict get $measured nodes]]
+    set noise [noise_estimate $dir [dict get $fitted nodes]]
     set values [dict merge $values [noise_budget [dict get $noise figures]]]
 
-    write_staircase [file join $dir staircase.txt] $points
-    write_parameters [file join $dir model_params.txt] $values
+    write_staircase [file join $dir staircase.txt] [dict get $fitted points]
+    write_parameters [file join $dir model_params.txt] $values [dict get $fitted segments]
     return [dict create fit_residual_uv [expr {1e6 * $worst}] \
+        gain_loss_ppm [expr {1e6 * [dict get $fitted segments 1 gain_loss]}] \
+        pair_residual_uv [expr {1e6 * [dict get $fitted pairs residual]}] \
+        pair_dc [dict get $fitted pairs dc] segments [dict get $fitted segments] \
         cpu_staircase_s $cpu_staircase cpu_noise_s [dict get $noise cpu] values $values]
 }
 
