@@ -1,15 +1,15 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------
-# cal.tcl   calibration runs of the model in its three modes
+# cal.tcl   calibration runs of the model, both signs of mismatch
 # ------------------------------------------------------------------------
-# Run by signoff once for each corner as "tclsh benches/cal.tcl plus" or
-# "... minus", from the project root. Figures go to standard output as
-# "name = number" and nothing else; notes and errors go to standard error.
+# Figures go to standard output as "name = number" and nothing else; notes
+# and errors go to standard error.
 
 # ---------------------------------------------------------------- settings
 set learn       [expr {1 << 24}]
 set fill        64
 set samples     4096
+set records     16
 set signal_bin  829
 set seed        1
 set mismatch    0.005
@@ -17,19 +17,19 @@ set root        [pwd]
 set python      [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 set driver      [file join $root build model sibpipe_model]
 
+# Stage 1 at +0.5 % and stage 2 at -0.5 %, then the signs swapped
+set signs [dict create plus [list $mismatch [expr {-$mismatch}]] minus [list [expr {-$mismatch}] $mismatch]]
+set modes {neither swap cal}
+
 proc fail {message} {
     puts stderr "cal: $message"
     exit 1
 }
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {plus minus}} {
-    puts stderr "usage: tclsh benches/cal.tcl plus|minus"
+if {[llength $argv] != 0} {
+    puts stderr "usage: tclsh benches/cal.tcl"
     exit 2
 }
-set sign [expr {[lindex $argv 0] eq "plus" ? 1 : -1}]
-set dc1  [expr {$sign * $mismatch}]
-set dc2  [expr {-$sign * $mismatch}]
-
 if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
@@ -39,9 +39,9 @@ if {![file executable $driver]} {
     fail "$driver is missing, run make model"
 }
 
-# ---------------------------------------------------------------- parameters
-# The block runs at this corner write model_params.txt and staircase.txt
-# into the run's folder.
+# ---------------------------------------------------------------- block runs
+# One staircase and one .noise run at this corner serve both signs. They
+# write model_params.txt and staircase.txt into the run's folder.
 set params    [file join $work model_params.txt]
 set staircase [file join $work staircase.txt]
 source [file join $root benches model_params.tcl]
@@ -53,28 +53,9 @@ foreach path [list $params $staircase] {
         fail "the block runs wrote no [file tail $path]"
     }
 }
-set block_cpu [expr {[dict get $blocks cpu_staircase_s] + [dict get $blocks cpu_noise_s]}]
+set values [dict get $blocks values]
 
-proc read_parameters {path} {
-    set values [dict create]
-    set file [open $path]
-    foreach line [split [read $file] "\n"] {
-        regsub {#.*} $line {} line
-        if {[llength $line] == 2} {
-            dict set values [lindex $line 0] [lindex $line 1]
-        }
-    }
-    close $file
-    return $values
-}
-set values [read_parameters $params]
-foreach key {s1_dc s2_dc noise_in} {
-    if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
-        fail "$params holds no number for $key"
-    }
-}
-
-# ---------------------------------------------------------------- runs
+# ---------------------------------------------------------------- helpers
 # "name = number" lines of a command's output
 proc figures {text} {
     set result [dict create]
@@ -92,38 +73,71 @@ proc model {arguments} {
     return [figures $output]
 }
 
-proc measure {record} {
+# Spectral figures of each record, in the order given
+proc measure {paths} {
     global python root
-    if {[catch {exec $python [file join $root python sibpipe_enob.py] measure $record 2>@ stderr} output]} {
-        fail "measurement of $record failed: $output"
+    if {[catch {exec $python [file join $root python sibpipe_enob.py] measure {*}$paths 2>@ stderr} output]} {
+        fail "measurement of [file tail [lindex $paths 0]] and the rest failed: $output"
     }
-    set result [figures $output]
-    foreach name {sndr_db sfdr_db} {
-        if {![dict exists $result $name]} {
-            fail "no $name for $record"
+    set blocks [regexp -all -inline {(?:[^\n]+\n?)+} $output]
+    if {[llength $blocks] != [llength $paths]} {
+        fail "[llength $blocks] sets of figures for [llength $paths] records"
+    }
+    set result {}
+    foreach block $blocks path $paths {
+        set spectrum [figures $block]
+        foreach name {sndr_db sfdr_db hd3_dbc noise_bin_dbc} {
+            if {![dict exists $spectrum $name] || ![string is double -strict [dict get $spectrum $name]]} {
+                fail "no $name for $path"
+            }
         }
+        lappend result $spectrum
     }
     return $result
 }
 
-set common [list --samples $samples --bin $signal_bin --dc1 $dc1 --dc2 $dc2 --seed $seed]
-set cpu 0.0
-foreach mode {neither swap cal} {
-    set record [file join $work $mode.rec]
-    set arguments [list --mode $mode --record $record {*}$common]
-    if {$mode eq "cal"} {
-        lappend arguments --learn $learn --trace [file join $work cal.trace]
-    } else {
-        lappend arguments --learn $fill
-    }
-    set run($mode) [model $arguments]
-    foreach name {dc1_final dc2_final cpu_s} {
-        if {![dict exists $run($mode) $name]} {
-            fail "the $mode run printed no $name"
+proc mean {numbers} {
+    return [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+}
+
+proc figure {name value} {
+    puts [format "%s = %.4f" $name $value]
+}
+
+# ---------------------------------------------------------------- model runs
+# Only the learning mode needs the 2^24 conversions. Its 16 records follow
+# them with the update still running, and the other modes fill the
+# pipeline first.
+set model_cpu 0.0
+dict for {sign mismatches} $signs {
+    lassign $mismatches dc1 dc2
+    set folder [file join $work $sign]
+    file mkdir $folder
+    foreach mode $modes {
+        set arguments [list --mode $mode --record [file join $folder $mode.rec] --samples $samples \
+            --records $records --bin $signal_bin --dc1 $dc1 --dc2 $dc2 --seed $seed]
+        if {$mode eq "cal"} {
+            lappend arguments --learn $learn --trace [file join $folder cal.trace]
+        } else {
+            lappend arguments --learn $fill
+        }
+        set run($sign,$mode) [model $arguments]
+        foreach name {dc1_final dc2_final cpu_s} {
+            if {![dict exists $run($sign,$mode) $name]} {
+                fail "the $sign $mode run printed no $name"
+            }
+        }
+        set model_cpu [expr {$model_cpu + [dict get $run($sign,$mode) cpu_s]}]
+
+        set paths {}
+        for {set index 1} {$index <= $records} {incr index} {
+            lappend paths [file join $folder [format "%s_%02d.rec" $mode $index]]
+        }
+        set spectra [measure $paths]
+        foreach name {sndr_db sfdr_db hd3_dbc noise_bin_dbc} {
+            set list($sign,$mode,$name) [lmap spectrum $spectra {dict get $spectrum $name}]
         }
     }
-    set cpu [expr {$cpu + [dict get $run($mode) cpu_s]}]
-    set spectrum($mode) [measure $record]
 }
 
 set static [model [list --static $staircase]]
@@ -131,42 +145,81 @@ if {![dict exists $static residue_gap_uv]} {
     fail "the static comparison printed no residue_gap_uv"
 }
 
-# ---------------------------------------------------------------- figures
-proc figure {name value} {
-    puts [format "%s = %.4f" $name $value]
+# ---------------------------------------------------------------- spectra
+# Each mode's mean over the records, beside its worst record, the third
+# harmonic and the largest noise bin. The learning mode's figures carry no
+# mode in their names.
+dict for {sign -} $signs {
+    foreach mode $modes {
+        set tag [expr {$mode eq "cal" ? $sign : "${mode}_$sign"}]
+        foreach quantity {sndr sfdr} {
+            set all $list($sign,$mode,${quantity}_db)
+            set average($sign,$mode,$quantity) [mean $all]
+            figure ${quantity}_${tag}_db       $average($sign,$mode,$quantity)
+            figure ${quantity}_${tag}_worst_db [tcl::mathfunc::min {*}$all]
+        }
+        figure hd3_${tag}_dbc       [mean $list($sign,$mode,hd3_dbc)]
+        figure noise_bin_${tag}_dbc [mean $list($sign,$mode,noise_bin_dbc)]
+    }
 }
 
-proc spectral {mode name} {
-    global spectrum
-    return [dict get $spectrum($mode) $name]
+# ---------------------------------------------------------------- ordering
+# Each rise of one sign, then the worse (lower) of the two
+foreach {name quantity higher lower} {
+    sfdr_swap_rise sfdr swap    neither
+    sndr_swap_drop sndr neither swap
+    sndr_cal_rise  sndr cal     swap
+    sfdr_cal_rise  sfdr cal     swap
+} {
+    set rises {}
+    dict for {sign -} $signs {
+        set rise [expr {$average($sign,$higher,$quantity) - $average($sign,$lower,$quantity)}]
+        figure ${name}_${sign}_db $rise
+        lappend rises $rise
+    }
+    figure ${name}_db [tcl::mathfunc::min {*}$rises]
 }
 
-set before1 [expr {100.0 * ($dc1 + [dict get $values s1_dc])}]
-set before2 [expr {100.0 * ($dc2 + [dict get $values s2_dc])}]
-set after1  [expr {100.0 * [dict get $run(cal) dc1_final]}]
-set after2  [expr {100.0 * [dict get $run(cal) dc2_final]}]
+# ---------------------------------------------------------------- mismatch
+# Before calibration: the run's mismatch plus the circuit's own, from the
+# staircase fit. After: the estimates at the end of the learning run.
+dict for {sign mismatches} $signs {
+    foreach stage {1 2} applied $mismatches {
+        set before [expr {100.0 * ($applied + [dict get $values s$stage dc])}]
+        set after  [expr {100.0 * [dict get $run($sign,cal) dc${stage}_final]}]
+        figure dc${stage}_${sign}_before_pct $before
+        figure dc${stage}_${sign}_after_pct  $after
+        figure dc${stage}_${sign}_error_pct  [expr {abs($after - $before)}]
+    }
+}
 
-figure sndr_db           [spectral cal sndr_db]
-figure sfdr_db           [spectral cal sfdr_db]
-figure sndr_neither_db   [spectral neither sndr_db]
-figure sfdr_neither_db   [spectral neither sfdr_db]
-figure sndr_swap_db      [spectral swap sndr_db]
-figure sfdr_swap_db      [spectral swap sfdr_db]
-figure sfdr_swap_rise_db [expr {[spectral swap sfdr_db] - [spectral neither sfdr_db]}]
-figure sndr_swap_drop_db [expr {[spectral neither sndr_db] - [spectral swap sndr_db]}]
-figure sndr_cal_rise_db  [expr {[spectral cal sndr_db] - [spectral swap sndr_db]}]
-figure sfdr_cal_rise_db  [expr {[spectral cal sfdr_db] - [spectral swap sfdr_db]}]
-figure dc1_before_pct    $before1
-figure dc2_before_pct    $before2
-figure dc1_after_pct     $after1
-figure dc2_after_pct     $after2
-figure dc1_error_pct     [expr {abs($after1 - $before1)}]
-figure dc2_error_pct     [expr {abs($after2 - $before2)}]
-figure residue_gap_uv    [dict get $static residue_gap_uv]
+# ---------------------------------------------------------------- staircase
+# Stage 1's own segments and swapped pairs, and the model against the
+# points it was fitted to
+figure s1_gain_loss_ppm    [dict get $blocks gain_loss_ppm]
+figure s1_pair_residual_uv [dict get $blocks pair_residual_uv]
+figure s1_pair_dc_pct      [expr {100.0 * [dict get $blocks pair_dc]}]
+figure residue_gap_uv      [dict get $static residue_gap_uv]
+
+# Reference term of each stage's fit against the DAC levels of its own
+# segment lines. The fit puts the DAC level at vref + c1 - ref.
+set vref [dict get $values vref]
+for {set stage 1} {$stage <= 3} {incr stage} {
+    set fit [dict get $values s$stage]
+    set segment [dict get $blocks segments $stage]
+    figure s${stage}_ref_uv       [expr {1e6 * [dict get $fit ref]}]
+    figure s${stage}_dac_fit_uv   [expr {1e6 * ([dict get $fit c1] - [dict get $fit ref])}]
+    figure s${stage}_dac_plus_uv  [expr {1e6 * ([dict get $segment dac_plus] - $vref)}]
+    figure s${stage}_dac_minus_uv [expr {1e6 * ([dict get $segment dac_minus] - $vref)}]
+}
 
 # The input noise is the block runs' estimate from .noise, since a
 # transient in ngspice makes no device noise
-figure noise_in_uv       [expr {1e6 * [dict get $values noise_in]}]
-figure model_cpu_s       $cpu
-figure block_cpu_s       $block_cpu
-figure cpu_min           [expr {($block_cpu + $cpu) / 60.0}]
+figure noise_in_uv [expr {1e6 * [dict get $values noise_in]}]
+
+# ---------------------------------------------------------------- CPU
+source [file join $root benches cpu_self.tcl]
+figure staircase_cpu_s [dict get $blocks cpu_staircase_s]
+figure noise_cpu_s     [dict get $blocks cpu_noise_s]
+figure model_cpu_s     $model_cpu
+figure cpu_min         [expr {[cpu_self_seconds] / 60.0}]
