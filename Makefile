@@ -115,17 +115,17 @@ crossings: netlists
 # The plots need matplotlib and the runs of a whole sign-off first (RUN
 # names its folder). The model's plots take the typical corner.
 RUN ?= build/signoff/sibpipe
-CAL := spec/cal_plus/tt_1v80_27c
+CAL := spec/cal/tt_1v80_27c
 
 plots:
 	$(PYTHON) python/plot_spectrum.py $(RUN)/spec/converter/tt_1v80_27c/converter.rec \
 	    doc/plots/converter_spectrum_tt.png \
 	    --title "converter, tt_1v80_27c, extracted stage 1, 64 samples"
-	$(PYTHON) python/plot_cal.py spectra $(RUN)/$(CAL)/neither.rec $(RUN)/$(CAL)/swap.rec \
-	    $(RUN)/$(CAL)/cal.rec doc/plots/cal_spectra_tt.png \
-	    --title "model, tt_1v80_27c, stage 1 +0.5 %, stage 2 -0.5 %, 4096 samples"
-	$(PYTHON) python/plot_cal.py convergence $(RUN)/$(CAL)/cal.trace \
-	    $(RUN)/spec/cal_minus/tt_1v80_27c/cal.trace doc/plots/cal_convergence_tt.png \
+	$(PYTHON) python/plot_cal.py spectra $(RUN)/$(CAL)/plus/neither_01.rec $(RUN)/$(CAL)/plus/swap_01.rec \
+	    $(RUN)/$(CAL)/plus/cal_01.rec doc/plots/cal_spectra_tt.png \
+	    --title "model, tt_1v80_27c, stage 1 +0.5 %, stage 2 -0.5 %, first of 16 records of 4096"
+	$(PYTHON) python/plot_cal.py convergence $(RUN)/$(CAL)/plus/cal.trace \
+	    $(RUN)/$(CAL)/minus/cal.trace doc/plots/cal_convergence_tt.png \
 	    --title "model, tt_1v80_27c, mismatch estimates over 2^24 conversions"
 
 signoff: all layout

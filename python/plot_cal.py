@@ -4,10 +4,11 @@
 # ------------------------------------------------------------------------
 """Plots of the calibration runs, as small PNG files.
 
-``spectra`` draws the records of the three modes (neither, swapping alone,
-swapping and calibration) in dBFS, with no window. ``convergence`` draws
-dc1 and dc2 against conversions from the trace files of the model runs,
-one line for each trace, with the mismatch that each run applied.
+``spectra`` draws one record of each of the three modes (neither, swapping
+alone, swapping and calibration) in dBFS, with no window, and marks its
+third harmonic. ``convergence`` draws dc1 and dc2 against conversions from
+the trace files of the learning runs, one line for each trace, with the
+mismatch that each run applied.
 """
 
 import argparse
@@ -50,10 +51,13 @@ def spectra(args, plt):
         figures = sibpipe_enob.measure(record)
         level = dbfs(record)
         axis.plot(np.arange(1, len(level)), level[1:], linewidth=0.5)
+        third = sibpipe_enob.harmonic_bin(record.signal_bin, 3, len(record.values))
+        axis.plot([third], [level[third]], marker="v", color="tab:red", markersize=4)
         axis.set_ylim(-130, 5)
         axis.set_ylabel("dBFS")
         axis.set_title(mode, fontsize=9)
-        axis.text(0.98, 0.95, "SNDR %.1f dB\nSFDR %.1f dB" % (figures.sndr_db, figures.sfdr_db),
+        axis.text(0.98, 0.95, "SNDR %.1f dB\nSFDR %.1f dB\nHD3 %.1f dBc"
+                  % (figures.sndr_db, figures.sfdr_db, figures.hd3_dbc),
                   transform=axis.transAxes, ha="right", va="top", fontsize=8)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("bin (fs / %d)" % len(record.values))
