@@ -199,6 +199,7 @@ dict for {sign mismatches} $signs {
 figure s1_gain_loss_ppm    [dict get $blocks gain_loss_ppm]
 figure s1_pair_residual_uv [dict get $blocks pair_residual_uv]
 figure s1_pair_dc_pct      [expr {100.0 * [dict get $blocks pair_dc]}]
+figure repeat_gap_uv       [dict get $blocks repeat_gap_uv]
 figure residue_gap_uv      [dict get $static residue_gap_uv]
 
 # Reference term of each stage's fit against the DAC levels of its own

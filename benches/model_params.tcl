@@ -20,9 +20,14 @@ namespace eval model_params {
     # each, so that no fitted line is used outside its points. Every stage
     # input of an ideal chain stays 30 mV or more from the +/-0.15 V
     # thresholds.
-    variable levels {-0.575 -0.45 -0.33 -0.21 -0.1 0 0.1 0.21 0.33 0.45 0.575}
+    #
+    # -0.1 V comes twice, after a small and after the largest step, to show
+    # how well a run repeats itself. 0 V comes last because the vdda step
+    # that follows disturbs the stage-2 and stage-3 holds of the conversion
+    # before it, and its swapped pair there tells stages 2 and 3 nothing.
+    variable levels {-0.575 -0.45 -0.33 -0.21 -0.1 0.1 0.21 0.33 0.45 0.575 -0.1 0}
     variable warmup        3
-    variable pair_levels   {-0.21 0 0.21 0.45}
+    variable pair_levels   {-0.21 0.21 0.45 0}
     variable supply_levels {-0.45 0.45}
     variable supply_step   0.02
     variable period        200e-9
@@ -334,7 +339,7 @@ proc model_params::segment_lines {points} {
 #   r(+1) - r(-1) - 2 (x(+1) - x(-1)) = dC (x(+1) + x(-1) - 2 D vref)
 # Returns the fitted dC and the largest residual, V.
 proc model_params::pair_fit {points vref} {
-    set rows {}
+    set weights {}
     set targets {}
     foreach plus $points {
         lassign $plus level x d n r
@@ -345,19 +350,22 @@ proc model_params::pair_fit {points vref} {
             if {$d_m != $d} {
                 fail "the swapped pair at $level V decided $d and $d_m"
             }
-            lappend rows [list [expr {$x + $x_m - 2.0 * $d * $vref}]]
+            lappend weights [expr {$x + $x_m - 2.0 * $d * $vref}]
             lappend targets [expr {$r - $r_m - 2.0 * ($x - $x_m)}]
         }
     }
-    if {[llength $rows] < 2} {
-        fail "[llength $rows] swapped pairs found, at least 2 are needed"
+    if {[llength $weights] < 2} {
+        fail "[llength $weights] swapped pairs found, at least 2 are needed"
     }
-    set dc [lindex [least_squares $rows $targets] 0]
+
+    # One unknown, so the normal equation is a ratio of two dot products
+    # (leastSquaresSVD takes no single-column matrix)
+    set dc [expr {[math::linearalgebra::dotproduct $weights $targets] / [math::linearalgebra::dotproduct $weights $weights]}]
     set worst 0.0
-    foreach row $rows target $targets {
-        set worst [expr {max($worst, abs($target - $dc * [lindex $row 0]))}]
+    foreach weight $weights target $targets {
+        set worst [expr {max($worst, abs($target - $dc * $weight))}]
     }
-    return [dict create dc $dc residual $worst count [llength $rows]]
+    return [dict create dc $dc residual $worst count [llength $weights]]
 }
 
 # ---------------------------------------------------------------- schedule
@@ -849,14 +857,29 @@ proc model_params::fit_staircase {dir plan} {
             set pairs [pair_fit $level_points $vref]
         }
     }
+
+    # The same level and swap state read twice
+    set repeat 0.0
+    set seen [dict create]
+    foreach point $points {
+        lassign $point s level x d n r raised
+        if {$raised} continue
+        set key [list $s $level $n]
+        if {[dict exists $seen $key]} {
+            set repeat [expr {max($repeat, abs($r - [dict get $seen $key]))}]
+        } else {
+            dict set seen $key $r
+        }
+    }
     return [dict create values $values points $points nodes [dict get $measured nodes] \
-        segments $segments pairs $pairs]
+        segments $segments pairs $pairs repeat $repeat]
 }
 
 # ---------------------------------------------------------------- run
 # Returns a dict of what a bench may print: the largest fit residual of
-# stages 1 and 2, stage 1's gain loss and pair residual, the segment lines
-# and fitted values of every stage, and the CPU seconds of the runs.
+# stages 1 and 2, stage 1's gain loss and pair residual, the largest change
+# of a repeated level, the segment lines and fitted values of every stage,
+# and the CPU seconds of the runs.
 proc model_params::run {dir} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD SIGNOFF_TEMP SIGNOFF_CORNER} {
@@ -887,6 +910,7 @@ proc model_params::run {dir} {
         gain_loss_ppm [expr {1e6 * [dict get $fitted segments 1 gain_loss]}] \
         pair_residual_uv [expr {1e6 * [dict get $fitted pairs residual]}] \
         pair_dc [dict get $fitted pairs dc] segments [dict get $fitted segments] \
+        repeat_gap_uv [expr {1e6 * [dict get $fitted repeat]}] \
         cpu_staircase_s $cpu_staircase cpu_noise_s [dict get $noise cpu] values $values]
 }
 
