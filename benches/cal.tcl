@@ -202,14 +202,14 @@ figure s1_pair_dc_pct      [expr {100.0 * [dict get $blocks pair_dc]}]
 figure repeat_gap_uv       [dict get $blocks repeat_gap_uv]
 figure residue_gap_uv      [dict get $static residue_gap_uv]
 
-# Reference term of each stage's fit against the DAC levels of its own
-# segment lines. The fit puts the DAC level at vref + c1 - ref.
+# Reference term of each stage's fit against those that its own segment
+# lines give, and the DAC levels of the segments less vref
 set vref [dict get $values vref]
 for {set stage 1} {$stage <= 3} {incr stage} {
-    set fit [dict get $values s$stage]
     set segment [dict get $blocks segments $stage]
-    figure s${stage}_ref_uv       [expr {1e6 * [dict get $fit ref]}]
-    figure s${stage}_dac_fit_uv   [expr {1e6 * ([dict get $fit c1] - [dict get $fit ref])}]
+    figure s${stage}_ref_uv       [expr {1e6 * [dict get $values s$stage ref]}]
+    figure s${stage}_ref_plus_uv  [expr {1e6 * [dict get $segment ref_plus]}]
+    figure s${stage}_ref_minus_uv [expr {1e6 * [dict get $segment ref_minus]}]
     figure s${stage}_dac_plus_uv  [expr {1e6 * ([dict get $segment dac_plus] - $vref)}]
     figure s${stage}_dac_minus_uv [expr {1e6 * ([dict get $segment dac_minus] - $vref)}]
 }

@@ -306,9 +306,11 @@ proc model_params::fit_stage {points p} {
 # ---------------------------------------------------------------- segment figures
 # A straight line through the N = +1 points of each decision segment,
 # residue against the sampled input: its gain loss 1 - slope/2 and its
-# value at x = 0. The D = 0 line gives the offset and each outer line a
-# DAC level, which the reference term of the fit must match.
-proc model_params::segment_lines {points} {
+# value at x = 0. The D = 0 line gives the offset and each outer line a DAC
+# level. A stage whose references are exact has a DAC level of vref times
+# its own slope over 2, and the shortfall from that is the reference term
+# that the segment shows, to be compared with the fitted one.
+proc model_params::segment_lines {points vref} {
     set lines [dict create]
     foreach d {-1 0 1} {
         set rows {}
@@ -328,9 +330,11 @@ proc model_params::segment_lines {points} {
             gain_loss [expr {1.0 - $slope / 2.0}] count [llength $rows]]
     }
     set zero [dict get $lines 0 intercept]
-    return [dict create lines $lines offset $zero \
-        dac_plus [expr {$zero - [dict get $lines 1 intercept]}] \
-        dac_minus [expr {[dict get $lines -1 intercept] - $zero}] \
+    set dac_plus [expr {$zero - [dict get $lines 1 intercept]}]
+    set dac_minus [expr {[dict get $lines -1 intercept] - $zero}]
+    return [dict create lines $lines offset $zero dac_plus $dac_plus dac_minus $dac_minus \
+        ref_plus [expr {$vref * [dict get $lines 1 slope] / 2.0 - $dac_plus}] \
+        ref_minus [expr {$vref * [dict get $lines -1 slope] / 2.0 - $dac_minus}] \
         gain_loss [tcl::mathfunc::max {*}[lmap d {-1 0 1} {expr {abs([dict get $lines $d gain_loss])}}]]]
 }
 
@@ -618,7 +622,7 @@ proc model_params::read_staircase {dir plan} {
                 if {$stage == 1} {
                     dict lappend result vref [value_at $times [column $table vref] $end]
                 }
-                dict lappend result points [list $stage $level $x $d $n $r [expr {$kind eq "supply"}]]
+                dict lappend result points [list $stage $level $x $d $n $r [expr {$kind eq "supply"}] $nbit1]
                 dict lappend result holds [list $stage $k $start $end $r]
             }
             set x $r
@@ -768,6 +772,8 @@ proc model_params::write_parameters {path values segments} {
             [expr {1e6 * [dict get $segment offset]}] \
             [expr {1e6 * ([dict get $segment dac_plus] - [dict get $values vref])}] \
             [expr {1e6 * ([dict get $segment dac_minus] - [dict get $values vref])}]]
+        lappend lines [format "# reference terms of the segments D = +1 and -1: %+.1f and %+.1f uV" \
+            [expr {1e6 * [dict get $segment ref_plus]}] [expr {1e6 * [dict get $segment ref_minus]}]]
         lappend lines [format "# gain loss of the segments D = -1, 0, +1: %.0f, %.0f and %.0f ppm" \
             {*}[lmap d {-1 0 1} {expr {1e6 * [dict get $segment lines $d gain_loss]}}]]
         lappend lines [format "%-12s %+.6e" s${stage}_c0 [dict get $p c0]]
@@ -852,23 +858,25 @@ proc model_params::fit_staircase {dir plan} {
         set p [fit_stage $stage_points $p]
         dict set p supply [supply_coupling $points $stage $p]
         dict set values s$stage $p
-        dict set segments $stage [segment_lines $stage_points]
+        dict set segments $stage [segment_lines $stage_points $vref]
         if {$stage == 1} {
             set pairs [pair_fit $level_points $vref]
         }
     }
 
-    # The same level and swap state read twice
+    # The same level and swap state read twice. The change of each stage's
+    # input, times two, is taken out of its residue's change.
     set repeat 0.0
     set seen [dict create]
     foreach point $points {
-        lassign $point s level x d n r raised
+        lassign $point s level x d n r raised nbit1
         if {$raised} continue
-        set key [list $s $level $n]
+        set key [list $s $level $nbit1]
+        set error [expr {$r - 2.0 * $x}]
         if {[dict exists $seen $key]} {
-            set repeat [expr {max($repeat, abs($r - [dict get $seen $key]))}]
+            set repeat [expr {max($repeat, abs($error - [dict get $seen $key]))}]
         } else {
-            dict set seen $key $r
+            dict set seen $key $error
         }
     }
     return [dict create values $values points $points nodes [dict get $measured nodes] \
