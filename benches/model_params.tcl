@@ -33,10 +33,11 @@ namespace eval model_params {
     variable period        200e-9
     variable max_step      2n
 
-    # Solver settings of the staircase, chosen from the comparison in the
-    # design notes, section 10.10
-    variable reltol        1e-4
-    variable bypass        1
+    # Solver settings of the staircase. At reltol 1e-4 with device bypass
+    # the fitted terms moved by up to 65 uV against a run at 1e-5 without
+    # it (design notes, section 10.10).
+    variable reltol        1e-5
+    variable bypass        0
 
     # Each stage is read this long before the advanced phase falls that
     # ends its hold (or its sampling), ahead of the 4 mV kick of the next
