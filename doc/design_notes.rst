@@ -771,3 +771,72 @@ model_residue_plus and model_residue_minus; faults 3 of 3 caught) and
 SIGNOFF PASS for s1_core.toml. The converter bench took 52.6 to 55.8
 CPU-minutes a corner, of which 12.6 to 13.4 went to the model's block runs,
 and each calibration bench 12 to 13.4 CPU-minutes a run.
+
+10.10 Staircase points lost to the supply step
+----------------------------------------------
+
+The stage-2 and stage-3 holds of the conversion just before vdda steps are
+disturbed by the step and are left out of the fits, and the last level of
+the staircase (+0.555 V) sat there. Stage 2's points then reached only
+u = +0.41 (+0.40 at tt in the first run of the calibration bench) on the
+positive side, although a -0.5 dBFS sine drives it to about +0.77, so its
+quintic was evaluated far outside its points (review finding 26). The
+staircase now ends at 0 V and its swapped pair, whose stage-2 and stage-3
+points add nothing to the fits, and the end levels are +/-0.575 V. Stage 1
+then spans u = +/-0.92, stage 2 -0.85 to +0.84 and stage 3 -0.69 to +0.69
+(tt), and the model refuses a record in which any stage leaves its span.
+
+10.11 Staircase tolerance
+-------------------------
+
+The staircase of the calibration bench at tt (``signoff sim
+signoff/sibpipe.toml cal --corner tt_1v80_27c``, reltol 1e-4 with device
+bypass, extracted stage 1, 22 conversions with -0.1 V read twice) was run
+again from the same deck at reltol 1e-5 without bypass. The figures of the
+two runs are listed below.
+
+=================================== =========== =========== ===========
+Figure (tt, extracted stage 1)      1e-4, bypass 1e-5       moved
+=================================== =========== =========== ===========
+stage-1 gain loss, largest          767.7 ppm   823.0 ppm   55.3 ppm
+gain loss of the D = -1 segment     689.1 ppm   823.0 ppm   133.9 ppm
+stage-1 pair residual               123.9 uV    132.6 uV    8.7 uV
+stage-1 c1, e_ref                   -410, -193  -458, -160  48, 32 uV
+stage-2 c1, e_ref                   -48, -89    -57, -24    9, 65 uV
+stage-3 c1, e_ref                   -165, -223  -179, -160  15, 64 uV
+stage-1 and stage-2 mismatch        -127, 22    -142, 1     15, 21 ppm
+repeated level, stages 1, 2, 3      5.5, 2.5, 10.5  3.5, 0.1, 1.4  uV
+fit residual, stages 1, 2, 3        105, 21, 25 96, 17, 16  uV
+calibrated SFDR rise, worse sign    0.43 dB     0.14 dB     0.29 dB
+staircase CPU                       513 s       1363 s
+=================================== =========== =========== ===========
+
+The SFDR rise of the last line is the model on the same record with the
+stage terms of each run in one parameter file. The repeated level changed
+by a few microvolts in both runs, so the solver error of the looser run is
+not noise from one conversion to the next but a bias that follows the
+level and the decision, and it went mostly into the reference terms of
+stages 2 and 3. Measured from the run at 1e-5, the rows' margins are
+623 ppm (gain loss), 113 uV (pair residual) and 2.86 dB (SFDR rise), so
+the looser run resolved the two stage-1 figures just within a tenth of
+their margins but not the ordering figure, and a segment's gain loss moved
+by 134 ppm, more than the margin that a drawn core within its 50 ppm
+budget of the schematic would leave. The staircase therefore runs at
+reltol 1e-5 without bypass, at about 23 CPU-minutes of staircase a run
+against the 8 CPU-minutes planned for a whole calibration run.
+
+10.12 Reference terms against the segment lines
+-----------------------------------------------
+
+Each stage's fitted reference term was compared with the terms that its
+own outer segment lines give (vref times the segment's slope over 2, less
+the segment's DAC level). In the tt staircase at reltol 1e-5 the two
+segments of stage 2 give -27.2 and -21.6 uV against a fitted -23.8 uV, and
+those of stage 3 -159.8 and -160.1 uV against -159.6 uV, so these terms
+are the circuit's and not an artefact of the fit. At reltol 1e-4 with
+bypass the same stages gave -89 and -223 uV, each segment agreeing with
+its fit there too, so the 65 uV by which they moved is solver error that
+follows D. In stage 1 of the extracted core the segments give -115.9 and
+-112.8 uV against a fitted -160.4 uV, because its D = 0 segment loses
+about 110 ppm less gain than the outer two and the common gain term of the
+fit cannot follow that.

@@ -32,7 +32,7 @@ The stages share the equations below, with u the ideal residue over vref.
    r_{ideal} = 2x\,(1 + N\,\delta C/2) - D\,v_{ref}\,(1 + N\,\delta C),
    \qquad u = r_{ideal}/v_{ref}
 
-   r_{target} = r_{ideal} + \sum_{j=0}^{5} c_j\,u^j + D\,e_{ref} + s\,(v_{dda} - v_{dd})
+   r_{target} = r_{ideal} + c_0 + c_1\,u + D\,e_{ref} + s\,(v_{dda} - v_{dd})
 
 The residue starts each hold at zero, because the outputs are shorted while
 the stage samples. With step = r_target, the error left at the end of hold
@@ -52,11 +52,43 @@ circuit's own (sK_dc) in stages 1 and 2. Stages 3 to 8 use stage 3's
 parameters with N = +1. The flash compares stage 8's residue with
 -vref/2 + comp_lo, 0 and +vref/2 + comp_hi.
 
+The line c0 + c1 u holds only over the span of u that the staircase points
+of its stage covered (sK_u_low to sK_u_high). The model keeps the largest
+excursion of every stage outside its span, and a record run that made one
+fails.
+
 One Gaussian value of rms noise_in is added to the converter input in each
 conversion. It comes from a xorshift64* generator with a Box-Muller
 transform, seeded by the driver, so a run repeats exactly.
 
-1.2 Parameters
+1.2 Terms of each stage
+-----------------------
+
+Each stage carries only the terms that its staircase points resolve, as
+listed below. The staircase holds 11 levels of stage 1 (four, three and
+four in its decision segments, one of them read twice) and four swapped
+pairs, at the solver settings of section 10.10 of the design notes.
+
+========== =========================== ==============================================
+Stage      Terms                       Reason
+========== =========================== ==============================================
+1          c0, c1, sK_dc, e_ref        three segments fix the offset, the gain and
+                                       the DAC level, and the pairs the mismatch
+2          c0, c1, sK_dc, e_ref        its inputs are stage 1's residues, three or
+                                       four in each segment, and N2 follows N1
+3 to 8     c0, c1, e_ref               never swapped, so its mismatch sits inside
+                                       its gain and reference terms
+========== =========================== ==============================================
+
+No stage carries a curvature. The OTA's finite gain accounts for at most
+28 uV of curvature at the stage-1 output, while the staircase at its
+tolerance carries a few microvolts to tens of microvolts of solver error
+on a residue, so a polynomial of higher degree would mostly fit that error
+and then extrapolate it (a quintic fitted to stage 2 over u = -0.71 to
++0.41 reached -7.8 mV at u = 1). A dense table of the OTA's gain over its
+output range is to carry the curvature.
+
+1.3 Parameters
 --------------
 
 The model reads its parameters from a text file of ``key value`` lines, in
@@ -70,7 +102,9 @@ Key                             Meaning
 corner, temp, vdd               where the block runs were made; vdd also sets
                                 the supply at which coupling is zero
 vref                            differential reference seen by the stages
-sK_c0 .. sK_c5                  static residue error, polynomial in u, V
+sK_c0, sK_c1                    offset and gain error of the residue, V, as
+                                c0 + c1 u
+sK_u_low, sK_u_high             span of u over the points that fixed them
 sK_dc                           the circuit's own mismatch (Cs - Cf)/Cf at N = +1
 sK_ref                          reference error e_ref, added as D e_ref, V
 sK_tau, sK_slew, sK_thold       closed-loop time constant, slew rate (V/s),
@@ -82,12 +116,12 @@ comp_hi, comp_lo                threshold errors above and below zero
 =============================== =================================================
 
 tests/cases/model_params_example.txt is an example for the model's own tests
-(stage gains near 85, 86 and 87 dB with beta 0.45, a small cubic term,
-150 uV of noise and the comparator's -26.7 and +20.1 mV), not a simulation
+(stage gains near 85, 86 and 87 dB with beta 0.45, 150 uV of noise, the
+comparator's -26.7 and +20.1 mV, and spans of +/-1.1), not a simulation
 result. tests/cases/model_params_ideal.txt has no error of any kind and a
 1 ps time constant.
 
-1.3 Timing
+1.4 Timing
 ----------
 
 Each residue is computed once, at the edge that ends its stage's sampling,
@@ -116,7 +150,8 @@ seconds as ``name = value`` lines. Its three forms are shown below.
 .. code-block:: none
 
    sibpipe_model --params FILE --mode neither|swap|cal [--learn N] [--samples 4096]
-                 [--bin 829] [--dc1 F] [--dc2 F] [--seed S] --record FILE [--trace FILE]
+                 [--records R] [--bin 829] [--dc1 F] [--dc2 F] [--seed S] --record FILE
+                 [--trace FILE]
    sibpipe_model --params FILE --input FILE --record FILE [--mode M] [--learn N] [--bin B]
    sibpipe_model --params FILE --static STAIRCASE
 
@@ -130,6 +165,8 @@ Option          Use
 --learn         conversions before the record, 2^24 in cal mode and 64
                 otherwise unless given
 --samples       record length, sine input (default 4096)
+--records       consecutive records of the same sine (default 1); the
+                record NAME.rec is then written as NAME_01.rec and on
 --bin           signal bin of the record (default 829)
 --amplitude     sine peak, V differential (default 0.6 V at -0.5 dBFS)
 --dc1, --dc2    run mismatch of stages 1 and 2, as fractions
@@ -144,7 +181,9 @@ Option          Use
 --static        largest residue gap in uV against a staircase file
 =============== ===========================================================
 
-A record line k is the code of the k-th input of the record. The driver
+A record line k is the code of the k-th input of the record. A record run
+in which a stage left the span of its fitted line fails with the stage and
+the u that it reached. The driver
 releases reset while clk is low and takes the latency as one more than the
 rising edge at which valid first rises, which gives the logic's six edges.
 In static mode each point of the staircase (``stage x_V D N r_V``) is
@@ -160,38 +199,57 @@ other simulations ran, about 1 us a conversion.
 3.1 Calibration
 ---------------
 
-benches/cal.tcl runs at one corner with ``plus`` (stage 1 at +0.5 %,
-stage 2 at -0.5 %) or ``minus`` (signs swapped). It calls the block runs of
-benches/model_params.tcl, which write model_params.txt and staircase.txt in
-the run's folder, then runs the model in the three modes on the same seed,
-measures each 4096-point record with sibpipe_enob.py and compares the model
-with the staircase. The calibrated figures come from the record taken after
-2^24 conversions with the update still running. The other two modes fill
-the pipeline for 64 conversions before their records. The figures are
-listed below.
+benches/cal.tcl runs at one corner. It calls the block runs of
+benches/model_params.tcl once, which write model_params.txt and
+staircase.txt in the run's folder, and then runs the model in the three
+modes for both signs of mismatch: ``plus`` (stage 1 at +0.5 %, stage 2 at
+-0.5 %) and ``minus`` (signs swapped), in the folders plus/ and minus/.
+Every run takes seed 1 and records 16 consecutive 4096-point coherent
+records (fin = 829/4096 fs, no window), each measured with
+sibpipe_enob.py. The learning mode (cal) takes its records after 2^24
+conversions with the update still running, and the other two modes after
+64 conversions that fill the pipeline. Each mode's SNDR and SFDR are the
+means over its 16 records, which scatter by about 1 dB a record in SFDR.
+The bench also compares the model with the staircase. Its figures are
+listed below, with S = plus or minus.
 
-======================= ====================================================
-Figure                  Meaning
-======================= ====================================================
-sndr_db, sfdr_db        swap and calibration on, after 2^24 conversions
-sndr_neither_db         neither, N held at +1
-sfdr_neither_db
-sndr_swap_db            swapping alone, estimates held at zero
-sfdr_swap_db
-sfdr_swap_rise_db       SFDR of swapping alone less SFDR of neither
-sndr_swap_drop_db       SNDR of neither less SNDR of swapping alone
-sndr_cal_rise_db        calibrated less swapping alone
-sfdr_cal_rise_db
-dc1_before_pct          run mismatch plus the circuit's own, %
-dc2_before_pct
-dc1_after_pct           final estimates, %
-dc2_after_pct
-dc1_error_pct           absolute difference of the two, %
-dc2_error_pct
-residue_gap_uv          static model against the staircase, stages 1 and 2
-noise_in_uv             input noise, estimate from .noise
-model_cpu_s             CPU seconds of the three model runs
-======================= ====================================================
+=============================== ==============================================
+Figure                          Meaning
+=============================== ==============================================
+sndr_S_db, sfdr_S_db            swapping and calibration, mean of 16 records
+sndr_S_worst_db, sfdr_S_worst_db  the lowest single record
+hd3_S_dbc                       third harmonic, mean of 16 records
+noise_bin_S_dbc                 largest bin that is not DC, the signal or a
+                                harmonic 2 to 9, mean of 16 records
+sndr_M_S_db and the rest        the same for M = neither (N held at +1) and
+                                swap (swapping alone, estimates at zero)
+sfdr_swap_rise_S_db             SFDR of swapping alone less SFDR of neither
+sndr_swap_drop_S_db             SNDR of neither less SNDR of swapping alone
+sndr_cal_rise_S_db              calibrated less swapping alone
+sfdr_cal_rise_S_db
+sfdr_swap_rise_db and the rest  the lower of the two signs, which the rows
+                                judge
+dcK_S_before_pct                run mismatch plus the circuit's own, %
+dcK_S_after_pct                 final estimate, %
+dcK_S_error_pct                 absolute difference of the two, %
+s1_gain_loss_ppm                1 - slope/2 of stage 1's N = +1 points in
+                                each decision segment, largest absolute value
+s1_pair_residual_uv             stage 1's swapped pairs against one fitted
+                                mismatch, largest absolute residual
+s1_pair_dc_pct                  that mismatch, %
+repeat_gap_uv                   the level read twice, largest change of a
+                                stage residue
+residue_gap_uv                  static model against the staircase, stages
+                                1 and 2
+sK_ref_uv                       fitted reference term of stage K
+sK_ref_plus_uv, sK_ref_minus_uv reference term that each outer segment line
+                                gives, vref slope/2 less its DAC level
+sK_dac_plus_uv, sK_dac_minus_uv DAC levels from the segment lines less vref
+noise_in_uv                     input noise, estimate from .noise
+staircase_cpu_s, noise_cpu_s    CPU seconds of the two block runs
+model_cpu_s                     CPU seconds of the six model runs
+cpu_min                         CPU minutes of the whole bench
+=============================== ==============================================
 
 3.2 Logic
 ---------
@@ -238,37 +296,40 @@ input, so the drift limit is set well below that.
 ======================================
 
 The calibration bench was run on its own with the example parameters in
-place of the block runs (``SIGNOFF_DIR=DIR tclsh benches/cal.tcl plus`` and
-``minus`` in a copy of the project without benches/model_params.tcl). These
-are model figures from an example set, not from the circuit, and are listed
-below.
+place of the block runs (``SIGNOFF_DIR=DIR tclsh benches/cal.tcl`` in a
+copy of the project whose benches/model_params.tcl only copies the example
+file). These are model figures from an example set, not from the circuit,
+and are listed below as means over 16 records.
 
 ========================== ============ ============
 Figure                     plus         minus
 ========================== ============ ============
-sndr_db                    60.10        60.26
-sfdr_db                    83.75        82.67
-sndr_neither_db            55.96        55.90
-sfdr_neither_db            64.34        63.90
-sndr_swap_db               55.57        55.56
-sfdr_swap_db               79.47        79.14
-sfdr_swap_rise_db          15.12        15.24
-sndr_swap_drop_db          0.39         0.34
-sndr_cal_rise_db           4.54         4.71
-sfdr_cal_rise_db           4.28         3.52
-dc1_after_pct              0.3915       -0.5355
-dc2_after_pct              -0.5799      0.3882
-model_cpu_s                16.4         16.4
+sndr_S_db                  60.04        60.25
+sfdr_S_db                  83.61        83.69
+sndr_neither_S_db          55.90        55.83
+sfdr_neither_S_db          64.07        64.00
+sndr_swap_S_db             55.56        55.54
+sfdr_swap_S_db             79.53        79.64
+sfdr_swap_rise_S_db        15.46        15.64
+sndr_swap_drop_S_db        0.34         0.29
+sndr_cal_rise_S_db         4.48         4.70
+sfdr_cal_rise_S_db         4.09         4.05
+hd3_swap_S_dbc             -90.8        -90.3
+noise_bin_swap_S_dbc       -79.5        -79.6
+hd3_S_dbc                  -94.7        -95.5
+noise_bin_S_dbc            -83.6        -83.7
+dc1_S_after_pct            0.3973       -0.5303
+dc2_S_after_pct            -0.5795      0.3893
 ========================== ============ ============
 
-With neither mode the largest spur is the third harmonic (-64.3 dBc), which
-the mismatch of stages 1 and 2 makes. Swapping spreads it into the noise,
-and in both the swapped and the calibrated records the largest bin other
-than the signal is a noise bin (-79.5 and -83.7 dBc for plus), while the
-third harmonic is at -92 dBc or lower. SFDR then follows the noise floor, so
-its rise from calibration tracks the SNDR rise less the scatter of the
-largest of 2047 noise bins, which is why the minus run gives 3.5 dB where
-SNDR gains 4.7 dB.
+With neither mode the largest spur is the third harmonic (-64.1 dBc),
+which the mismatch of stages 1 and 2 makes. Swapping spreads it into the
+noise, and in both the swapped and the calibrated records the largest bin
+other than the signal is a noise bin (-79.5 and -83.6 dBc for plus), while
+the third harmonic is at -90 dBc or lower. SFDR then follows the noise
+floor, so its rise from calibration tracks the SNDR rise less the scatter
+of the largest of 2047 noise bins. Over 16 records the two signs differ by
+0.04 dB in that rise, where single records differed by 0.8 dB.
 
 5. Results
 ==========
