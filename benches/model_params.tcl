@@ -974,8 +974,20 @@ proc model_params::noise_estimate {dir nodes} {
     variable noise_stop
     global env
 
-    set cores [probed_subckt [read_text $env(SIGNOFF_NETLIST)] s1_core s1_core_noise \
-        {sump sumn cmfb xnet_bap xnet_bbp xnet_ban xnet_bbn}]
+    # The extracted core is flat, with the bottom plates as nets of its own
+    # (xnet_bap), while the schematic core keeps them inside its switch
+    # network, where a hierarchical name reaches them.
+    set netlist [read_text $env(SIGNOFF_NETLIST)]
+    if {[regexp {\mxnet_bap\M} $netlist]} {
+        set cores [probed_subckt $netlist s1_core s1_core_noise \
+            {sump sumn cmfb xnet_bap xnet_bbp xnet_ban xnet_bbn}]
+        set plates "b1ap b1bp b1an b1bn"
+        set sampled1 "(v(b1ap) + v(b1bp))/2 - v(s1p) - (v(b1an) + v(b1bn))/2 + v(s1n)"
+    } else {
+        set cores [probed_subckt $netlist s1_core s1_core_noise {sump sumn cmfb}]
+        set plates ""
+        set sampled1 "(v(xs1.xnet.bap) + v(xs1.xnet.bbp))/2 - v(s1p) - (v(xs1.xnet.ban) + v(xs1.xnet.bbn))/2 + v(s1n)"
+    }
     append cores "\n\n" [probed_subckt [read_text [file join $root spice mdac_core.spice]] s2_core s2_core_noise \
         {sump sumn cmfb}]
     write_text [file join $dir noise_cores.spice] "$cores\n"
@@ -1060,7 +1072,7 @@ rdl dl_s dl 50
 * ---------------------------------------------------------------- stages 1 and 2, stage-3 input
 xc1 p2 vddd dh dl $ctl1 vddd 0 mdac_ctrl
 xs1 vinp vinn r1p r1n refp refn vcm vcmi ib1 p1 p1b p1e p2 p2b
-+ $ctl1 vdda 0 s1p s1n m1 b1ap b1bp b1an b1bn s1_core_noise
++ $ctl1 vdda 0 s1p s1n m1 $plates s1_core_noise
 xc2 p1 vddd dh dl $ctl2 vddd 0 mdac_ctrl
 xs2 r1p r1n r2p r2n refp refn vcm vcmi ib2 p2 p2b p2e p1 p1b
 + $ctl2 vdda 0 s2p s2n m2 s2_core_noise
@@ -1076,7 +1088,7 @@ cw2n r2n 0 10f
 [join $paths "\n"]
 
 * ---------------------------------------------------------------- sampled inputs
-bq1 q1 0 v = (v(b1ap) + v(b1bp))/2 - v(s1p) - (v(b1an) + v(b1bn))/2 + v(s1n)
+bq1 q1 0 v = $sampled1
 bq2 q2 0 v = (v(xs2.xnet.bap) + v(xs2.xnet.bbp))/2 - v(s2p) - (v(xs2.xnet.ban) + v(xs2.xnet.bbn))/2 + v(s2n)
 bq3 q3 0 v = (v(xl3.xnet.bap) + v(xl3.xnet.bbp))/2 - v(xl3.sump) - (v(xl3.xnet.ban) + v(xl3.xnet.bbn))/2 + v(xl3.sumn)
 
