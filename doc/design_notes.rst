@@ -840,3 +840,84 @@ follows D. In stage 1 of the extracted core the segments give -115.9 and
 -112.8 uV against a fitted -160.4 uV, because its D = 0 segment loses
 about 110 ppm less gain than the outer two and the common gain term of the
 fit cannot follow that.
+
+In the schematic runs of section 10.13 every stage's fitted term agrees
+with its two segments within 7 uV at every corner (stage 2 at ss, -40 C:
+-82.1 uV fitted, -86.2 and -79.2 uV from the segments), and the terms lie
+between -21 and -86 uV. The -172 and -131 uV that the earlier ss
+staircase gave stages 2 and 3 came from a quintic fit on a staircase at
+reltol 1e-4 with bypass, and no such term is left in the present fits.
+
+10.13 Stage-1 segments and pairs, schematic and drawn
+-----------------------------------------------------
+
+The staircase of the calibration bench was run with the schematic stage-1
+core at each corner (``signoff sim signoff/sibpipe.toml cal --corner
+CORNER --schematic``, reltol 1e-5 without bypass, tt at 27 C and ff at
+85 C alone) and with the extracted core at tt. The stage-1 figures are
+listed below, model and extracted figures aside, all from transistor
+runs.
+
+========================== ========== =============== ========= ======== ========
+Run                        Core       Gain loss,      Largest   Pair     Repeated
+                                      D = -1, 0, +1             residual level
+========================== ========== =============== ========= ======== ========
+tt_1v80_27c                schematic  101, 45, 98     100.6 ppm 0.45 uV  0.96 uV
+ss_1v70_m40c               schematic  166, 104, 149   165.6 ppm 2.99 uV  9.56 uV
+ss_1v70_m40c, 85 C         schematic  88, 32, 89      89.0 ppm  0.72 uV  1.06 uV
+ff_1v90_85c                schematic  101, 109, 98    108.8 ppm 1.54 uV  1.31 uV
+tt_1v80_27c                extracted  823, 711, 817   823.0 ppm 132.6 uV 3.46 uV
+========================== ========== =============== ========= ======== ========
+
+The schematic core meets both rows (200 ppm and 20 uV) at every point
+run, and its swapped pairs agree with one mismatch within 3 uV, so the
+pair differences of -15.5, -1.0 and -13.6 uV seen earlier with the
+schematic were solver error of the looser staircase. The drawn core loses
+about 720 ppm more gain in every segment and leaves 133 uV between its
+pairs, far outside both rows, as review finding 25 found at reltol 1e-4.
+The layout is being reworked for it. Note that the largest schematic
+figure, 165.6 ppm at ss, -40 C, leaves 34 ppm for what the drawing may
+add, less than the 50 ppm that the architecture allows it.
+
+With the extracted core, stage 3 (a schematic in both runs) also showed
+316 ppm of gain loss and a reference term of -160 uV, against 70 ppm and
+-26 uV with the schematic core. Stages 1 and 3 hold in the same phase, so
+the drawn core disturbs a net that stage 3 shares while both hold (the
+references, vcmi or the bias), and the model carries that into stages 3
+to 8. It has not been traced further.
+
+10.14 What holds the calibrated SFDR rise
+-----------------------------------------
+
+With the schematic core the calibration bench meets every ordering row
+at every corner run (section 10.13's runs), with a calibrated SFDR rise of
+3.92 dB at worst (ss, -40 C), where the calibrated third harmonic sits at
+-87 dBc or lower under the largest noise bin of -83.5 to -84 dBc. With the
+extracted core at tt the rise is 0.14 dB (the model with the terms of the
+reltol 1e-5 staircase), the calibrated record's largest spur being the
+third harmonic at -78.9 dBc. The model was run on the bench's record with
+one term at a time set to zero, and the worse sign of each is listed
+below.
+
+======================================== ============ ============ ============
+Term removed (tt, extracted core)        SFDR rise    HD3 swapped  HD3 with
+                                         (dB)         (dBc)        calibration
+======================================== ============ ============ ============
+none                                     0.14         -80.1        -78.9
+stage-1 gain error c1                    4.09         -89.6        -92.0
+stage-1 offset c0                        0.54         -80.1        -79.4
+stage-1 reference term                   -0.46        -76.9        -76.4
+stage-2 gain error c1                    0.48         -80.8        -79.4
+stage-3 gain error c1                    0.46         -80.6        -79.3
+stage-3 reference term                   1.14         -82.0        -80.3
+circuit's own mismatch of stages 1, 2    0.20         -80.2        -78.7
+settling                                 0.12         -80.2        -78.9
+comparator threshold errors              0.03         -78.9        -78.0
+input noise                              0.54         -79.6        -79.0
+every linear term                        3.96         -88.5        -92.6
+======================================== ============ ============ ============
+
+Only stage 1's gain error, the 823 ppm that the drawn core loses, frees
+the SFDR rise by itself. Its third harmonic does not follow N, so
+calibration leaves it, and it stands above the calibrated record's noise
+bins. The rows stay open until the drawn core is within its budget.
