@@ -749,10 +749,10 @@ extracted stage-1 core included) took 36 to 39 CPU-minutes a corner
 against the 3 planned. Loading the deck costs about 78 CPU-s, the first
 operating point needs true gmin stepping (about 97 CPU-s), and each
 conversion about 48 to 60 CPU-s. Over eight conversions at tt, reltol 1e-4
-moved the residues by 10 to 60 uV and halved the cost. The staircase now
-runs 22 conversions (13 levels, three of them also swapped, and two
-levels with vdda raised) at reltol 1e-4, which is listed in
-signoff/pending as a departure from the planned precision.
+moved the residues by 10 to 60 uV and halved the cost. The staircase then
+ran 22 conversions (13 levels, three of them also swapped, and two levels
+with vdda raised) at reltol 1e-4, a departure from the planned precision
+that section 10.11 has since undone.
 
 10.8 Run limit of the calibration benches
 -----------------------------------------
@@ -921,3 +921,37 @@ Only stage 1's gain error, the 823 ppm that the drawn core loses, frees
 the SFDR rise by itself. Its third harmonic does not follow N, so
 calibration leaves it, and it stands above the calibrated record's noise
 bins. The rows stay open until the drawn core is within its budget.
+
+10.15 Noise deck with the schematic core
+----------------------------------------
+
+The first runs of the calibration bench with ``--schematic`` stopped in
+the noise deck, which looked for the bottom-plate nets xnet_bap to
+xnet_bbn among the nets of s1_core. Those nets exist only in the flat
+extracted core, while the schematic core keeps them inside its switch
+network. The deck now takes them as ports when the core is flat and reads
+them by their hierarchical names (xs1.xnet.bap) otherwise, as it does for
+stage 2.
+
+10.16 Cost of the calibration bench
+-----------------------------------
+
+One calibration run now takes one staircase, one noise deck and six model
+runs for both signs. The CPU of each run is listed below, on a machine
+that ran other simulations at the same time.
+
+=================================== ========= ========== ======= =========
+Run                                 Staircase Noise deck Model   Whole run
+=================================== ========= ========== ======= =========
+tt, 85 C, extracted, 1e-4, bypass   399 s     109 s      19 s    8.9 min
+tt, extracted, 1e-4, bypass         513 s     205 s      30 s    12.6 min
+tt, schematic, 1e-5                 1133 s    68 s       26 s    20.6 min
+ss, schematic, 1e-5                 1279 s    57 s       26 s    22.8 min
+ss, 85 C, schematic, 1e-5           1092 s    124 s      25 s    20.8 min
+ff, schematic, 1e-5                 1096 s    135 s      38 s    21.3 min
+=================================== ========= ========== ======= =========
+
+At the tolerance that resolves the staircase, a run takes about 21 to 23
+CPU-minutes against the 8 planned, and the four runs of CI (three corners
+and ss at 85 C) about 90 against 32. The staircase's 22 conversions take
+almost all of it.
