@@ -334,21 +334,32 @@ of the largest of 2047 noise bins. Over 16 records the two signs differ by
 5. Results
 ==========
 
-The first calibration run at tt (``signoff sim signoff/sibpipe.toml
-cal_plus --corner tt_1v80_27c``, block runs of 33 conversions at reltol
-1e-5, no reference term, a quintic for stage 3) gave a calibrated SNDR of
-59.19 dB and SFDR of 71.12 dB, with an SFDR rise of 0.09 dB over swapping
-alone. In both records the largest spur was the third harmonic at -71 dBc.
-Removing the higher-order terms (c2 to c5) of stage 1 alone or of stages 3
-to 8 alone lowered it to about -75.5 dBc, and removing both to -84.7 dBc.
-Stage 3's points spanned only |u| <= 0.42, where its quintic reached -36 mV
-at |u| = 0.9, and the stage-1 points differed from the model by up to
-267 uV with a sign that follows D. The block runs now fit a reference term
-and give stages 3 to 8 a straight line (design notes, sections 10.5 and
-10.6).
+With the schematic stage-1 core the calibration bench meets every
+calibration row at each corner run (``signoff sim signoff/sibpipe.toml cal
+--corner CORNER --schematic``, staircase at reltol 1e-5 without bypass).
+These are model figures from schematic block runs, listed below with the
+worse sign of each ordering figure.
 
-The figures of the whole CI run with the present block runs are listed in
-the datasheet, section 5. Every calibration figure is met there except
-the SFDR rise from calibration (0.34 to 1.08 dB at the corners) and the
-project's residue rows (65 to 120 uV against 30 uV). The driver takes 13
-to 17 CPU-s for 2^24 conversions.
+=============================== ======== ======== ========= ========
+Figure                          tt       ss       ss, 85 C  ff
+=============================== ======== ======== ========= ========
+sndr_plus_db / sndr_minus_db    59.66 /  60.02 /  59.67 /   59.20 /
+                                59.84    60.22    59.83     59.38
+sfdr_plus_db / sfdr_minus_db    83.78 /  83.69 /  83.48 /   83.40 /
+                                83.56    83.86    83.80     83.48
+sfdr_swap_rise_db               14.72    15.21    15.21     14.74
+sndr_swap_drop_db               0.24     0.20     0.26      0.23
+sndr_cal_rise_db                4.23     4.43     4.22      3.96
+sfdr_cal_rise_db                4.11     3.92     3.99      4.04
+residue_gap_uv                  13.5     18.9     19.2      3.2
+noise_in_uv                     193      159      199       233
+=============================== ======== ======== ========= ========
+
+In every calibrated record the largest bin other than the signal is a
+noise bin (-83.5 to -83.9 dBc on average), and the third harmonic lies
+at -86 to -91 dBc. With the extracted core the staircase at tt gives stage
+1 a gain loss of 823 ppm, and the calibrated SFDR rises by only 0.14 to
+0.43 dB over swapping alone, held by the third harmonic at -79 dBc that
+this gain loss makes (design notes, sections 10.13 and 10.14). The driver
+takes 13 to 17 CPU-s for 2^24 conversions and the bench's six model runs
+19 to 38 CPU-s.
