@@ -35,7 +35,7 @@ namespace eval model_params {
 
     # Solver settings of the staircase. At reltol 1e-4 with device bypass
     # the fitted terms moved by up to 65 uV against a run at 1e-5 without
-    # it (design notes, section 10.10).
+    # it (design notes, section 10.11).
     variable reltol        1e-5
     variable bypass        0
 

@@ -67,7 +67,7 @@ transform, seeded by the driver, so a run repeats exactly.
 Each stage carries only the terms that its staircase points resolve, as
 listed below. The staircase holds 11 levels of stage 1 (four, three and
 four in its decision segments, one of them read twice) and four swapped
-pairs, at the solver settings of section 10.10 of the design notes.
+pairs, at the solver settings of section 10.11 of the design notes.
 
 ========== =========================== ==============================================
 Stage      Terms                       Reason
@@ -81,12 +81,13 @@ Stage      Terms                       Reason
 ========== =========================== ==============================================
 
 No stage carries a curvature. The OTA's finite gain accounts for at most
-28 uV of curvature at the stage-1 output, while the staircase at its
-tolerance carries a few microvolts to tens of microvolts of solver error
-on a residue, so a polynomial of higher degree would mostly fit that error
-and then extrapolate it (a quintic fitted to stage 2 over u = -0.71 to
-+0.41 reached -7.8 mV at u = 1). A dense table of the OTA's gain over its
-output range is to carry the curvature.
+28 uV of curvature at the stage-1 output, the straight lines leave only 3
+to 19 uV at the points of the schematic runs, and a level read twice in
+one staircase moved by up to 10 uV, so the staircase cannot resolve a
+curve. A polynomial of higher degree would mostly fit solver error and
+then extrapolate it (a quintic fitted to stage 2 over u = -0.71 to +0.41
+reached -7.8 mV at u = 1). A dense table of the OTA's gain over its output
+range is to carry the curvature.
 
 1.3 Parameters
 --------------
