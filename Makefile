@@ -123,7 +123,7 @@ plots:
 	    --title "converter, tt_1v80_27c, extracted stage 1, 64 samples"
 	$(PYTHON) python/plot_cal.py spectra $(RUN)/$(CAL)/plus/neither_01.rec $(RUN)/$(CAL)/plus/swap_01.rec \
 	    $(RUN)/$(CAL)/plus/cal_01.rec doc/plots/cal_spectra_tt.png \
-	    --title "model, tt_1v80_27c, stage 1 +0.5 %, stage 2 -0.5 %, first of 16 records of 4096"
+	    --title "model, tt_1v80_27c, +0.5 % / -0.5 %, record 1 of 16"
 	$(PYTHON) python/plot_cal.py convergence $(RUN)/$(CAL)/plus/cal.trace \
 	    $(RUN)/$(CAL)/minus/cal.trace doc/plots/cal_convergence_tt.png \
 	    --title "model, tt_1v80_27c, mismatch estimates over 2^24 conversions"

@@ -812,7 +812,12 @@ staircase CPU                       513 s       1363 s
 =================================== =========== =========== ===========
 
 The SFDR rise of the last line is the model on the same record with the
-stage terms of each run in one parameter file. The repeated level changed
+stage terms of each run in one parameter file. The run at 1e-5 was made
+outside sign-off, without its ngspice settings (ngbehavior=hsa among
+them). The bench's own run of the same deck at 1e-5 under sign-off
+differed from it by up to 1.5 uV on a stage-1 residue, 0.1 ppm in the gain
+loss and 1.5 uV in the pair residual, but by 17 ppm in stage 3's gain
+loss. The repeated level changed
 by a few microvolts in both runs, so the solver error of the looser run is
 not noise from one conversion to the next but a bias that follows the
 level and the decision, and it went mostly into the reference terms of
@@ -856,7 +861,8 @@ core at each corner (``signoff sim signoff/sibpipe.toml cal --corner
 CORNER --schematic``, reltol 1e-5 without bypass, tt at 27 C and ff at
 85 C alone) and with the extracted core at tt. The stage-1 figures are
 listed below, model and extracted figures aside, all from transistor
-runs.
+runs. The extracted run is ``signoff sim signoff/sibpipe.toml cal --corner
+tt_1v80_27c --at temp=27``.
 
 ========================== ========== =============== ========= ======== ========
 Run                        Core       Gain loss,      Largest   Pair     Repeated
@@ -866,7 +872,7 @@ tt_1v80_27c                schematic  101, 45, 98     100.6 ppm 0.45 uV  0.96 uV
 ss_1v70_m40c               schematic  166, 104, 149   165.6 ppm 2.99 uV  9.56 uV
 ss_1v70_m40c, 85 C         schematic  88, 32, 89      89.0 ppm  0.72 uV  1.06 uV
 ff_1v90_85c                schematic  101, 109, 98    108.8 ppm 1.54 uV  1.31 uV
-tt_1v80_27c                extracted  823, 711, 817   823.0 ppm 132.6 uV 3.46 uV
+tt_1v80_27c                extracted  823, 710, 816   823.1 ppm 134.1 uV 3.33 uV
 ========================== ========== =============== ========= ======== ========
 
 The schematic core meets both rows (200 ppm and 20 uV) at every point
@@ -892,12 +898,12 @@ to 8. It has not been traced further.
 With the schematic core the calibration bench meets every ordering row
 at every corner run (section 10.13's runs), with a calibrated SFDR rise of
 3.92 dB at worst (ss, -40 C), where the calibrated third harmonic sits at
--87 dBc or lower under the largest noise bin of -83.5 to -84 dBc. With the
-extracted core at tt the rise is 0.14 dB (the model with the terms of the
-reltol 1e-5 staircase), the calibrated record's largest spur being the
-third harmonic at -78.9 dBc. The model was run on the bench's record with
-one term at a time set to zero, and the worse sign of each is listed
-below.
+-86 dBc or lower under the largest noise bin of -83.5 to -84 dBc. With the
+extracted core at tt the bench gives a rise of 0.04 dB, the calibrated
+record's largest spur being the third harmonic at -78.7 dBc. The model was
+run with the terms of the reltol 1e-5 staircase of section 10.11 (a rise
+of 0.14 dB there) and one term at a time set to zero, and the worse sign
+of each is listed below.
 
 ======================================== ============ ============ ============
 Term removed (tt, extracted core)        SFDR rise    HD3 swapped  HD3 with
@@ -949,9 +955,12 @@ tt, schematic, 1e-5                 1133 s    68 s       26 s    20.6 min
 ss, schematic, 1e-5                 1279 s    57 s       26 s    22.8 min
 ss, 85 C, schematic, 1e-5           1092 s    124 s      25 s    20.8 min
 ff, schematic, 1e-5                 1096 s    135 s      38 s    21.3 min
+tt, extracted, 1e-5                 1835 s    166 s      30 s    34.0 min
 =================================== ========= ========== ======= =========
 
-At the tolerance that resolves the staircase, a run takes about 21 to 23
-CPU-minutes against the 8 planned, and the four runs of CI (three corners
-and ss at 85 C) about 90 against 32. The staircase's 22 conversions take
-almost all of it.
+At the tolerance that resolves the staircase, a run takes 21 to 23
+CPU-minutes with the schematic core and 34 with the extracted one on a
+loaded machine, against the 8 planned, and the four runs of CI (three
+corners and ss at 85 C) about 100 to 140 against 32. The staircase's 22
+conversions take almost all of it. The converter bench runs the same block
+runs, so its cost rises by about the same 15 to 20 CPU-minutes a corner.
