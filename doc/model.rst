@@ -359,8 +359,9 @@ noise_in_uv                     193      159      199       233
 In every calibrated record the largest bin other than the signal is a
 noise bin (-83.5 to -83.9 dBc on average), and the third harmonic lies
 at -86 to -91 dBc. With the extracted core the staircase at tt gives stage
-1 a gain loss of 823 ppm, and the calibrated SFDR rises by only 0.14 to
-0.43 dB over swapping alone, held by the third harmonic at -79 dBc that
+1 a gain loss of 823 ppm, and the calibrated SFDR rises by only 0.04 dB
+over swapping alone (``signoff sim signoff/sibpipe.toml cal --corner
+tt_1v80_27c --at temp=27``), held by the third harmonic at -79 dBc that
 this gain loss makes (design notes, sections 10.13 and 10.14). The driver
 takes 13 to 17 CPU-s for 2^24 conversions and the bench's six model runs
 19 to 38 CPU-s.
