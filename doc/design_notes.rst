@@ -795,21 +795,21 @@ bypass, extracted stage 1, 22 conversions with -0.1 V read twice) was run
 again from the same deck at reltol 1e-5 without bypass. The figures of the
 two runs are listed below.
 
-=================================== =========== =========== ===========
-Figure (tt, extracted stage 1)      1e-4, bypass 1e-5       moved
-=================================== =========== =========== ===========
-stage-1 gain loss, largest          767.7 ppm   823.0 ppm   55.3 ppm
-gain loss of the D = -1 segment     689.1 ppm   823.0 ppm   133.9 ppm
-stage-1 pair residual               123.9 uV    132.6 uV    8.7 uV
-stage-1 c1, e_ref                   -410, -193  -458, -160  48, 32 uV
-stage-2 c1, e_ref                   -48, -89    -57, -24    9, 65 uV
-stage-3 c1, e_ref                   -165, -223  -179, -160  15, 64 uV
-stage-1 and stage-2 mismatch        -127, 22    -142, 1     15, 21 ppm
-repeated level, stages 1, 2, 3      5.5, 2.5, 10.5  3.5, 0.1, 1.4  uV
-fit residual, stages 1, 2, 3        105, 21, 25 96, 17, 16  uV
-calibrated SFDR rise, worse sign    0.43 dB     0.14 dB     0.29 dB
-staircase CPU                       513 s       1363 s
-=================================== =========== =========== ===========
+================================== ============== ============= =========
+Figure (tt, extracted stage 1)     1e-4, bypass   1e-5          moved
+================================== ============== ============= =========
+stage-1 gain loss, largest         767.7 ppm      823.0 ppm     55.3 ppm
+gain loss of the D = -1 segment    689.1 ppm      823.0 ppm     133.9 ppm
+stage-1 pair residual              123.9 uV       132.6 uV      8.7 uV
+stage-1 c1, e_ref (uV)             -410, -193     -458, -160    48, 32
+stage-2 c1, e_ref (uV)             -48, -89       -57, -24      9, 65
+stage-3 c1, e_ref (uV)             -165, -223     -179, -160    15, 64
+own mismatch, stages 1, 2 (ppm)    -127, 22       -142, 1       15, 21
+repeated level, stages 1 to 3 (uV) 5.5, 2.5, 10.5 3.5, 0.1, 1.4
+fit residual, stages 1 to 3 (uV)   105, 21, 25    96, 17, 16
+calibrated SFDR rise, worse sign   0.43 dB        0.14 dB       0.29 dB
+staircase CPU                      513 s          1363 s
+================================== ============== ============= =========
 
 The SFDR rise of the last line is the model on the same record with the
 stage terms of each run in one parameter file. The run at 1e-5 was made

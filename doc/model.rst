@@ -214,43 +214,43 @@ means over its 16 records, which scatter by about 1 dB a record in SFDR.
 The bench also compares the model with the staircase. Its figures are
 listed below, with S = plus or minus.
 
-=============================== ==============================================
-Figure                          Meaning
-=============================== ==============================================
-sndr_S_db, sfdr_S_db            swapping and calibration, mean of 16 records
-sndr_S_worst_db, sfdr_S_worst_db  the lowest single record
-hd3_S_dbc                       third harmonic, mean of 16 records
-noise_bin_S_dbc                 largest bin that is not DC, the signal or a
-                                harmonic 2 to 9, mean of 16 records
-sndr_M_S_db and the rest        the same for M = neither (N held at +1) and
-                                swap (swapping alone, estimates at zero)
-sfdr_swap_rise_S_db             SFDR of swapping alone less SFDR of neither
-sndr_swap_drop_S_db             SNDR of neither less SNDR of swapping alone
-sndr_cal_rise_S_db              calibrated less swapping alone
+================================ =============================================
+Figure                           Meaning
+================================ =============================================
+sndr_S_db, sfdr_S_db             swapping and calibration, mean of 16 records
+sndr_S_worst_db, sfdr_S_worst_db the lowest single record
+hd3_S_dbc                        third harmonic, mean of 16 records
+noise_bin_S_dbc                  largest bin that is not DC, the signal or a
+                                 harmonic 2 to 9, mean of 16 records
+sndr_M_S_db and the rest         the same for M = neither (N held at +1) and
+                                 swap (swapping alone, estimates at zero)
+sfdr_swap_rise_S_db              SFDR of swapping alone less SFDR of neither
+sndr_swap_drop_S_db              SNDR of neither less SNDR of swapping alone
+sndr_cal_rise_S_db               calibrated less swapping alone
 sfdr_cal_rise_S_db
-sfdr_swap_rise_db and the rest  the lower of the two signs, which the rows
-                                judge
-dcK_S_before_pct                run mismatch plus the circuit's own, %
-dcK_S_after_pct                 final estimate, %
-dcK_S_error_pct                 absolute difference of the two, %
-s1_gain_loss_ppm                1 - slope/2 of stage 1's N = +1 points in
-                                each decision segment, largest absolute value
-s1_pair_residual_uv             stage 1's swapped pairs against one fitted
-                                mismatch, largest absolute residual
-s1_pair_dc_pct                  that mismatch, %
-repeat_gap_uv                   the level read twice, largest change of a
-                                stage residue
-residue_gap_uv                  static model against the staircase, stages
-                                1 and 2
-sK_ref_uv                       fitted reference term of stage K
-sK_ref_plus_uv, sK_ref_minus_uv reference term that each outer segment line
-                                gives, vref slope/2 less its DAC level
-sK_dac_plus_uv, sK_dac_minus_uv DAC levels from the segment lines less vref
-noise_in_uv                     input noise, estimate from .noise
-staircase_cpu_s, noise_cpu_s    CPU seconds of the two block runs
-model_cpu_s                     CPU seconds of the six model runs
-cpu_min                         CPU minutes of the whole bench
-=============================== ==============================================
+sfdr_swap_rise_db and the rest   the lower of the two signs, which the rows
+                                 judge
+dcK_S_before_pct                 run mismatch plus the circuit's own, %
+dcK_S_after_pct                  final estimate, %
+dcK_S_error_pct                  absolute difference of the two, %
+s1_gain_loss_ppm                 1 - slope/2 of stage 1's N = +1 points in
+                                 each decision segment, largest absolute value
+s1_pair_residual_uv              stage 1's swapped pairs against one fitted
+                                 mismatch, largest absolute residual
+s1_pair_dc_pct                   that mismatch, %
+repeat_gap_uv                    the level read twice, largest change of a
+                                 stage residue
+residue_gap_uv                   static model against the staircase, stages
+                                 1 and 2
+sK_ref_uv                        fitted reference term of stage K
+sK_ref_plus_uv, sK_ref_minus_uv  reference term that each outer segment line
+                                 gives, vref slope/2 less its DAC level
+sK_dac_plus_uv, sK_dac_minus_uv  DAC levels from the segment lines less vref
+noise_in_uv                      input noise, estimate from .noise
+staircase_cpu_s, noise_cpu_s     CPU seconds of the two block runs
+model_cpu_s                      CPU seconds of the six model runs
+cpu_min                          CPU minutes of the whole bench
+================================ =============================================
 
 3.2 Logic
 ---------
