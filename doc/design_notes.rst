@@ -956,10 +956,10 @@ extracted stage-1 core included) took 36 to 39 CPU-minutes a corner
 against the 3 planned. Loading the deck costs about 78 CPU-s, the first
 operating point needs true gmin stepping (about 97 CPU-s), and each
 conversion about 48 to 60 CPU-s. Over eight conversions at tt, reltol 1e-4
-moved the residues by 10 to 60 uV and halved the cost. The staircase now
-runs 22 conversions (13 levels, three of them also swapped, and two
-levels with vdda raised) at reltol 1e-4, which is listed in
-signoff/pending as a departure from the planned precision.
+moved the residues by 10 to 60 uV and halved the cost. The staircase then
+ran 22 conversions (13 levels, three of them also swapped, and two levels
+with vdda raised) at reltol 1e-4, a departure from the planned precision
+that section 10.11 has since undone.
 
 10.8 Run limit of the calibration benches
 -----------------------------------------
@@ -978,3 +978,196 @@ model_residue_plus and model_residue_minus; faults 3 of 3 caught) and
 SIGNOFF PASS for s1_core.toml. The converter bench took 52.6 to 55.8
 CPU-minutes a corner, of which 12.6 to 13.4 went to the model's block runs,
 and each calibration bench 12 to 13.4 CPU-minutes a run.
+
+10.10 Staircase points lost to the supply step
+----------------------------------------------
+
+The stage-2 and stage-3 holds of the conversion just before vdda steps are
+disturbed by the step and are left out of the fits, and the last level of
+the staircase (+0.555 V) sat there. Stage 2's points then reached only
+u = +0.41 (+0.40 at tt in the first run of the calibration bench) on the
+positive side, although a -0.5 dBFS sine drives it to about +0.77, so its
+quintic was evaluated far outside its points (review finding 26). The
+staircase now ends at 0 V and its swapped pair, whose stage-2 and stage-3
+points add nothing to the fits, and the end levels are +/-0.575 V. Stage 1
+then spans u = +/-0.92, stage 2 -0.85 to +0.84 and stage 3 -0.69 to +0.69
+(tt), and the model refuses a record in which any stage leaves its span.
+
+10.11 Staircase tolerance
+-------------------------
+
+The staircase of the calibration bench at tt (``signoff sim
+signoff/sibpipe.toml cal --corner tt_1v80_27c``, reltol 1e-4 with device
+bypass, extracted stage 1, 22 conversions with -0.1 V read twice) was run
+again from the same deck at reltol 1e-5 without bypass. The figures of the
+two runs are listed below.
+
+================================== ============== ============= =========
+Figure (tt, extracted stage 1)     1e-4, bypass   1e-5          moved
+================================== ============== ============= =========
+stage-1 gain loss, largest         767.7 ppm      823.0 ppm     55.3 ppm
+gain loss of the D = -1 segment    689.1 ppm      823.0 ppm     133.9 ppm
+stage-1 pair residual              123.9 uV       132.6 uV      8.7 uV
+stage-1 c1, e_ref (uV)             -410, -193     -458, -160    48, 32
+stage-2 c1, e_ref (uV)             -48, -89       -57, -24      9, 65
+stage-3 c1, e_ref (uV)             -165, -223     -179, -160    15, 64
+own mismatch, stages 1, 2 (ppm)    -127, 22       -142, 1       15, 21
+repeated level, stages 1 to 3 (uV) 5.5, 2.5, 10.5 3.5, 0.1, 1.4
+fit residual, stages 1 to 3 (uV)   105, 21, 25    96, 17, 16
+calibrated SFDR rise, worse sign   0.43 dB        0.14 dB       0.29 dB
+staircase CPU                      513 s          1363 s
+================================== ============== ============= =========
+
+The SFDR rise of the last line is the model on the same record with the
+stage terms of each run in one parameter file. The run at 1e-5 was made
+outside sign-off, without its ngspice settings (ngbehavior=hsa among
+them). The bench's own run of the same deck at 1e-5 under sign-off
+differed from it by up to 1.5 uV on a stage-1 residue, 0.1 ppm in the gain
+loss and 1.5 uV in the pair residual, but by 17 ppm in stage 3's gain
+loss. The repeated level changed
+by a few microvolts in both runs, so the solver error of the looser run is
+not noise from one conversion to the next but a bias that follows the
+level and the decision, and it went mostly into the reference terms of
+stages 2 and 3. Measured from the run at 1e-5, the rows' margins are
+623 ppm (gain loss), 113 uV (pair residual) and 2.86 dB (SFDR rise), so
+the looser run resolved the two stage-1 figures just within a tenth of
+their margins but not the ordering figure, and a segment's gain loss moved
+by 134 ppm, more than the margin that a drawn core within its 50 ppm
+budget of the schematic would leave. The staircase therefore runs at
+reltol 1e-5 without bypass, at about 23 CPU-minutes of staircase a run
+against the 8 CPU-minutes planned for a whole calibration run.
+
+10.12 Reference terms against the segment lines
+-----------------------------------------------
+
+Each stage's fitted reference term was compared with the terms that its
+own outer segment lines give (vref times the segment's slope over 2, less
+the segment's DAC level). In the tt staircase at reltol 1e-5 the two
+segments of stage 2 give -27.2 and -21.6 uV against a fitted -23.8 uV, and
+those of stage 3 -159.8 and -160.1 uV against -159.6 uV, so these terms
+are the circuit's and not an artefact of the fit. At reltol 1e-4 with
+bypass the same stages gave -89 and -223 uV, each segment agreeing with
+its fit there too, so the 65 uV by which they moved is solver error that
+follows D. In stage 1 of the extracted core the segments give -115.9 and
+-112.8 uV against a fitted -160.4 uV, because its D = 0 segment loses
+about 110 ppm less gain than the outer two and the common gain term of the
+fit cannot follow that.
+
+In the schematic runs of section 10.13 every stage's fitted term agrees
+with its two segments within 7 uV at every corner (stage 2 at ss, -40 C:
+-82.1 uV fitted, -86.2 and -79.2 uV from the segments), and the terms lie
+between -21 and -86 uV. The -172 and -131 uV that the earlier ss
+staircase gave stages 2 and 3 came from a quintic fit on a staircase at
+reltol 1e-4 with bypass, and no such term is left in the present fits.
+
+10.13 Stage-1 segments and pairs, schematic and drawn
+-----------------------------------------------------
+
+The staircase of the calibration bench was run with the schematic stage-1
+core at each corner (``signoff sim signoff/sibpipe.toml cal --corner
+CORNER --schematic``, reltol 1e-5 without bypass, tt at 27 C and ff at
+85 C alone) and with the extracted core at tt. The stage-1 figures are
+listed below, model and extracted figures aside, all from transistor
+runs. The extracted run is ``signoff sim signoff/sibpipe.toml cal --corner
+tt_1v80_27c --at temp=27``.
+
+========================== ========== =============== ========= ======== ========
+Run                        Core       Gain loss,      Largest   Pair     Repeated
+                                      D = -1, 0, +1             residual level
+========================== ========== =============== ========= ======== ========
+tt_1v80_27c                schematic  101, 45, 98     100.6 ppm 0.45 uV  0.96 uV
+ss_1v70_m40c               schematic  166, 104, 149   165.6 ppm 2.99 uV  9.56 uV
+ss_1v70_m40c, 85 C         schematic  88, 32, 89      89.0 ppm  0.72 uV  1.06 uV
+ff_1v90_85c                schematic  101, 109, 98    108.8 ppm 1.54 uV  1.31 uV
+tt_1v80_27c                extracted  823, 710, 816   823.1 ppm 134.1 uV 3.33 uV
+========================== ========== =============== ========= ======== ========
+
+The schematic core meets both rows (200 ppm and 20 uV) at every point
+run, and its swapped pairs agree with one mismatch within 3 uV, so the
+pair differences of -15.5, -1.0 and -13.6 uV seen earlier with the
+schematic were solver error of the looser staircase. The drawn core loses
+about 720 ppm more gain in every segment and leaves 133 uV between its
+pairs, far outside both rows, as review finding 25 found at reltol 1e-4.
+The layout is being reworked for it. Note that the largest schematic
+figure, 165.6 ppm at ss, -40 C, leaves 34 ppm for what the drawing may
+add, less than the 50 ppm that the architecture allows it.
+
+With the extracted core, stage 3 (a schematic in both runs) also showed
+316 ppm of gain loss and a reference term of -160 uV, against 70 ppm and
+-26 uV with the schematic core. Stages 1 and 3 hold in the same phase, so
+the drawn core disturbs a net that stage 3 shares while both hold (the
+references, vcmi or the bias), and the model carries that into stages 3
+to 8. It has not been traced further.
+
+10.14 What holds the calibrated SFDR rise
+-----------------------------------------
+
+With the schematic core the calibration bench meets every ordering row
+at every corner run (section 10.13's runs), with a calibrated SFDR rise of
+3.92 dB at worst (ss, -40 C), where the calibrated third harmonic sits at
+-86 dBc or lower under the largest noise bin of -83.5 to -84 dBc. With the
+extracted core at tt the bench gives a rise of 0.04 dB, the calibrated
+record's largest spur being the third harmonic at -78.7 dBc. The model was
+run with the terms of the reltol 1e-5 staircase of section 10.11 (a rise
+of 0.14 dB there) and one term at a time set to zero, and the worse sign
+of each is listed below.
+
+======================================== ============ ============ ============
+Term removed (tt, extracted core)        SFDR rise    HD3 swapped  HD3 with
+                                         (dB)         (dBc)        calibration
+======================================== ============ ============ ============
+none                                     0.14         -80.1        -78.9
+stage-1 gain error c1                    4.09         -89.6        -92.0
+stage-1 offset c0                        0.54         -80.1        -79.4
+stage-1 reference term                   -0.46        -76.9        -76.4
+stage-2 gain error c1                    0.48         -80.8        -79.4
+stage-3 gain error c1                    0.46         -80.6        -79.3
+stage-3 reference term                   1.14         -82.0        -80.3
+circuit's own mismatch of stages 1, 2    0.20         -80.2        -78.7
+settling                                 0.12         -80.2        -78.9
+comparator threshold errors              0.03         -78.9        -78.0
+input noise                              0.54         -79.6        -79.0
+every linear term                        3.96         -88.5        -92.6
+======================================== ============ ============ ============
+
+Only stage 1's gain error, the 823 ppm that the drawn core loses, frees
+the SFDR rise by itself. Its third harmonic does not follow N, so
+calibration leaves it, and it stands above the calibrated record's noise
+bins. The rows stay open until the drawn core is within its budget.
+
+10.15 Noise deck with the schematic core
+----------------------------------------
+
+The first runs of the calibration bench with ``--schematic`` stopped in
+the noise deck, which looked for the bottom-plate nets xnet_bap to
+xnet_bbn among the nets of s1_core. Those nets exist only in the flat
+extracted core, while the schematic core keeps them inside its switch
+network. The deck now takes them as ports when the core is flat and reads
+them by their hierarchical names (xs1.xnet.bap) otherwise, as it does for
+stage 2.
+
+10.16 Cost of the calibration bench
+-----------------------------------
+
+One calibration run now takes one staircase, one noise deck and six model
+runs for both signs. The CPU of each run is listed below, on a machine
+that ran other simulations at the same time.
+
+=================================== ========= ========== ======= =========
+Run                                 Staircase Noise deck Model   Whole run
+=================================== ========= ========== ======= =========
+tt, 85 C, extracted, 1e-4, bypass   399 s     109 s      19 s    8.9 min
+tt, extracted, 1e-4, bypass         513 s     205 s      30 s    12.6 min
+tt, schematic, 1e-5                 1133 s    68 s       26 s    20.6 min
+ss, schematic, 1e-5                 1279 s    57 s       26 s    22.8 min
+ss, 85 C, schematic, 1e-5           1092 s    124 s      25 s    20.8 min
+ff, schematic, 1e-5                 1096 s    135 s      38 s    21.3 min
+tt, extracted, 1e-5                 1835 s    166 s      30 s    34.0 min
+=================================== ========= ========== ======= =========
+
+At the tolerance that resolves the staircase, a run takes 21 to 23
+CPU-minutes with the schematic core and 34 with the extracted one on a
+loaded machine, against the 8 planned, and the four runs of CI (three
+corners and ss at 85 C) about 100 to 140 against 32. The staircase's 22
+conversions take almost all of it. The converter bench runs the same block
+runs, so its cost rises by about the same 15 to 20 CPU-minutes a corner.
