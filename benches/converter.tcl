@@ -51,6 +51,12 @@ set fin         [expr {double($signal_bin) / $samples / $period}]
 # corner, and its noise figure (an estimate from .noise) sizes the noise
 # that both runs add to the input.
 source [file join $root benches model_params.tcl]
+
+# The agreement row compares ENOB on 64 samples, where the 10 to 65 uV that
+# reltol 1e-4 with device bypass leaves on the stage terms is far below an
+# LSB, so this bench keeps the cheaper staircase that its row was met with.
+set model_params::reltol 1e-4
+set model_params::bypass 1
 set params_dir [file join $work params]
 file mkdir $params_dir
 if {[catch {model_params::run $params_dir} blocks]} {
