@@ -725,7 +725,7 @@ These were read from the netlist, not tested by a rerun, and the loss is
 left open for the layout.
 
 7.11 Top-plate phase beside psb
-------------------------------
+-------------------------------
 
 With the summing nodes of section 7.8 in place the residue row still sat
 118 to 164 uV under the schematic's, and diagnostic reruns pinned the rest
@@ -882,12 +882,12 @@ correction is within 2^-6 quarter LSB of exact before the final rounding.
 10.2 Freeze judged on the present sample
 ----------------------------------------
 
-With the update frozen while the present |Rc| exceeds 3/4 of full scale,
+With the update frozen while the present abs(Rc) exceeds 3/4 of full scale,
 whether a sample is frozen depends on its own N, and a sample of the
 coherent sine that sat on the limit was updated for one value of N only.
 Both estimates then held at 55 to 70 % of their target, in the logic and
 in a floating-point model of the algorithm alike. The freeze is now taken
-from the previous conversion's |Rc|, which does not depend on the present
+from the previous conversion's abs(Rc), which does not depend on the present
 N and still covers a long full-scale DC input. It slows stage 1's
 convergence (a time constant of about 6 M conversions at eps = 2^-20).
 
@@ -932,11 +932,11 @@ in x, x^2 and x^3 gave 88 uV), and the staircases of the CI run at reltol
 With the first fits the calibration bench at tt gave an SFDR rise of
 -0.09 dB against 3 dB. In both the swapped and the calibrated records the
 largest spur was a third harmonic at -73 dBc, made by the stage-1 fit of
-section 10.5 and by stage 3's quintic, which was fitted over |u| < 0.42
-and reached -36 mV at |u| = 0.9 where stages 4 to 8 work. Stage 3's points
+section 10.5 and by stage 3's quintic, which was fitted over abs(u) < 0.42
+and reached -36 mV at abs(u) = 0.9 where stages 4 to 8 work. Stage 3's points
 span too little for a curve, so stages 3 to 8 now take a straight line
 (gain and reference error, 24 uV from their points against 15 uV for a
-cubic that reached 1.1 mV at |u| = 0.9). With the reference term and the
+cubic that reached 1.1 mV at abs(u) = 0.9). With the reference term and the
 straight line, the same tt staircase gave a calibrated SFDR of 82.0 dB
 against 78.2 dB with swapping alone. At ss and 85 C the rise was -0.34 dB
 (calibrated 73.8 dB, swapping alone 74.1 dB), and a cubic in place of the
