@@ -724,6 +724,99 @@ the PMOS cascode gates xota_gpp and xota_gpn to vdda (19.8 and 21.9 fF).
 These were read from the netlist, not tested by a rerun, and the loss is
 left open for the layout.
 
+7.11 Supply rejection of the new floorplan
+------------------------------------------
+
+The schematic core reads 51.09 dB at ss_1v70_m40c with the present s1_psrr
+(ripple 27.9 uV, zero_ripple_db 76.0 dB), against 49.87 dB (32.1 uV) on
+the extracted core of section 7.8 (``signoff sim signoff/sibpipe.toml
+s1_psrr --corner ss_1v70_m40c --samples 0``, with and without
+``--schematic``). The extracted MOSFETs of the previous layout and of this
+one agree in every size and junction, so the two layouts differ in their
+wiring alone.
+
+The couplings to vdda of each differential pair are listed below, from
+the extracted netlist of this layout and of the layout of section 7.7
+(``signoff extract signoff/s1_core.toml s1_core`` on each GDS). Every
+pair not listed differs by under 0.2 fF. The side differences of the
+outputs and of the PMOS cascode gates were already in the previous
+layout, which read 50.8 dB, so they do not explain the loss.
+
+=============================  ===================  ===================
+Pair                           Section 7.8 layout   Section 7.7 layout
+=============================  ===================  ===================
+outp, outn                     9.78, 11.72 fF       9.78, 11.71 fF
+xota_gpp, xota_gpn             19.82, 21.87 fF      19.71, 21.67 fF
+xota_srcp, xota_srcn           17.41, 16.46 fF      17.30, 16.33 fF
+xota_foldp, xota_foldn         0.81, 0.89 fF        3.99, 4.41 fF
+xcmfb_crp_out, xcmfb_crn_out   5.90, 5.58 fF        5.90, 5.58 fF
+=============================  ===================  ===================
+
+The couplings to vdda that did change are those of the NMOS bias lines,
+vbn (7.35 to 22.78 fF) and xota_vgc (8.14 to 14.65 fF), which the new bias
+rows (o6 and o7) route in channels with a vdda track between them, and of
+ibias (104.3 to 112.4 fF). The CMFB node keeps 0.61 fF.
+
+Diagnostic reruns of the ss deck with the extracted netlist edited gave
+the figures below. Each run holds the deck that ``signoff sim`` assembles,
+with the s1_core subcircuit replaced, except the first, whose deck held
+the subcircuits in another order and was not checked against an
+unedited netlist in the same order.
+
+==============================================  ============  ==========
+Extracted netlist                               rejection_db  ripple_uv
+==============================================  ============  ==========
+as drawn                                        49.87 dB      32.1
+vbn and xota_vgc to vdda taken out (37.4 fF)    49.35 dB      34.1
+every wiring capacitor taken out                50.64 dB      29.4
+every wiring capacitor to vdda taken out        49.27 dB      34.4
+bias-line couplings as in section 7.7           51.07 dB      27.9
+ibias couplings alone as in section 7.7         50.01 dB      31.6
+==============================================  ============  ==========
+
+The bias lines are ibias, vbn, cmfb, xota_tail, xota_vgc, xota_vgp,
+xota_vrn and xota_vrp. Their largest moves from the layout of section 7.7
+are listed below.
+
+======================  ============  ============
+Coupling                Section 7.7   Section 7.8
+======================  ============  ============
+vbn to vss              232.6 fF      204.7 fF
+vbn to vdda             7.4 fF        22.8 fF
+cmfb to vss             92.3 fF       78.0 fF
+ibias to xota_tail      36.6 fF       25.3 fF
+xota_vgc to vss         57.3 fF       47.6 fF
+ibias to vss            134.0 fF      124.4 fF
+xota_vrp to vss         71.7 fF       62.1 fF
+ibias to vdda           104.3 fF      112.4 fF
+xota_vrn to xota_vrp    12.6 fF       4.9 fF
+xota_vgc to vdda        8.1 fF        14.7 fF
+ibias to refn           19.2 fF       12.8 fF
+xota_tail to refn       0.3 fF        6.7 fF
+xota_vgc to xota_foldn  3.6 fF        0.1 fF
+xota_vgc to xota_foldp  0.3 fF        0.1 fF
+======================  ============  ============
+
+The loss therefore lies in the wiring of the bias lines, and not in
+their couplings to vdda. Couplings to vdda help on the whole, since taking
+every one of them out lowered the figure. The previous layout read 50.8 dB,
+a little above the figure without wiring, so its couplings made up for
+part of what the extracted devices lose. Note that xota_vgc coupled 3.3 fF more to foldn
+than to foldp there, a side difference that section 7.8 removed. The
+couplings of ibias account for 0.14 dB, so most of the loss sits on
+vbn, cmfb, xota_tail, xota_vgc, xota_vgp, xota_vrn and xota_vrp. These
+lines lost capacitance to vss, xota_vrn lost most of its coupling to
+xota_vrp, and the vgc side difference is gone. The reruns did not
+separate these further.
+
+A layout with vbn, xota_vgc and xota_vrn added to the nets that channels
+guard with vss lines brought their couplings to vdda back to 7.25, 8.70
+and 4.09 fF and grew the core to 194.74 x 386.30 um. It read 49.866 dB at
+ss (``signoff sim``), no change, so it was not kept. The layout is that of
+section 7.8, and s1_supply_rejection stays missed at ss_1v70_m40c. The
+schematic keeps 1.09 dB at ss and the extracted devices alone take 0.45 dB
+of it, so a lasting margin needs a change in the circuit.
+
 8. Supply rejection under mismatch
 ==================================
 
