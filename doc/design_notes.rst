@@ -758,10 +758,10 @@ rows (o6 and o7) route in channels with a vdda track between them, and of
 ibias (104.3 to 112.4 fF). The CMFB node keeps 0.61 fF.
 
 Diagnostic reruns of the ss deck with the extracted netlist edited gave
-the figures below. Each run holds the deck that ``signoff sim`` assembles,
-with the s1_core subcircuit replaced, except the first, whose deck held
-the subcircuits in another order and was not checked against an
-unedited netlist in the same order.
+the figures below. Each rerun holds the deck that ``signoff sim``
+assembles, with the s1_core subcircuit replaced. The one without vbn and
+xota_vgc to vdda held the subcircuits in another order and was not
+checked against an unedited netlist in the same order.
 
 ==============================================  ============  ==========
 Extracted netlist                               rejection_db  ripple_uv
