@@ -131,40 +131,33 @@ swap_en cal_en N1, N2        Estimates
 0       1      held at +1    frozen at their last values and applied
 ======= ====== ============= =====================================================
 
-The calibration benches run the model for 2^24 conversions of a -0.5 dBFS
-sine at 829/4096 fs in the third mode, with stage 1's capacitors mismatched
-by +0.5 % and stage 2's by -0.5 % (cal_plus), or the signs swapped
-(cal_minus), and then take one 4096-point coherent record without a
-window. The other two modes take their record after a short fill. The
-mismatch before calibration is the run's plus the circuit's own, taken
-from the staircase's swapped pairs, and the mismatch after it is the
-logic's final estimate. The figures of the whole sign-off run are listed
-below (model, with the block runs at each corner, SNDR and SFDR in dB,
-mismatch in percent). The worst calibrated SNDR is 59.18 dB (cal_plus at
-ff) and the worst calibrated SFDR 72.15 dB (cal_plus at ss); the SFDR rise
-is lowest at ss and 85 C (-0.34 dB in cal_plus, which the rows judge, and
--0.89 dB in cal_minus).
+The calibration bench (cal) runs the model at its corner for both signs
+of mismatch, stage 1's capacitors mismatched by +0.5 % and stage 2's by
+-0.5 % (plus), and the signs swapped (minus), after one set of block runs.
+In the third mode the model converts a -0.5 dBFS sine at 829/4096 fs for
+2^24 conversions, and then 16 consecutive 4096-point coherent records
+without a window, with the LMS still running. The other two modes take
+their 16 records after a short fill. Each SNDR and SFDR below is the mean
+of the 16 records, and the bench prints the worst record, the third
+harmonic and the largest noise bin beside it. The mismatch before
+calibration is the run's plus the circuit's own, taken from the
+staircase's swapped pairs, and the mismatch after it is the logic's final
+estimate. The figures of the whole sign-off run are listed below (model,
+block runs at each corner with the extracted stage-1 core, SNDR and SFDR
+in dB, mismatch in percent).
 
-========= ============ ======== ======== =================== =================== ================== ==================
-Run       Corner       SNDR cal SFDR cal SNDR swap / neither SFDR swap / neither dc1 before / after dc2 before / after
-========= ============ ======== ======== =================== =================== ================== ==================
-cal_plus  tt_1v80_27c  59.48    79.21    55.56 / 56.03       78.13 / 64.26       +0.485 / +0.371    -0.494 / -0.570
-cal_plus  ss_1v70_m40c 59.41    72.15    55.35 / 56.38       71.81 / 66.71       +0.489 / +0.373    -0.503 / -0.584
-cal_plus  ff_1v90_85c  59.18    75.04    55.32 / 56.15       74.46 / 66.48       +0.490 / +0.376    -0.501 / -0.580
-cal_plus  ss, 85 C     59.32    73.76    55.40 / 56.22       74.10 / 66.62       +0.489 / +0.376    -0.496 / -0.579
-cal_minus tt_1v80_27c  59.66    79.97    55.23 / 55.30       79.61 / 63.70       -0.515 / -0.550    +0.506 / +0.390
-cal_minus ss_1v70_m40c 59.63    72.23    55.21 / 54.89       72.43 / 61.14       -0.511 / -0.545    +0.497 / +0.373
-cal_minus ff_1v90_85c  59.26    75.64    55.16 / 55.00       74.98 / 61.89       -0.510 / -0.546    +0.499 / +0.381
-cal_minus ss, 85 C     59.53    73.76    55.17 / 55.01       74.65 / 61.49       -0.511 / -0.547    +0.504 / +0.386
-========= ============ ======== ======== =================== =================== ================== ==================
+@@CALTABLE@@
 
 Swapping alone spreads the mismatch error into noise, which raises SFDR
-and costs up to 1 dB of SNDR, and calibration then removes it, as in the
-reference's Table I. The calibrated SFDR does not rise by the 3 dB that
-the ordering asks where the third harmonic of the model's fitted stage
-nonlinearity, near -74 to -80 dBc, stays above the largest noise bin of
-the swapped record. That row is open (signoff/pending, design notes,
-section 10.6).
+by @@SWAPRISE@@ and costs up to @@SWAPDROP@@ of SNDR, and calibration then
+removes it, as in the reference's Table I. Calibration raises SNDR by
+@@CALRISE@@. The SFDR rise from calibration, @@SFDRRISE@@, misses the 3 dB
+of the ordering at @@SFDRMISS@@, where stage 1's drawn core loses
+@@GAINLOSS@@ of residue gain within its decision segments. A gain loss
+does not follow N, so capacitor calibration leaves its third harmonic in
+the record. With the schematic core on the same bench the rise is 3.92 to
+4.11 dB at every corner (design notes, sections 10.13 and 10.14). The
+row is listed in signoff/pending.
 
 The estimates converge with a time constant of about 6 M conversions for
 stage 1 and 3 M for stage 2, and at eps = 2^-20 they wander by about
@@ -177,24 +170,28 @@ plots`, python/plot_cal.py, from the whole sign-off run).
 6. Model and block runs
 =======================
 
-Each calibration bench and the converter bench first run the stages at
+The calibration bench and the converter bench first run the stages at
 their corner (benches/model_params.tcl). One transient of stages 1 to 3
 with their real loads, the extracted stage-1 core included, steps the
-input through 13 settled levels over the full range, three of them also
-with both stages swapped, and repeats two levels with vdda raised by 20 mV.
-Each stage's static transfer is fitted as a polynomial in its ideal
-residue, its own capacitor mismatch and a reference term, after the
-settling and slewing taken from the same waveforms are removed. A .noise
-run of stages 1 and 2 in their sampling and hold states gives the
-input-referred noise. The model and its parameters are described in
-Real-Number Model, section 1.
+input through 12 settled levels out to +/-0.575 V, the reach of the sine,
+four of them also with both stages swapped, one level twice, and two
+levels with vdda raised by 20 mV. Each stage gets only the linear terms
+that its points resolve: offset, gain, its own capacitor mismatch
+(stages 1 and 2) and a reference term in D, after the settling and
+slewing taken from the same waveforms are removed. The model refuses an
+input outside the span of u that fixed a stage's line. The calibration
+bench runs this staircase at reltol 1e-5 without device bypass, and the
+converter bench at reltol 1e-4 with bypass, which its 64-sample agreement
+row cannot tell apart (design notes, section 10.11). A .noise run of
+stages 1 and 2 in their sampling and hold states gives the input-referred
+noise. The model and its parameters are described in Real-Number Model,
+section 1.
 
-The model's residue differs from the staircase by up to 65 to 120 uV in
-stage 1 (tt 105, ss 67, ff 120, ss at 85 C 65 uV), against the 30 uV that
-the project's residue rows ask, because stage 1 carries an error that
-neither the polynomial nor the reference term follows (design notes,
-section 10.5). The staircase runs at reltol 1e-4, where the planned 1e-5
-cost 36 to 39 CPU-minutes a corner. Both are listed in signoff/pending.
+The model's residue differs from the calibration bench's staircase by at
+most @@RESGAP@@ (row model_residue, 30 uV). The staircase also gives
+stage 1's gain loss within each decision segment and the consistency of
+its swapped pairs with one mismatch, which the rows s1_gain_loss (200
+ppm) and s1_pair_residual (20 uV) judge at every corner and at ss, 85 C.
 
 The converter bench adds a seeded Gaussian noise sequence, sized from the
 .noise estimate, to its transistor input, one value a conversion, and runs
@@ -315,11 +312,14 @@ s1_core is drawn in Magic by layout/s1_core.tcl from the kit's device
 generators, with every wire an explicit segment. Each side's Cs and Cf are
 two 0.25 pF MIM units in a common-centroid 2 x 2 inside a ring of dummy
 units, and the two sides mirror about the core's axis. The OTA input pair
-is a common-centroid quad, and the other pairs are interdigitated between
-dummies, centred on the axis. Each net has one metal3 spine on the axis,
-with vss shields or quiet nets between analog spines, and the CMFB node
-runs between vss lines only. The layout is shown
-in doc/plots/s1_core_layout.png.
+is a common-centroid quad placed on the capacitor arrays, with the
+top-plate switches beside it, so that each summing node runs about 70 um
+from its array to the input pair between vss lines under a vss plane. The
+other pairs are interdigitated between dummies, centred on the axis. Each
+other net has one metal3 spine on the axis, with vss shields or quiet nets
+between analog spines, and no output, control or port spine reaches down
+beside the summing nodes. The CMFB node and the top-plate phase run
+between vss lines. The layout is shown in doc/plots/s1_core_layout.png.
 
 The figures of the drawn core are listed below
 (``signoff run signoff/s1_core.toml``, extracted with capacitance only).
