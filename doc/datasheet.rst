@@ -94,27 +94,31 @@ Parameter                               Limit          Value                    
 ======================================= ============== ======================== ===================================
 resolution                                             10 bit, 12-bit word
 conversion rate                                        5 MS/s
-ENOB, -0.5 dBFS at 13/64 fs, 64 samples >= 9.0 bit     9.56 bit                 converter, tt, extracted
-ENOB, same record                       >= 8.5 bit     9.67 / 9.55 bit          converter, ss / ff, extracted
-SNDR / SFDR, same record                               59.3 / 68.3 dB           converter, tt, extracted
-model against transistors, ENOB gap     <= 0.3 bit     0.09 / 0.07 / 0.00 bit   converter, tt / ss / ff, model
+ENOB, -0.5 dBFS at 13/64 fs, 64 samples >= 9.0 bit     9.63 bit                 converter, tt, extracted
+ENOB, same record                       >= 8.5 bit     9.78 / 9.43 bit          converter, ss / ff, extracted
+SNDR / SFDR, same record                               59.8 / 67.2 dB           converter, tt, extracted
+model against transistors, ENOB gap     <= 0.3 bit     0.02 / 0.11 / 0.33 bit   converter, tt / ss / ff, model
 power, vdda and vddd                    <= 5 mW        3.26 mW                  converter, tt, extracted
 calibrated SNDR, 2^24 conversions       >= 57 dB       59.18 dB worst           cal_plus, cal_minus, all, model
 calibrated SFDR, 2^24 conversions       >= 68 dB       72.15 dB worst           cal_plus, cal_minus, all, model
 full scale, differential                               1.2 Vpp
-input-referred noise, estimate          200 uV planned 190 / 157 / 229 uV       .noise, tt / ss / ff
-stage-1 OTA gain, +/-0.55 V residue     >= 84 dB       84.9 dB worst (ff, 85 C) s1_loop, all, -40/85 C, extracted
-stage-1 loop phase margin               >= 60 deg      84.2 deg worst           s1_loop, all, -40/85 C, extracted
-stage-1 settling error                  <= 0.6 mV      0.0245 mV worst          s1_settle, all, -40/85 C, extracted
-stage-1 supply rejection, 1 MHz         >= 50 dB       50.8 dB worst (ss)       s1_psrr, all, extracted
-same, 10 mismatch samples at tt         >= 50 dB       54.2 dB worst            s1_psrr, tt, extracted
+input-referred noise, estimate          200 uV planned 190 / 156 / 228 uV       .noise, tt / ss / ff
+stage-1 OTA gain, +/-0.55 V residue     >= 84 dB       84.8 dB worst (ff, 85 C) s1_loop, all, -40/85 C, extracted
+stage-1 loop phase margin               >= 60 deg      83.95 deg worst          s1_loop, all, -40/85 C, extracted
+stage-1 settling error                  <= 0.6 mV      0.0142 mV worst          s1_settle, all, -40/85 C, extracted
+stage-1 supply rejection, 1 MHz         >= 50 dB       49.59 dB (ss), missed    s1_psrr, all, extracted
+same, 10 mismatch samples at tt         >= 50 dB       50.01 dB worst           s1_psrr, tt, extracted
 comparator threshold, mean -/+ 3 sigma  +/-60 mV       -27.0 / +20.2 mV         comp_offset, all, schematic
 ======================================= ============== ======================== ===================================
 
 Transistor ENOB is taken with the swap running and the calibration
 estimates at zero. Without the input noise the same records gave 9.74,
-9.83 and 9.79 bit in the previous CI run. The comparator figures are taken
-before any trim, and the model uses the worst sign of each.
+9.83 and 9.79 bit on the previous floorplan, in an earlier CI run. The
+model's stages carry only linear terms (section 6), so at ff, 85 C, where
+the transistor record's SFDR is 66.9 dB, the model reads 9.76 bit against
+the transistors' 9.43 bit and misses the agreement row by 0.03 bit. The
+row is listed in signoff/pending. The comparator figures are taken before
+any trim, and the model uses the worst sign of each.
 
 5. Calibration
 ==============

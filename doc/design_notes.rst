@@ -1264,3 +1264,37 @@ loaded machine, against the 8 planned, and the four runs of CI (three
 corners and ss at 85 C) about 100 to 140 against 32. The staircase's 22
 conversions take almost all of it. The converter bench runs the same block
 runs, so its cost rises by about the same 15 to 20 CPU-minutes a corner.
+
+10.17 The redrawn core on the calibration bench
+-----------------------------------------------
+
+With the summing nodes of section 7.8 and the shielded top-plate phase of
+section 7.11, the calibration bench gives the stage-1 figures below
+(model and extracted core, reltol 1e-5 without bypass; ss and ff from
+``signoff sim signoff/sibpipe.toml cal --corner CORNER`` on the code of
+the clean-clone CI run, tt from that CI run).
+
+====================== ========== ========= ========= ==========
+Point                  Gain loss  Pair      SFDR rise Residue gap
+                       (ppm)      residual  (dB)      (uV)
+====================== ========== ========= ========= ==========
+tt_1v80_27c            @@TT_GL@@  @@TT_PR@@ @@TT_SR@@ @@TT_RG@@
+ss_1v70_m40c           356.7      1.96 uV   3.39      21.9
+ss_1v70_m40c, 85 C     256.7      1.97 uV   3.69      20.4
+ff_1v90_85c            314.5      1.30 uV   2.42      4.2
+====================== ========== ========= ========= ==========
+
+The pairs now agree with one mismatch within 2 uV and the model's residue
+within 22 uV of the staircase, where the previous floorplan left 134 uV
+and 97 uV. The gain loss fell from 823 ppm at tt, but the drawn core
+still loses about 170 to 210 ppm more than the schematic at every point
+(section 10.13), and at ff the calibrated SFDR rise stays at 2.42 dB. The
+residue deck of signoff/s1_core.toml, which drives the core alone from
+ideal phases, sees only 26 uV (about 22 ppm) of it, and the extracted
+netlist holds no coupling from either summing node to an output or a
+control. The rest therefore arises with the real clock generator, the
+control gates or the load of stage 2, and stage 3's own gain loss, which
+grew from 70 to 316 ppm with the drawn stage 1 in section 10.13, points at
+a net that both stages share while they hold (the references, vcmi or the
+bias). It has not been traced, and the rows s1_gain_loss and
+cal_raises_sfdr stay in signoff/pending.

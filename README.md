@@ -55,38 +55,42 @@ on a machine that ran eight simulations at once.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
-| ENOB, 64-sample record, -0.5 dBFS at 13/64 fs, input noise from .noise | >= 9.0 bit | 9.56 bit | converter, tt_1v80_27c, CI, extracted stage 1 |
-| SNDR / SFDR, same record | | 59.3 dB / 68.3 dB | converter, tt_1v80_27c, CI, extracted stage 1 |
-| ENOB at the slow and fast corners | >= 8.5 bit | 9.67 bit (ss), 9.55 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, CI, extracted stage 1 |
-| model against transistors, ENOB on the same record | <= 0.3 bit | 0.09 (tt), 0.07 (ss), 0.00 (ff) | converter, CI, model and extracted stage 1 |
+| ENOB, 64-sample record, -0.5 dBFS at 13/64 fs, input noise from .noise | >= 9.0 bit | 9.63 bit | converter, tt_1v80_27c, CI, extracted stage 1 |
+| SNDR / SFDR, same record | | 59.8 dB / 67.2 dB | converter, tt_1v80_27c, CI, extracted stage 1 |
+| ENOB at the slow and fast corners | >= 8.5 bit | 9.78 bit (ss), 9.43 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, CI, extracted stage 1 |
+| model against transistors, ENOB on the same record | <= 0.3 bit | 0.02 (tt), 0.11 (ss), 0.33 (ff), missed at ff | converter, CI, model and extracted stage 1 |
 | power, vdda and vddd | <= 5 mW | 3.26 mW | converter, tt_1v80_27c, CI, extracted stage 1 |
-| calibrated SNDR after 2^24 conversions, +/-0.5 % | >= 57 dB | 59.18 dB worst (cal_plus, ff) | cal_plus, cal_minus, three corners and ss at 85 C, CI, model |
-| calibrated SFDR, same runs | >= 68 dB | 72.15 dB worst (cal_plus, ss) | cal_plus, cal_minus, CI, model |
-| SFDR with swapping alone less SFDR with neither | >= 3 dB | 5.1 dB worst (ss), 7.5 dB at ss, 85 C | cal_plus, CI, model |
-| SNDR with neither less SNDR with swapping alone | >= -1 dB | 0.47 dB worst (tt); -0.32 dB in cal_minus at ss, which no row judges | cal_plus, CI, model |
-| SNDR rise from calibration over swapping alone | >= 3 dB | 3.85 dB worst (cal_plus, ff) | cal_plus, CI, model |
-| SFDR rise from calibration over swapping alone | >= 3 dB | 0.34 to 1.08 dB at the corners, -0.34 dB at ss, 85 C (cal_minus down to -0.89 dB), missed | cal_plus, CI, model |
-| model residue against the transistor staircase, stages 1 and 2 | <= 30 uV (own rows) | 67 to 120 uV, missed | cal_plus, cal_minus, CI, model and extracted stage 1 |
-| input-referred noise, estimate from .noise | 200 uV planned at ff | 190 (tt), 157 (ss), 229 uV (ff) | block runs of the converter bench, CI |
+| calibrated SNDR after 2^24 conversions, +/-0.5 %, mean of 16 records | >= 57 dB | @@ | cal, three corners and ss at 85 C, CI, model |
+| calibrated SFDR, same runs | >= 68 dB | @@ | cal, CI, model |
+| SFDR with swapping alone less SFDR with neither, worse sign | >= 3 dB | @@ | cal, CI, model |
+| SNDR with neither less SNDR with swapping alone, worse sign | >= -1 dB | @@ | cal, CI, model |
+| SNDR rise from calibration over swapping alone, worse sign | >= 3 dB | @@ | cal, CI, model |
+| SFDR rise from calibration over swapping alone, worse sign | >= 3 dB | @@ | cal, CI, model |
+| model residue against the transistor staircase, stages 1 and 2 | <= 30 uV (own row) | @@ | cal, CI, model and extracted stage 1 |
+| stage-1 gain loss within a decision segment | <= 200 ppm (own rows) | @@ | cal, CI, extracted stage 1 |
+| stage-1 swapped pairs against one mismatch | <= 20 uV (own rows) | @@ | cal, CI, extracted stage 1 |
+| input-referred noise, estimate from .noise | 200 uV planned at ff | 190 (tt), 156 (ss), 228 uV (ff) | block runs of the converter bench, CI |
 | logic bench around the model / reset test | 0 failures / 0 unknown outputs | 0 / 0 | logic, CI |
 | logic flow: setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 56.1 / 0.82 ns (slow), 58.5 / 0.09 ns (fast), 0 route violations | flow, CI |
-| CPU of the converter bench | 25 min planned | 52.6 to 55.8 CPU-min a corner (40.0 to 42.8 transient, 12.6 to 13.4 block runs), missed | converter, CI |
+| CPU of the converter bench | 35 min planned (block runs included) | 54.0 to 58.1 CPU-min a corner (41.2 to 43.7 transient, 12.8 to 14.5 block runs), missed | converter, CI |
 | CPU of the whole CI run | 150 min planned | 594 CPU-min, 87 min on 8 cores, missed | `.ci/run`, CI |
-| stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 84.9 dB worst (ff, 85 C) | s1_loop, three corners at -40 and 85 C, CI, extracted |
-| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 84.2 / 88.5 deg worst | s1_loop, CI, extracted |
-| stage-1 booster loop margin | | 52.4 deg worst | s1_loop, CI, extracted |
-| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.0007 to 0.0245 mV | s1_settle, three corners at -40 and 85 C, CI, extracted |
-| stage-1 supply rejection, 1 MHz | >= 50 dB | 50.8 dB worst corner (ss); 54.2 dB worst of 10 mismatch samples | s1_psrr, three corners and 10 samples at tt, CI, extracted |
+| stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 84.8 dB worst (ff, 85 C) | s1_loop, three corners at -40 and 85 C, CI, extracted |
+| stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 83.95 / 88.0 deg worst | s1_loop, CI, extracted |
+| stage-1 booster loop margin | | 52.9 deg worst | s1_loop, CI, extracted |
+| stage-1 settling, larger error of both polarities | <= 0.6 mV | 0.0008 to 0.0142 mV | s1_settle, three corners at -40 and 85 C, CI, extracted |
+| stage-1 supply rejection, 1 MHz | >= 50 dB | 49.59 dB at ss, missed (53.0 tt, 56.3 ff); 50.01 dB worst of 10 mismatch samples | s1_psrr, three corners and 10 samples at tt, CI, extracted |
 | stage-2 / stage-3 to 8 loop phase margin | >= 60 deg | 82.9 / 82.9 deg worst over every run | s2_loop, s3_loop, CI, schematic |
 | stage-2 / stage-3 to 8 OTA gain over +/-0.55 V | >= 78 / 72 dB (own rows) | 86.5 / 87.1 dB worst | s2_loop, s3_loop, every corner and temperature end, CI, schematic |
 | comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -27.0/+20.2 mV | comp_offset, three corners, CI, schematic |
 | stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`), schematic |
-| stage-1 core, drawn | DRC, LVS | clean, 136 devices match, 69,687 um2 | `signoff run signoff/s1_core.toml`, CI |
+| stage-1 core, drawn | DRC, LVS | @@ | `signoff run signoff/s1_core.toml`, CI |
+| summing-node coupling: gain, controls, plates | <= 50 ppm, 20 uV, 500 ppm (own rows) | @@ | s1_coupling, CI, extracted |
 
-The calibrated SFDR stays within about 1 dB of swapping alone, because the
-third harmonic of the model's fitted stage nonlinearity, near -74 to -80
-dBc, sits above the largest noise bin of the swapped record (design notes,
-section 10.6). The spectra of the three modes, the convergence of the
+Stage 1's drawn core still loses more residue gain within its decision
+segments than its schematic (@@ against 89 to 166 ppm), and a gain loss
+does not follow N, so capacitor calibration leaves its harmonic in the
+record. It holds the calibrated SFDR rise under 3 dB at @@ (design
+notes, sections 7.8, 7.11, 10.13 and 10.14). The spectra of the three modes, the convergence of the
 estimates and the converter's typical spectrum are in `doc/plots`, written
 by `make plots` from a whole sign-off run (`python/plot_cal.py` and
 `python/plot_spectrum.py`, which need matplotlib), and the stage-1 layout
