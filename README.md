@@ -45,7 +45,10 @@ of each bench. What is not met or not built is listed in
 The table below lists the figures of this revision, read from the whole
 `signoff run signoff/sibpipe.toml` of a clean clone (CI's command, started
 with an empty HOME) where it says CI, or from `signoff sim
-signoff/sibpipe.toml BENCH --corner CORNER`. The converter and the
+signoff/sibpipe.toml BENCH --corner CORNER`. The calibration figures at
+ss, 85 C and at ff come from `signoff sim` runs of the same code, which
+the CI run repeats, since that run had not reached them when the table
+was written. The converter and the
 stage-1 figures come from the extracted stage-1 core with every other
 block as a schematic with estimated wire loads, the figures of stages 2
 to 8 and the comparator from schematics alone, and the calibration
@@ -60,20 +63,20 @@ on a machine that ran eight simulations at once.
 | ENOB at the slow and fast corners | >= 8.5 bit | 9.78 bit (ss), 9.43 bit (ff) | converter, ss_1v70_m40c and ff_1v90_85c, CI, extracted stage 1 |
 | model against transistors, ENOB on the same record | <= 0.3 bit | 0.02 (tt), 0.11 (ss), 0.33 (ff), missed at ff | converter, CI, model and extracted stage 1 |
 | power, vdda and vddd | <= 5 mW | 3.26 mW | converter, tt_1v80_27c, CI, extracted stage 1 |
-| calibrated SNDR after 2^24 conversions, +/-0.5 %, mean of 16 records | >= 57 dB | @@ | cal, three corners and ss at 85 C, CI, model |
-| calibrated SFDR, same runs | >= 68 dB | @@ | cal, CI, model |
-| SFDR with swapping alone less SFDR with neither, worse sign | >= 3 dB | @@ | cal, CI, model |
-| SNDR with neither less SNDR with swapping alone, worse sign | >= -1 dB | @@ | cal, CI, model |
-| SNDR rise from calibration over swapping alone, worse sign | >= 3 dB | @@ | cal, CI, model |
-| SFDR rise from calibration over swapping alone, worse sign | >= 3 dB | @@ | cal, CI, model |
-| model residue against the transistor staircase, stages 1 and 2 | <= 30 uV (own row) | @@ | cal, CI, model and extracted stage 1 |
-| stage-1 gain loss within a decision segment | <= 200 ppm (own rows) | @@ | cal, CI, extracted stage 1 |
-| stage-1 swapped pairs against one mismatch | <= 20 uV (own rows) | @@ | cal, CI, extracted stage 1 |
+| calibrated SNDR after 2^24 conversions, +/-0.5 %, mean of 16 records | >= 57 dB | 59.27 dB worst (plus, ff); 60.03 and 60.21 dB at ss | cal, three corners and ss at 85 C, CI, model |
+| calibrated SFDR, same runs | >= 68 dB | 81.63 dB worst (plus, ff) | cal, CI, model |
+| SFDR with swapping alone less SFDR with neither, worse sign | >= 3 dB | 13.9 dB worst (ff) | cal, CI, model |
+| SNDR with neither less SNDR with swapping alone, worse sign | >= -1 dB | 0.19 dB worst (ss) | cal, CI, model |
+| SNDR rise from calibration over swapping alone, worse sign | >= 3 dB | 3.91 dB worst (ff) | cal, CI, model |
+| SFDR rise from calibration over swapping alone, worse sign | >= 3 dB | 3.83 (tt), 3.39 (ss), 3.69 (ss, 85 C), 2.42 dB (ff), missed at ff | cal, CI, model |
+| model residue against the transistor staircase, stages 1 and 2 | <= 30 uV (own row) | 16.9 (tt), 21.9 (ss), 20.4 (ss, 85 C), 4.2 uV (ff) | cal, CI, model and extracted stage 1 |
+| stage-1 gain loss within a decision segment | <= 200 ppm (own rows) | 293 (tt), 357 (ss), 257 (ss, 85 C), 315 ppm (ff), missed; schematic core 89 to 166 ppm | cal, CI, extracted stage 1 |
+| stage-1 swapped pairs against one mismatch | <= 20 uV (own rows) | 2.0 uV worst | cal, CI, extracted stage 1 |
 | input-referred noise, estimate from .noise | 200 uV planned at ff | 190 (tt), 156 (ss), 228 uV (ff) | block runs of the converter bench, CI |
 | logic bench around the model / reset test | 0 failures / 0 unknown outputs | 0 / 0 | logic, CI |
 | logic flow: setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 56.1 / 0.82 ns (slow), 58.5 / 0.09 ns (fast), 0 route violations | flow, CI |
 | CPU of the converter bench | 35 min planned (block runs included) | 54.0 to 58.1 CPU-min a corner (41.2 to 43.7 transient, 12.8 to 14.5 block runs), missed | converter, CI |
-| CPU of the whole CI run | 150 min planned | 594 CPU-min, 87 min on 8 cores, missed | `.ci/run`, CI |
+| CPU of the whole CI run | 300 min and 45 min on 8 cores planned | 594 CPU-min, 87 min on 8 cores at the last landing; this revision's run was still in its calibration benches after 85 minutes, missed | `.ci/run`, CI |
 | stage-1 OTA gain over +/-0.55 V | >= 84 dB (own row) | 84.8 dB worst (ff, 85 C) | s1_loop, three corners at -40 and 85 C, CI, extracted |
 | stage-1 loop phase margin, differential / common mode | >= 60 / 45 deg | 83.95 / 88.0 deg worst | s1_loop, CI, extracted |
 | stage-1 booster loop margin | | 52.9 deg worst | s1_loop, CI, extracted |
@@ -83,13 +86,13 @@ on a machine that ran eight simulations at once.
 | stage-2 / stage-3 to 8 OTA gain over +/-0.55 V | >= 78 / 72 dB (own rows) | 86.5 / 87.1 dB worst | s2_loop, s3_loop, every corner and temperature end, CI, schematic |
 | comparator threshold error, mean -/+ 3 sigma, 10 samples | within +/-60 mV | -27.0/+20.2 mV | comp_offset, three corners, CI, schematic |
 | stage-1 input switch Ron, 0.6 to 1.2 V | <= 100 ohm | 87 ohm | ron, ss_1v70_m40c (`make ron`), schematic |
-| stage-1 core, drawn | DRC, LVS | @@ | `signoff run signoff/s1_core.toml`, CI |
-| summing-node coupling: gain, controls, plates | <= 50 ppm, 20 uV, 500 ppm (own rows) | @@ | s1_coupling, CI, extracted |
+| stage-1 core, drawn | DRC, LVS | clean, 136 devices match, 75,223 um2 | `signoff run signoff/s1_core.toml` on this layout |
+| summing-node coupling: gain, controls, plates | <= 50 ppm, 20 uV, 500 ppm (own rows) | 0 ppm, 0 uV, 91 ppm | s1_coupling in `signoff run signoff/s1_core.toml`, extracted |
 
 Stage 1's drawn core still loses more residue gain within its decision
-segments than its schematic (@@ against 89 to 166 ppm), and a gain loss
+segments than its schematic (257 to 357 ppm against 89 to 166 ppm), and a gain loss
 does not follow N, so capacitor calibration leaves its harmonic in the
-record. It holds the calibrated SFDR rise under 3 dB at @@ (design
+record. It holds the calibrated SFDR rise under 3 dB at ff (design
 notes, sections 7.8, 7.11, 10.13 and 10.14). The spectra of the three modes, the convergence of the
 estimates and the converter's typical spectrum are in `doc/plots`, written
 by `make plots` from a whole sign-off run (`python/plot_cal.py` and
