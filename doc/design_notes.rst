@@ -1278,7 +1278,7 @@ the clean-clone CI run, tt from that CI run).
 Point                  Gain loss  Pair      SFDR rise Residue gap
                        (ppm)      residual  (dB)      (uV)
 ====================== ========== ========= ========= ==========
-tt_1v80_27c            @@TT_GL@@  @@TT_PR@@ @@TT_SR@@ @@TT_RG@@
+tt_1v80_27c            292.9      1.17 uV   3.83      16.9
 ss_1v70_m40c           356.7      1.96 uV   3.39      21.9
 ss_1v70_m40c, 85 C     256.7      1.97 uV   3.69      20.4
 ff_1v90_85c            314.5      1.30 uV   2.42      4.2
@@ -1286,7 +1286,8 @@ ff_1v90_85c            314.5      1.30 uV   2.42      4.2
 
 The pairs now agree with one mismatch within 2 uV and the model's residue
 within 22 uV of the staircase, where the previous floorplan left 134 uV
-and 97 uV. The gain loss fell from 823 ppm at tt, but the drawn core
+and 97 uV. The gain loss fell from 823 ppm at tt (310 ppm before the top-plate
+phase was shielded, ``signoff sim`` on the code of section 7.8), but the drawn core
 still loses about 170 to 210 ppm more than the schematic at every point
 (section 10.13), and at ff the calibrated SFDR rise stays at 2.42 dB. The
 residue deck of signoff/s1_core.toml, which drives the core alone from
