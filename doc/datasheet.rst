@@ -150,9 +150,9 @@ estimate. The figures are listed below (model, block runs at each corner
 with the extracted stage-1 core, SNDR and SFDR in dB as the mean and the
 worst of the 16 records, the third harmonic of the calibrated records and
 the largest noise bin of the swapped ones in dBc, mismatch in percent).
-The tt row comes from the whole sign-off run of a clean clone, and the
-other rows from ``signoff sim signoff/sibpipe.toml cal --corner CORNER``
-on the same code, which that run repeats.
+The tt and ff rows come from the whole sign-off run of a clean clone,
+and the ss rows from ``signoff sim signoff/sibpipe.toml cal --corner
+ss_1v70_m40c`` on the same code, which that run repeats.
 
 ============ ===== ================ ================ =================== =================== ==================== ================== ==================
 Corner       Sign  SNDR cal (worst) SFDR cal (worst) SNDR swap / neither SFDR swap / neither HD3 cal / noise swap dc1 before / after dc2 before / after

@@ -1270,9 +1270,9 @@ runs, so its cost rises by about the same 15 to 20 CPU-minutes a corner.
 
 With the summing nodes of section 7.8 and the shielded top-plate phase of
 section 7.11, the calibration bench gives the stage-1 figures below
-(model and extracted core, reltol 1e-5 without bypass; ss and ff from
-``signoff sim signoff/sibpipe.toml cal --corner CORNER`` on the code of
-the clean-clone CI run, tt from that CI run).
+(model and extracted core, reltol 1e-5 without bypass; tt and ff from
+the clean-clone CI run, ss from ``signoff sim signoff/sibpipe.toml cal
+--corner ss_1v70_m40c`` on the same code).
 
 ====================== ========== ========= ========= ==========
 Point                  Gain loss  Pair      SFDR rise Residue gap

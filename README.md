@@ -46,9 +46,9 @@ The table below lists the figures of this revision, read from the whole
 `signoff run signoff/sibpipe.toml` of a clean clone (CI's command, started
 with an empty HOME) where it says CI, or from `signoff sim
 signoff/sibpipe.toml BENCH --corner CORNER`. The calibration figures at
-ss, 85 C and at ff come from `signoff sim` runs of the same code, which
-the CI run repeats, since that run had not reached them when the table
-was written. The converter and the
+ss_1v70_m40c, at -40 and 85 C, come from `signoff sim` runs of the same
+code, which the CI run repeats, since that run had not reached them when
+the table was written. The converter and the
 stage-1 figures come from the extracted stage-1 core with every other
 block as a schematic with estimated wire loads, the figures of stages 2
 to 8 and the comparator from schematics alone, and the calibration
